@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second set of cases was worked through the plan later. Each finding below was worked as a concrete case, the plan was changed where it held, and no limit was eased. The last column names the run or test that covers the finding, or the part it comes with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Impact ionization in MA at code 511 and OUT at AVDD puts several percent of the drain current into the body. With the body on AVSS that current bypasses VX and the loop, and the output resistance falls to tens of kilohms.
+     - fatal
+     - MA sits in an isolated p-well with its body on VX, so the substrate current returns into VX. stim_output has an avdd port for the deep n-well.
+     - Row output_resistance at every corner, OUT from 0.6 V to AVDD. The comparison with the body on AVSS is the make target ``rout-body-avss``, outside CI.
+   * - R2
+     - A single-unit replica passes its mismatch to all 127 units of its level, which puts the median die above 2 LSB of endpoint INL.
+     - serious
+     - The plan's 5 by 5 series-parallel replica failed in simulation (see the failure log). Each replica is five parallel units at a unit's own bias, so its mismatch is the unit's divided by the square root of five.
+     - Comes with the model's mismatch record, which is not built yet and stays pending.
+   * - R3
+     - Each replica loop has two high-impedance nodes (VBk and drainK) and no compensation, so its phase margin is 0 to 10 degrees.
+     - serious
+     - A compensation network between VBk and drainK in stim_bias, sized with the line loaded by the replica gates alone and by all 128 unit gates.
+     - Row replica_stability (bench replica_loop) at every corner, and row wakeup.
+   * - R4
+     - A replica amplifier with swapped inputs latches VBk at a rail within a microsecond, which a plain "within 0.5 mV of final" settling test passes.
+     - serious
+     - bias_startup prints the run length instead of the settling time unless every drainK ends within 10 mV of VREF and VB1 < VB2 < VB3 < VB4.
+     - Planted fault ``replica_inputs_swapped``, which row bias_startup must catch.
+   * - R5
+     - Benches drove the _hv inputs of stim_dac from the 1.8 V supply, so at ss_cold the gate switches never close and the rows measure nothing.
+     - serious
+     - Every stim_dac bench drives the _hv inputs from AVDD through 1 kohm with 5 ns edges.
+     - Each stim_dac bench logs VX and VREF in its enabled state.
+   * - R6
+     - Exchanging the gates of one M5 and one M6 unit leaves an isomorphic netlist, so the planted layout fault escapes LVS.
+     - serious
+     - The layout fault puts one M6 unit on gate5 (63 and 33 devices).
+     - Comes with the drawn array.
+   * - R7
+     - M7 on the wrong line adds exactly 1 ILSB at every code and moves no row.
+     - serious
+     - The second circuit fault holds the gate switch of branch 1 on VBL.
+     - Comes with the model.
+   * - R8
+     - With AVDD up and DVDD absent the shifters settle by mismatch, so enable_hv and a phase can come up high with a random code and drive DC into the electrode.
+     - serious
+     - stim_enable holds enable_hv low until DVDD is valid, and stim_bridge opens every switch without enable_hv.
+     - Rows power_sequence_electrode and power_sequence_supply at every corner.
+   * - R9
+     - Vdsat grows hot, because mobility falls with temperature, so the 0.2 V Vdsat limits must hold at 85 C, not at -10 C.
+     - minor
+     - Unit and MA sizes are set at 85 C.
+     - Row output_resistance at OUT = 0.6 V, ff_hot.
+   * - R10
+     - stim_bridge had no enable_hv and stim_output no avdd, so an asserted phase closed S1 and S4 in power-down and MA's gate could not be clamped.
+     - minor
+     - enable_hv reaches stim_bridge, and avdd reaches stim_output.
+     - Row powerdown, run with code 511 and the anodic phase asserted.
+   * - C1
+     - ss, -10 C, AVDD up, DVDD at 0, with the enable and phase shifters latched high. DVDD rises slowly. A detector that lets go near 1 V releases enable_hv while the shifters' 5 V pull-downs cannot yet overpower the latched pMOS, so up to 1 mA of DC flows through the electrode.
+     - serious
+     - DVDD-valid comes from a deliberately weaker replica shifter, which flips only after the real shifters can.
+     - power_sequence starts with every shifter latched in its wrong state and ramps DVDD over 200 us.
+   * - C2
+     - The rows for DNL, INL and output resistance ask for the extracted array, but they stand in a configuration of kind models and pass on the schematic. Metal resistance in the units' AVSS path but not the replicas' would leave about 2 LSB of endpoint INL unseen.
+     - serious
+     - linearity and output_resistance will be run at every corner with the extracted array and its wire resistance, against the same limits.
+     - Comes with the drawn array. The three rows stay pending for their extracted runs.

@@ -1,0 +1,54 @@
+# stim: 9-bit current-sink stimulator macro
+
+stim is the current sink of a cochlear-implant stimulator on SKY130. It sinks code × 2 µA (code 0 to 511, so 2 µA to 1022 µA) through a biphasic H-bridge into a 1 to 3 kΩ electrode with a 1 µF double-layer capacitance, with a power-down state between pulse trains and a defined wake-up. Every analog device is a g5v0d10v5 on AVDD (4.5 to 5.5 V), and the control inputs are 1.8 V logic on DVDD.
+
+The sink is a switchable multi-bias active-cascode DAC, after the current source of Guo, Lee and Loizou (A 9-Bit Configurable Current Source with Enhanced Output Resistance for Cochlear Stimulators, section II.A). Seven binary-weighted nMOS branches of 1 to 64 unit devices share the drain node VX. A branch gate is switched to a low bias line VBL when its bit is 0 and to a high line VBH when it is 1, and the two upper code bits move both lines over four replica levels VB1 to VB4, at which one unit carries 1, 2, 3 and 4 ILSB. A compensation unit M7 on VBL makes segment s start at 128·s·ILSB. The output cascode MA, driven by amplifier A1, holds VX at VREF, and sits in an isolated p-well with its body on VX so that its impact-ionization current stays inside the loop.
+
+```
+ DVDD domain       AVDD domain
+ code[8:0] ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
+ enable    ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv (every block)
+ anodic    ──► level shifter ──┐
+ cathodic  ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
+                                       │ OUT
+ IREF ──► stim_bias ──► 5k·ILSB ──► MR1..MR4 ◄─ Ab1..Ab4 + line buffers ─► VB1..VB4 ──► stim_switches
+              │ VREF                    (in stim_array)
+              └──────────► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Cells
+
+| cell | view | ports |
+|---|---|---|
+| stim_sink | SPICE, spice/stim_sink.spice | avdd dvdd avss iref enable anodic cathodic code0..code8 ela elb |
+| stim_dac | SPICE, spice/stim_dac.spice | avdd avss iref enable_hv code0_hv..code8_hv out |
+| stim_array | xschem | vx gate0..gate6 gate_low vb1..vb4 drain1..drain4 avss |
+| stim_switches | xschem | avdd avss enable_hv code0_hv..code8_hv vb1..vb4 gate0..gate6 gate_low |
+| stim_ota | xschem | avdd avss enable_hv ibias inp inn out |
+| stim_bias | xschem | avdd avss enable_hv iref vref drain1..drain4 amp1..amp4 vb1..vb4 bias0..bias4 |
+| stim_output | xschem | avdd avss enable_hv gate out vx |
+| stim_bridge | xschem | avdd avss enable_hv anodic_hv cathodic_hv ela elb out |
+| stim_level_shifter | xschem | dvdd avdd avss in out out_b |
+| stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
+
+The leaf schematics are under design/ and are netlisted into build/ by the Makefile. Benches are plain ngspice decks under benches/.
+
+## Use
+
+Two commands set up and check the project on a new machine:
+
+    make          # netlists the leaves and runs the pulse bench at the typical corner
+    make test     # the measurement tests, then signoff run signoff/stim.toml
+
+`.ci/run` installs what they need and runs `make test`.
+
+The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+
+## Documents
+
+- doc/design_review.rst: the review findings and what covers each.
+- doc/failures.rst: design failures met so far, with cause and fix.
