@@ -5,7 +5,7 @@ PYTHON ?= python3
 LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlist pulse test clean
+.PHONY: all netlist pulse test rout-body-avss clean
 
 all: pulse
 
@@ -17,6 +17,17 @@ test: netlist
 	signoff run signoff/stim.toml
 
 netlist: $(NETLISTS)
+
+# MA with its body on AVSS, the comparison case for the isolated p-well
+build/variants/stim_output_body_avss.spice: build/stim_output.spice
+	@mkdir -p build/variants
+	sed 's/^XMA out gate vx vx /XMA out gate vx avss /' $< > $@
+	@grep -q '^XMA out gate vx avss ' $@ || { echo "MA not found in $<"; rm -f $@; exit 1; }
+
+rout-body-avss: netlist build/variants/stim_output_body_avss.spice
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim tests/cases/rout_body_avss.toml output_resistance --corner $$corner || exit 1; \
+	done
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch

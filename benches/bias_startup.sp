@@ -15,7 +15,8 @@ let vref_end = v(xdut.vref)[last]
 let healthy = 1
 foreach k 1 2 3 4
   let offset = abs(v(xdut.drain$k)[last] - vref_end)
-  echo "drain$k - vref = $&offset V, vb$k = $&v(xdut.vb$k)[last] V"
+  let level = v(xdut.vb$k)[last]
+  echo "drain$k - vref = $&offset V, vb$k = $&level V"
   if offset gt 10m
     let healthy = 0
   end

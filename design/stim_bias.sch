@@ -395,163 +395,199 @@ C {lab_pin.sym} -200 1370 0 1 {name=l162 sig_type=std_logic lab=vb1}
 C {lab_pin.sym} -240 1400 0 0 {name=l163 sig_type=std_logic lab=enable_b}
 C {lab_pin.sym} -200 1430 0 1 {name=l164 sig_type=std_logic lab=avss}
 C {lab_pin.sym} -200 1400 0 1 {name=l165 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 1400 0 0 {name=MNOFFD1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {power-down pull-down, cc starts empty} 860 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 1370 0 1 {name=l166 sig_type=std_logic lab=drain1}
+C {lab_pin.sym} 800 1400 0 0 {name=l167 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 840 1430 0 1 {name=l168 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 840 1400 0 1 {name=l169 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1400 0 0 {name=CC1[1:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {miller 40 pf, crossover below follower pole} 80 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 1370 0 1 {name=l166 sig_type=std_logic lab=amp1}
-C {lab_pin.sym} 40 1430 0 1 {name=l167 sig_type=std_logic lab=comp1}
+C {lab_pin.sym} 40 1370 0 1 {name=l170 sig_type=std_logic lab=amp1}
+C {lab_pin.sym} 40 1430 0 1 {name=l171 sig_type=std_logic lab=comp1}
 C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RZ1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 T {nulling, lhp zero near crossover} 340 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1370 0 1 {name=l168 sig_type=std_logic lab=comp1}
-C {lab_pin.sym} 300 1430 0 1 {name=l169 sig_type=std_logic lab=drain1}
-C {lab_pin.sym} 280 1400 0 0 {name=l170 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 300 1370 0 1 {name=l172 sig_type=std_logic lab=comp1}
+C {lab_pin.sym} 300 1430 0 1 {name=l173 sig_type=std_logic lab=drain1}
+C {lab_pin.sym} 280 1400 0 0 {name=l174 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1400 0 0 {name=CD1[1:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {40 pf, keeps the inner miller loop stable} 600 1440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 1370 0 1 {name=l171 sig_type=std_logic lab=drain1}
-C {lab_pin.sym} 560 1430 0 1 {name=l172 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 560 1370 0 1 {name=l175 sig_type=std_logic lab=drain1}
+C {lab_pin.sym} 560 1430 0 1 {name=l176 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1000 1600 0 0 {name=MF2 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {follower, wide for gm at 8 ua} -960 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} -980 1570 0 1 {name=l173 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1020 1600 0 0 {name=l174 sig_type=std_logic lab=amp2}
-C {lab_pin.sym} -980 1630 0 1 {name=l175 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} -980 1600 0 1 {name=l176 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -980 1570 0 1 {name=l177 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1020 1600 0 0 {name=l178 sig_type=std_logic lab=amp2}
+C {lab_pin.sym} -980 1630 0 1 {name=l179 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} -980 1600 0 1 {name=l180 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -740 1600 0 0 {name=MNEF2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {enable switch, small drop} -700 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} -720 1570 0 1 {name=l177 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} -760 1600 0 0 {name=l178 sig_type=std_logic lab=enable_hv}
-C {lab_pin.sym} -720 1630 0 1 {name=l179 sig_type=std_logic lab=nswf2}
-C {lab_pin.sym} -720 1600 0 1 {name=l180 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -720 1570 0 1 {name=l181 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} -760 1600 0 0 {name=l182 sig_type=std_logic lab=enable_hv}
+C {lab_pin.sym} -720 1630 0 1 {name=l183 sig_type=std_logic lab=nswf2}
+C {lab_pin.sym} -720 1600 0 1 {name=l184 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -480 1600 0 0 {name=MNF2[7:0] W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {follower sink 8 ua, no cascode for headroom} -440 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} -460 1570 0 1 {name=l181 sig_type=std_logic lab=nswf2}
-C {lab_pin.sym} -500 1600 0 0 {name=l182 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} -460 1630 0 1 {name=l183 sig_type=std_logic lab=avss}
-C {lab_pin.sym} -460 1600 0 1 {name=l184 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -460 1570 0 1 {name=l185 sig_type=std_logic lab=nswf2}
+C {lab_pin.sym} -500 1600 0 0 {name=l186 sig_type=std_logic lab=nmirror}
+C {lab_pin.sym} -460 1630 0 1 {name=l187 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -460 1600 0 1 {name=l188 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 1600 0 0 {name=MNOFF2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {power-down pull-down} -180 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} -200 1570 0 1 {name=l185 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} -240 1600 0 0 {name=l186 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} -200 1630 0 1 {name=l187 sig_type=std_logic lab=avss}
-C {lab_pin.sym} -200 1600 0 1 {name=l188 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -200 1570 0 1 {name=l189 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} -240 1600 0 0 {name=l190 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} -200 1630 0 1 {name=l191 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -200 1600 0 1 {name=l192 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 1600 0 0 {name=MNOFFD2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {power-down pull-down, cc starts empty} 860 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 1570 0 1 {name=l193 sig_type=std_logic lab=drain2}
+C {lab_pin.sym} 800 1600 0 0 {name=l194 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 840 1630 0 1 {name=l195 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 840 1600 0 1 {name=l196 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1600 0 0 {name=CC2[1:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {miller 40 pf, crossover below follower pole} 80 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 1570 0 1 {name=l189 sig_type=std_logic lab=amp2}
-C {lab_pin.sym} 40 1630 0 1 {name=l190 sig_type=std_logic lab=comp2}
+C {lab_pin.sym} 40 1570 0 1 {name=l197 sig_type=std_logic lab=amp2}
+C {lab_pin.sym} 40 1630 0 1 {name=l198 sig_type=std_logic lab=comp2}
 C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RZ2 W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
 T {nulling, lhp zero near crossover} 340 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1570 0 1 {name=l191 sig_type=std_logic lab=comp2}
-C {lab_pin.sym} 300 1630 0 1 {name=l192 sig_type=std_logic lab=drain2}
-C {lab_pin.sym} 280 1600 0 0 {name=l193 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 300 1570 0 1 {name=l199 sig_type=std_logic lab=comp2}
+C {lab_pin.sym} 300 1630 0 1 {name=l200 sig_type=std_logic lab=drain2}
+C {lab_pin.sym} 280 1600 0 0 {name=l201 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1600 0 0 {name=CD2[2:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {60 pf, keeps the inner miller loop stable} 600 1640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 1570 0 1 {name=l194 sig_type=std_logic lab=drain2}
-C {lab_pin.sym} 560 1630 0 1 {name=l195 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 560 1570 0 1 {name=l202 sig_type=std_logic lab=drain2}
+C {lab_pin.sym} 560 1630 0 1 {name=l203 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1000 1800 0 0 {name=MF3 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {follower, wide for gm at 8 ua} -960 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} -980 1770 0 1 {name=l196 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1020 1800 0 0 {name=l197 sig_type=std_logic lab=amp3}
-C {lab_pin.sym} -980 1830 0 1 {name=l198 sig_type=std_logic lab=vb3}
-C {lab_pin.sym} -980 1800 0 1 {name=l199 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -980 1770 0 1 {name=l204 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1020 1800 0 0 {name=l205 sig_type=std_logic lab=amp3}
+C {lab_pin.sym} -980 1830 0 1 {name=l206 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} -980 1800 0 1 {name=l207 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -740 1800 0 0 {name=MNEF3 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {enable switch, small drop} -700 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} -720 1770 0 1 {name=l200 sig_type=std_logic lab=vb3}
-C {lab_pin.sym} -760 1800 0 0 {name=l201 sig_type=std_logic lab=enable_hv}
-C {lab_pin.sym} -720 1830 0 1 {name=l202 sig_type=std_logic lab=nswf3}
-C {lab_pin.sym} -720 1800 0 1 {name=l203 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -720 1770 0 1 {name=l208 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} -760 1800 0 0 {name=l209 sig_type=std_logic lab=enable_hv}
+C {lab_pin.sym} -720 1830 0 1 {name=l210 sig_type=std_logic lab=nswf3}
+C {lab_pin.sym} -720 1800 0 1 {name=l211 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -480 1800 0 0 {name=MNF3[7:0] W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {follower sink 8 ua, no cascode for headroom} -440 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} -460 1770 0 1 {name=l204 sig_type=std_logic lab=nswf3}
-C {lab_pin.sym} -500 1800 0 0 {name=l205 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} -460 1830 0 1 {name=l206 sig_type=std_logic lab=avss}
-C {lab_pin.sym} -460 1800 0 1 {name=l207 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -460 1770 0 1 {name=l212 sig_type=std_logic lab=nswf3}
+C {lab_pin.sym} -500 1800 0 0 {name=l213 sig_type=std_logic lab=nmirror}
+C {lab_pin.sym} -460 1830 0 1 {name=l214 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -460 1800 0 1 {name=l215 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 1800 0 0 {name=MNOFF3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {power-down pull-down} -180 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} -200 1770 0 1 {name=l208 sig_type=std_logic lab=vb3}
-C {lab_pin.sym} -240 1800 0 0 {name=l209 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} -200 1830 0 1 {name=l210 sig_type=std_logic lab=avss}
-C {lab_pin.sym} -200 1800 0 1 {name=l211 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -200 1770 0 1 {name=l216 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} -240 1800 0 0 {name=l217 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} -200 1830 0 1 {name=l218 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -200 1800 0 1 {name=l219 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 1800 0 0 {name=MNOFFD3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {power-down pull-down, cc starts empty} 860 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 1770 0 1 {name=l220 sig_type=std_logic lab=drain3}
+C {lab_pin.sym} 800 1800 0 0 {name=l221 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 840 1830 0 1 {name=l222 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 840 1800 0 1 {name=l223 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1800 0 0 {name=CC3[1:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {miller 40 pf, crossover below follower pole} 80 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 1770 0 1 {name=l212 sig_type=std_logic lab=amp3}
-C {lab_pin.sym} 40 1830 0 1 {name=l213 sig_type=std_logic lab=comp3}
+C {lab_pin.sym} 40 1770 0 1 {name=l224 sig_type=std_logic lab=amp3}
+C {lab_pin.sym} 40 1830 0 1 {name=l225 sig_type=std_logic lab=comp3}
 C {sky130_fd_pr/res_high_po.sym} 300 1800 0 0 {name=RZ3 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 T {nulling, lhp zero near crossover} 340 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1770 0 1 {name=l214 sig_type=std_logic lab=comp3}
-C {lab_pin.sym} 300 1830 0 1 {name=l215 sig_type=std_logic lab=drain3}
-C {lab_pin.sym} 280 1800 0 0 {name=l216 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 300 1770 0 1 {name=l226 sig_type=std_logic lab=comp3}
+C {lab_pin.sym} 300 1830 0 1 {name=l227 sig_type=std_logic lab=drain3}
+C {lab_pin.sym} 280 1800 0 0 {name=l228 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1800 0 0 {name=CD3[2:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {60 pf, keeps the inner miller loop stable} 600 1840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 1770 0 1 {name=l217 sig_type=std_logic lab=drain3}
-C {lab_pin.sym} 560 1830 0 1 {name=l218 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 560 1770 0 1 {name=l229 sig_type=std_logic lab=drain3}
+C {lab_pin.sym} 560 1830 0 1 {name=l230 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1000 2000 0 0 {name=MF4 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {follower, wide for gm at 8 ua} -960 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} -980 1970 0 1 {name=l219 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -1020 2000 0 0 {name=l220 sig_type=std_logic lab=amp4}
-C {lab_pin.sym} -980 2030 0 1 {name=l221 sig_type=std_logic lab=vb4}
-C {lab_pin.sym} -980 2000 0 1 {name=l222 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -980 1970 0 1 {name=l231 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -1020 2000 0 0 {name=l232 sig_type=std_logic lab=amp4}
+C {lab_pin.sym} -980 2030 0 1 {name=l233 sig_type=std_logic lab=vb4}
+C {lab_pin.sym} -980 2000 0 1 {name=l234 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -740 2000 0 0 {name=MNEF4 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {enable switch, small drop} -700 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} -720 1970 0 1 {name=l223 sig_type=std_logic lab=vb4}
-C {lab_pin.sym} -760 2000 0 0 {name=l224 sig_type=std_logic lab=enable_hv}
-C {lab_pin.sym} -720 2030 0 1 {name=l225 sig_type=std_logic lab=nswf4}
-C {lab_pin.sym} -720 2000 0 1 {name=l226 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -720 1970 0 1 {name=l235 sig_type=std_logic lab=vb4}
+C {lab_pin.sym} -760 2000 0 0 {name=l236 sig_type=std_logic lab=enable_hv}
+C {lab_pin.sym} -720 2030 0 1 {name=l237 sig_type=std_logic lab=nswf4}
+C {lab_pin.sym} -720 2000 0 1 {name=l238 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -480 2000 0 0 {name=MNF4[7:0] W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {follower sink 8 ua, no cascode for headroom} -440 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} -460 1970 0 1 {name=l227 sig_type=std_logic lab=nswf4}
-C {lab_pin.sym} -500 2000 0 0 {name=l228 sig_type=std_logic lab=nmirror}
-C {lab_pin.sym} -460 2030 0 1 {name=l229 sig_type=std_logic lab=avss}
-C {lab_pin.sym} -460 2000 0 1 {name=l230 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -460 1970 0 1 {name=l239 sig_type=std_logic lab=nswf4}
+C {lab_pin.sym} -500 2000 0 0 {name=l240 sig_type=std_logic lab=nmirror}
+C {lab_pin.sym} -460 2030 0 1 {name=l241 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -460 2000 0 1 {name=l242 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 2000 0 0 {name=MNOFF4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {power-down pull-down} -180 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} -200 1970 0 1 {name=l231 sig_type=std_logic lab=vb4}
-C {lab_pin.sym} -240 2000 0 0 {name=l232 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} -200 2030 0 1 {name=l233 sig_type=std_logic lab=avss}
-C {lab_pin.sym} -200 2000 0 1 {name=l234 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -200 1970 0 1 {name=l243 sig_type=std_logic lab=vb4}
+C {lab_pin.sym} -240 2000 0 0 {name=l244 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} -200 2030 0 1 {name=l245 sig_type=std_logic lab=avss}
+C {lab_pin.sym} -200 2000 0 1 {name=l246 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 2000 0 0 {name=MNOFFD4 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {power-down pull-down, cc starts empty} 860 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 1970 0 1 {name=l247 sig_type=std_logic lab=drain4}
+C {lab_pin.sym} 800 2000 0 0 {name=l248 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 840 2030 0 1 {name=l249 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 840 2000 0 1 {name=l250 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 2000 0 0 {name=CC4[1:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {miller 40 pf, crossover below follower pole} 80 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 1970 0 1 {name=l235 sig_type=std_logic lab=amp4}
-C {lab_pin.sym} 40 2030 0 1 {name=l236 sig_type=std_logic lab=comp4}
+C {lab_pin.sym} 40 1970 0 1 {name=l251 sig_type=std_logic lab=amp4}
+C {lab_pin.sym} 40 2030 0 1 {name=l252 sig_type=std_logic lab=comp4}
 C {sky130_fd_pr/res_high_po.sym} 300 2000 0 0 {name=RZ4 W=0.69 L=6 model=res_high_po spiceprefix=X mult=1}
 T {nulling, lhp zero near crossover} 340 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1970 0 1 {name=l237 sig_type=std_logic lab=comp4}
-C {lab_pin.sym} 300 2030 0 1 {name=l238 sig_type=std_logic lab=drain4}
-C {lab_pin.sym} 280 2000 0 0 {name=l239 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 300 1970 0 1 {name=l253 sig_type=std_logic lab=comp4}
+C {lab_pin.sym} 300 2030 0 1 {name=l254 sig_type=std_logic lab=drain4}
+C {lab_pin.sym} 280 2000 0 0 {name=l255 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2000 0 0 {name=CD4[2:0] model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 T {60 pf, keeps the inner miller loop stable} 600 2040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 1970 0 1 {name=l240 sig_type=std_logic lab=drain4}
-C {lab_pin.sym} 560 2030 0 1 {name=l241 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 560 1970 0 1 {name=l256 sig_type=std_logic lab=drain4}
+C {lab_pin.sym} 560 2030 0 1 {name=l257 sig_type=std_logic lab=avss}

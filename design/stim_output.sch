@@ -19,8 +19,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vx}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vx}
-C {sky130_fd_pr/diode.sym} 260 0 0 0 {name=DPW model=diode_pw2nd_05v5 area=760 perim=114 spiceprefix=X}
-T {p-well of ma to deep n-well, 21 x 36 um} 300 -70 0 0 0.2 0.2 {}
+C {capa.sym} 260 0 0 0 {name=CDPW m=1 value=0.15p footprint=1206 device="ceramic capacitor"}
+T {p-well to deep n-well junction, 21 x 36 um at 4.7 v; a capacitor, since the kit diode has about 1e-12 ohm of series resistance, which broke dc convergence} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=avdd}
 C {lab_pin.sym} 260 30 0 1 {name=l6 lab=vx}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MPI W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
