@@ -1,11 +1,12 @@
 * supplies, reference, inputs and electrode of a stim_sink bench
-* the including deck sets code, enable_on, anodic_on, anodic_off, cathodic_on, cathodic_off, rload,
-* and dvdd_start, dvdd_on and dvdd_rise for the logic supply
+* the including deck sets code, enable_on, enable_off, anodic_on, anodic_off, cathodic_on, cathodic_off, rload,
+* avdd_start, avdd_on and avdd_rise for the analog supply and dvdd_start, dvdd_on and dvdd_rise for
+* the logic supply; every pwl needs its off time after its on time
 
 .include $ROOT/spice/stim_dac.spice
 .include $ROOT/spice/stim_sink.spice
 
-vavdd avdd 0 {vdd}
+vavdd avdd 0 pwl(0 {avdd_start} {avdd_on} {avdd_start} {avdd_on + avdd_rise} {vdd})
 vdvdd dvdd 0 pwl(0 {dvdd_start} {dvdd_on} {dvdd_start} {dvdd_on + dvdd_rise} {vlogic})
 vavss avss 0 0
 
@@ -42,7 +43,7 @@ rc5 c5 code5 1k
 rc6 c6 code6 1k
 rc7 c7 code7 1k
 rc8 c8 code8 1k
-venable en 0 pwl(0 0 {enable_on} 0 {enable_on + edge} {vlogic})
+venable en 0 pwl(0 0 {enable_on} 0 {enable_on + edge} {vlogic} {enable_off} {vlogic} {enable_off + edge} 0)
 vanodic an 0 pwl(0 0 {anodic_on} 0 {anodic_on + edge} {vlogic} {anodic_off} {vlogic} {anodic_off + edge} 0)
 vcathodic ca 0 pwl(0 0 {cathodic_on} 0 {cathodic_on + edge} {vlogic} {cathodic_off} {vlogic} {cathodic_off + edge} 0)
 renable en enable 1k

@@ -503,3 +503,25 @@ C {lab_pin.sym} 780 1800 0 0 {name=l214 lab=drive_ap}
 C {lab_pin.sym} 820 1830 0 1 {name=l215 lab=out}
 C {lab_pin.sym} 820 1800 0 1 {name=l216 lab=avdd}
 T {ron under 50 ohm, out above 2.5 v} 840 1740 0 0 0.2 0.2 {}
+T {wire estimates} 1400 1100 0 0 0.3 0.3 {}
+C {capa.sym} 1400 1200 0 0 {name=CW0 m=1 value=0.5p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 1170 0 1 {name=l217 lab=ela}
+C {lab_pin.sym} 1400 1230 0 1 {name=l218 lab=avss}
+C {capa.sym} 1500 1200 0 0 {name=CW1 m=1 value=0.5p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1170 0 1 {name=l219 lab=elb}
+C {lab_pin.sym} 1500 1230 0 1 {name=l220 lab=avss}
+C {capa.sym} 1600 1200 0 0 {name=CW2 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1170 0 1 {name=l221 lab=out}
+C {lab_pin.sym} 1600 1230 0 1 {name=l222 lab=avss}
+C {capa.sym} 1700 1200 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1700 1170 0 1 {name=l223 lab=drive_ap}
+C {lab_pin.sym} 1700 1230 0 1 {name=l224 lab=avss}
+C {capa.sym} 1800 1200 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 1170 0 1 {name=l225 lab=drive_an}
+C {lab_pin.sym} 1800 1230 0 1 {name=l226 lab=avss}
+C {capa.sym} 1900 1200 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 1170 0 1 {name=l227 lab=drive_cp}
+C {lab_pin.sym} 1900 1230 0 1 {name=l228 lab=avss}
+C {capa.sym} 2000 1200 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 1170 0 1 {name=l229 lab=drive_cn}
+C {lab_pin.sym} 2000 1230 0 1 {name=l230 lab=avss}

@@ -129,3 +129,13 @@ C {lab_pin.sym} 580 400 0 0 {name=l50 lab=enable_b}
 C {lab_pin.sym} 620 430 0 1 {name=l51 lab=enable_hv}
 C {lab_pin.sym} 620 400 0 1 {name=l52 lab=avdd}
 T {drives every block} 640 340 0 0 0.2 0.2 {}
+T {wire estimates} 1000 600 0 0 0.3 0.3 {}
+C {capa.sym} 1000 700 0 0 {name=CW0 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 670 0 1 {name=l53 lab=enable_hv}
+C {lab_pin.sym} 1000 730 0 1 {name=l54 lab=avss}
+C {capa.sym} 1100 700 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1100 670 0 1 {name=l55 lab=ready}
+C {lab_pin.sym} 1100 730 0 1 {name=l56 lab=avss}
+C {capa.sym} 1200 700 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 670 0 1 {name=l57 lab=ready_b}
+C {lab_pin.sym} 1200 730 0 1 {name=l58 lab=avss}

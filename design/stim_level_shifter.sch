@@ -103,3 +103,38 @@ C {lab_pin.sym} -20 400 0 0 {name=l38 lab=set}
 C {lab_pin.sym} 20 430 0 1 {name=l39 lab=out_b}
 C {lab_pin.sym} 20 400 0 1 {name=l40 lab=avdd}
 T {output buffer} 40 340 0 0 0.2 0.2 {}
+T {keepers, hold the low side without dvdd} 400 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=MNK1 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 370 0 1 {name=l41 lab=set_b}
+C {lab_pin.sym} 580 400 0 0 {name=l42 lab=set}
+C {lab_pin.sym} 620 430 0 1 {name=l43 lab=avss}
+C {lab_pin.sym} 620 400 0 1 {name=l44 lab=avss}
+T {minimum, off before the pair flips} 640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MNK2 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 370 0 1 {name=l45 lab=set}
+C {lab_pin.sym} 780 400 0 0 {name=l46 lab=set_b}
+C {lab_pin.sym} 820 430 0 1 {name=l47 lab=avss}
+C {lab_pin.sym} 820 400 0 1 {name=l48 lab=avss}
+T {minimum, off before the pair flips} 840 340 0 0 0.2 0.2 {}
+T {wire estimates} 1200 400 0 0 0.3 0.3 {}
+C {capa.sym} 1200 500 0 0 {name=CW0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 470 0 1 {name=l49 lab=set}
+C {lab_pin.sym} 1200 530 0 1 {name=l50 lab=avss}
+C {capa.sym} 1300 500 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 470 0 1 {name=l51 lab=set_b}
+C {lab_pin.sym} 1300 530 0 1 {name=l52 lab=avss}
+C {capa.sym} 1400 500 0 0 {name=CW2 m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 470 0 1 {name=l53 lab=out}
+C {lab_pin.sym} 1400 530 0 1 {name=l54 lab=avss}
+C {capa.sym} 1500 500 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 470 0 1 {name=l55 lab=out_b}
+C {lab_pin.sym} 1500 530 0 1 {name=l56 lab=avss}
+C {capa.sym} 1600 500 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 470 0 1 {name=l57 lab=in}
+C {lab_pin.sym} 1600 530 0 1 {name=l58 lab=avss}

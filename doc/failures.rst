@@ -49,3 +49,26 @@ Input inverter leakage
 ----------------------
 
 The 1.8 V input inverter of the level shifter at L = 0.15 drew 53 nA from DVDD per shifter at ff_hot with its input high. Fix: L = 0.5, which leaves a few pA.
+
+Level shifter without DVDD
+--------------------------
+
+With AVDD up and DVDD at 0, AVDD drew 3.69 mA at tt and 1.94 mA at ss_cold (power_sequence bench, ``signoff sim signoff/stim.toml power_sequence --corner tt``). Without DVDD both input pull-downs of a level shifter are off, so the low node of its latch is held by nothing. That node leaked to about 2.3 V, and the output inverter on it conducted in each of the twelve shifters. Fix: a minimum nMOS keeper (W = 0.42, L = 1) from each latch node to AVSS, gated by the other node, so the latch holds both rails without DVDD. A flip still starts when an input pull-down overcomes the pMOS that is on, so the ready replica of stim_enable still flips after the shifters. With DVDD absent, AVDD now draws 7.1 nA at tt, 2.2 nA at ss_cold and 29 nA at ff_hot.
+
+=======  ============================  ===================
+corner   enable shifter flips at DVDD  ready rises at DVDD
+=======  ============================  ===================
+tt       0.97 V                        1.34 V
+ss_cold  1.03 V                        1.31 V
+ff_hot   0.88 V                        1.36 V
+=======  ============================  ===================
+
+Wake-up time
+------------
+
+wakeup.settle_us is 24.7 µs at tt, 29.3 µs at ss_cold and 20.8 µs at ff_hot, against the specification's 10 µs (wakeup bench at each corner). The load current follows the bias lines, which settle about 25 µs after enable at tt. On the way the load current overshoots to 1.36 mA at ff_hot (powerdown bench, awake part). Open: the settling and the overshoot of the bias generator.
+
+Charge of the first phase
+-------------------------
+
+pulse.charge_mismatch_pct is 2.74 % at tt, 4.32 % at ss_cold and 0.96 % at ff_hot, against the stretch goal of 0.1 % (pulse bench at each corner). The anodic phase starts 14 µs after enable, while the bias lines are still settling, and carries 2.9 % (tt), 4.1 % (ss_cold) and 1.4 % (ff_hot) more than 1022 µA. The cathodic phase is within 0.1 %, 0.4 % and 0.4 % of it, which is the settled full-scale error at each corner. The anodic error at ss_cold leaves 0.9 % of margin on pulse.error_pct. Open: this follows the wake-up time.
