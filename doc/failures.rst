@@ -71,4 +71,4 @@ wakeup.settle_us is 24.7 µs at tt, 29.3 µs at ss_cold and 20.8 µs at ff_hot, 
 Charge of the first phase
 -------------------------
 
-pulse.charge_mismatch_pct is 2.74 % at tt, 4.32 % at ss_cold and 0.96 % at ff_hot, against the stretch goal of 0.1 % (pulse bench at each corner). The anodic phase starts 14 µs after enable, while the bias lines are still settling, and carries 2.9 % (tt), 4.1 % (ss_cold) and 1.4 % (ff_hot) more than 1022 µA. The cathodic phase is within 0.1 %, 0.4 % and 0.4 % of it, which is the settled full-scale error at each corner. The anodic error at ss_cold leaves 0.9 % of margin on pulse.error_pct. Open: this follows the wake-up time.
+pulse.charge_mismatch_pct is 2.74 % at tt, 4.32 % at ss_cold and 0.96 % at ff_hot, against the stretch goal of 0.1 % (pulse bench at each corner). The anodic phase starts 14 µs after enable, while the bias lines are still settling, and carries 2.9 % (tt), 4.1 % (ss_cold) and 1.4 % (ff_hot) more than 1022 µA. The cathodic phase is within 0.1 %, 0.4 % and 0.4 % of it, which is the settled full-scale error at each corner. The anodic error at ss_cold leaves 0.9 % of margin on pulse.error_pct. With both phases moved 30 µs later, after the bias lines have settled, the same deck at tt gives 0.0088 % of mismatch (1022.89 and 1022.98 µA), so the balance itself holds. Open: this follows the wake-up time.
