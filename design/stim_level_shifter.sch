@@ -112,7 +112,7 @@ C {lab_pin.sym} 620 370 0 1 {name=l41 lab=set_b}
 C {lab_pin.sym} 580 400 0 0 {name=l42 lab=set}
 C {lab_pin.sym} 620 430 0 1 {name=l43 lab=avss}
 C {lab_pin.sym} 620 400 0 1 {name=l44 lab=avss}
-T {minimum, off before the pair flips} 640 340 0 0 0.2 0.2 {}
+T {minimum, barely slows a flip} 640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MNK2 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,7 @@ C {lab_pin.sym} 820 370 0 1 {name=l45 lab=set}
 C {lab_pin.sym} 780 400 0 0 {name=l46 lab=set_b}
 C {lab_pin.sym} 820 430 0 1 {name=l47 lab=avss}
 C {lab_pin.sym} 820 400 0 1 {name=l48 lab=avss}
-T {minimum, off before the pair flips} 840 340 0 0 0.2 0.2 {}
+T {minimum, barely slows a flip} 840 340 0 0 0.2 0.2 {}
 T {wire estimates} 1200 400 0 0 0.3 0.3 {}
 C {capa.sym} 1200 500 0 0 {name=CW0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 470 0 1 {name=l49 lab=set}
