@@ -6,8 +6,11 @@ stim bias_startup: every bias level and replica drain settles after enable
 .control
 set num_threads=1
 save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vb4) v(xdut.vref)
-+ v(xdut.drain1) v(xdut.drain2) v(xdut.drain3) v(xdut.drain4)
-tran 5n 30u
++ v(xdut.drain1) v(xdut.drain2) v(xdut.drain3) v(xdut.drain4) i(vavdd)
+
+* a 10 ns step ceiling resolves the settling time, and 12 us after enable
+* leave a latched loop at a rail long enough to fail the row
+tran 10n 13u 0 10n
 
 * settled levels must be ordered and every replica drain at vref
 let last = length(time) - 1
@@ -48,5 +51,9 @@ else
   let settle = (time[last] - 1u) * 1e6
 end
 echo "settle_us = $&settle"
+
+* awake supply of stim_dac at the end of the run, for the current budget
+let supply = -i(vavdd)[last] * 1e6
+echo "supply_ua = $&supply"
 .endc
 .end
