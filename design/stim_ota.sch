@@ -11,16 +11,16 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=ibias}
 C {ipin.sym} -600 -320 0 0 {name=p5 lab=inp}
 C {ipin.sym} -600 -300 0 0 {name=p6 lab=inn}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=out}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPB[1:0] W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPB W=4 L=4 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {bias diode, two units at ibias} 40 -70 0 0 0.2 0.2 {}
+T {bias diode, two units in one at ibias} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 0 0 0 {name=MPT[3:0] W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 0 0 0 {name=MPT W=4 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=fold2}
 C {lab_pin.sym} 1320 -30 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=tail}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 0 0 0 {name=MN1[2:0] W=20 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 0 0 0 {name=MN1 W=20 L=2 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=fold1}
 C {lab_pin.sym} 1580 30 0 1 {name=l26 lab=avss}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=avss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 0 0 0 {name=MN2[2:0] W=20 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 0 0 0 {name=MN2 W=20 L=2 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
