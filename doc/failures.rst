@@ -49,3 +49,40 @@ Input inverter leakage
 ----------------------
 
 The 1.8 V input inverter of the level shifter at L = 0.15 drew 53 nA from DVDD per shifter at ff_hot with its input high. Fix: L = 0.5, which leaves a few pA.
+
+Replica loop slewing through its Miller capacitor
+-------------------------------------------------
+
+With the follower-buffered loop, bias_startup printed settle_us = 25.3 at tt (a 30 µs run of the previous stim_bias), against a 5 µs share of the wake-up. On the 13 µs deck of the current bench the same revision prints 12 µs at tt, because the replica drains are still away from VREF at the end of the run. Each amplifier output rose about 2 V from AVSS, and a Miller capacitor is charged by the swing of the amplifier output minus that of drainK, here 1.7 V across 40 pF from the 4.5 µA that the folded cascode can deliver. The 40 to 60 pF on each drainK added to it. With the input pair in weak inversion, that charging time is set by the swing and the loop crossover alone, so a smaller capacitor with more amplifier current gives no gain.
+
+Fix: a pMOS source follower (MSk, 1 µA from the pMOS mirror) is placed between the amplifier output and the gate of the line follower MFk. The amplifier output then sits 0.1 to 0.25 V below VBk (0.67 to 0.95 V over the corners) instead of about 1.2 V above it, and the Miller capacitor swings by about 0.5 V. The replica amplifiers run at 2 µA and the followers at 12 µA. bias_startup then gives 4.01 µs at tt, 4.43 µs at ss_cold and 4.08 µs at ff_hot.
+
+Small Miller capacitor without a drain capacitor
+------------------------------------------------
+
+An AC analysis of one replica loop rebuilt from the leaves with ideal bias currents (tt, Miller capacitor of 2 to 10 pF, no capacitor on drainK) crossed 0 dB at 20 to 60 MHz with no phase margin in every case but loop 1 with no unit gate. The follower pole (MFk into 28 pF of line with 128 gates, 0.7 to 1.2 MHz) sits inside the local loop that the Miller capacitor closes around the follower and the replica, and that local loop crosses over at the replica's gm over the drainK capacitance. Fix: each drainK keeps a MIM capacitor scaled with the replica's gm (20, 30, 45 and 60 pF for levels 1 to 4), which brings the local crossover down to the follower pole.
+
+Drain capacitors at half their value
+------------------------------------
+
+The first replica_loop run of the new loop gave 11.5 to 22 degrees at tt with 128 gates on the line. The drainK capacitors had been drawn for 1 fF/µm², while the kit's MIM capacitor gives 2 fF/µm² (a 100 by 150 µm device is 30 pF), so they held half the intended value. Fix: the sizes were recomputed from a simulation of the device.
+
+Replica amplifier at 1 µA
+-------------------------
+
+In a transient of one loop with ideal sources (tt, 128 gates), an amplifier biased at 1 µA left its output still for 1.2 µs after its input had moved, because its sink and cascode bias gates charge from half the bias current. Fix: 2 µA, which keeps the four amplifiers and followers within the current budget.
+
+Level shift too deep for the amplifier
+--------------------------------------
+
+With MSk at W = 1, L = 4 and 2 µA, the output of Ab1 sat at 0.19 V at ff_hot (operating point of one loop with ideal sources), where the folded cascode's sink and cascode leave saturation, and drain1 was 2.6 mV from VREF. At W = 1, L = 2 and 1 µA it sat at 0.60 V at ff_hot, where the OTA's DC gain is 68.4 dB (open-loop AC of stim_ota at 2 µA), against 70 dB. Fix: W = 2, L = 2 at 1 µA, which puts Ab1's output at 0.67 V at ff_hot with 70.1 dB of gain, and above 0.76 V at tt and ss_cold.
+
+Loop 1 and loop 2 with 128 gates at ff_hot
+------------------------------------------
+
+With a 10 pF Miller capacitor and 25 kΩ in every loop, replica_loop gave 40.3 degrees at ff_hot for loop 1 with 128 gates (drainK capacitor 30 pF) and 38.5 degrees once that capacitor was 20 pF. A 12.8 pF Miller capacitor in every loop gave 56.3 degrees, but bias_startup then took 5.71 µs at ss_cold. Level 1 has the lowest replica gm, so its local loop is the least damped. Fix: 12.8 pF for loop 1, 10 pF for loops 2 to 4 and 20 kΩ in each, which gives at least 51.8 degrees at ff_hot, 60.4 at tt and 65.0 at ss_cold.
+
+VREF decoupling at ss_cold
+--------------------------
+
+With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took 5.39 µs at ss_cold. VREF charges from 2 µA into 150 kΩ and that capacitor, the replica drains follow it, and it was the last node to settle. Fix: 0.8 pF, which gives 4.43 µs at ss_cold.
