@@ -85,4 +85,4 @@ With a 10 pF Miller capacitor and 25 kΩ in every loop, replica_loop gave 40.3 d
 VREF decoupling at ss_cold
 --------------------------
 
-With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took 5.39 µs at ss_cold. VREF charges from 2 µA into 150 kΩ and that capacitor, the replica drains follow it, and it was the last node to settle. Fix: 0.8 pF, which gives 4.43 µs at ss_cold.
+With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took 5.39 µs at ss_cold. VREF charges from 2 µA into 150 kΩ and that capacitor, and the replica drains, and with them the bias levels, follow its tail. Fix: 0.8 pF, which gives 4.43 µs at ss_cold.
