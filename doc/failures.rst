@@ -55,7 +55,7 @@ Replica loop slewing through its Miller capacitor
 
 With the follower-buffered loop, bias_startup printed settle_us = 25.3 at tt (a 30 µs run of the previous stim_bias), against a 5 µs share of the wake-up. On the 13 µs deck of the current bench the same revision prints 12 µs at tt, because the replica drains are still away from VREF at the end of the run. Each amplifier output rose about 2 V from AVSS, and a Miller capacitor is charged by the swing of the amplifier output minus that of drainK, here 1.7 V across 40 pF from the 4.5 µA that the folded cascode can deliver. The 40 to 60 pF on each drainK added to it. With the input pair in weak inversion, that charging time is set by the swing and the loop crossover alone, so a smaller capacitor with more amplifier current gives no gain.
 
-Fix: a pMOS source follower (MSk, 1 µA from the pMOS mirror) is placed between the amplifier output and the gate of the line follower MFk. The amplifier output then sits 0.1 to 0.25 V below VBk (0.67 to 0.95 V over the corners) instead of about 1.2 V above it, and the Miller capacitor swings by about 0.5 V. The replica amplifiers run at 2 µA and the followers at 12 µA. bias_startup then gives 4.01 µs at tt, 4.43 µs at ss_cold and 4.08 µs at ff_hot.
+Fix: a pMOS source follower (MSk, 2 µA from the pMOS mirror) is placed between the amplifier output and the gate of the line follower MFk. The amplifier output then sits 0.1 to 0.25 V below VBk (0.68 to 0.96 V over the corners) instead of about 1.2 V above it, and the Miller capacitor swings by about 0.5 V. The replica amplifiers run at 2 µA and the followers at 12 µA. bias_startup then gives 3.99 µs at tt, 4.35 µs at ss_cold and 4.06 µs at ff_hot.
 
 Small Miller capacitor without a drain capacitor
 ------------------------------------------------
@@ -75,14 +75,19 @@ In a transient of one loop with ideal sources (tt, 128 gates), an amplifier bias
 Level shift too deep for the amplifier
 --------------------------------------
 
-With MSk at W = 1, L = 4 and 2 µA, the output of Ab1 sat at 0.19 V at ff_hot (operating point of one loop with ideal sources), where the folded cascode's sink and cascode leave saturation, and drain1 was 2.6 mV from VREF. At W = 1, L = 2 and 1 µA it sat at 0.60 V at ff_hot, where the OTA's DC gain is 68.4 dB (open-loop AC of stim_ota at 2 µA), against 70 dB. Fix: W = 2, L = 2 at 1 µA, which puts Ab1's output at 0.67 V at ff_hot with 70.1 dB of gain, and above 0.76 V at tt and ss_cold.
+With MSk at W = 1, L = 4 and 2 µA, the output of Ab1 sat at 0.19 V at ff_hot (operating point of one loop with ideal sources), where the folded cascode's sink and cascode leave saturation, and drain1 was 2.6 mV from VREF. At W = 1, L = 2 and 1 µA it sat at 0.60 V at ff_hot, where the OTA's DC gain is 68.4 dB (open-loop AC of stim_ota at 2 µA), against 70 dB. Fix: W = 6, L = 2 at 2 µA (see the next entries), which puts Ab1's output at 0.68 V at ff_hot with 70.2 dB of gain, and above 0.77 V at tt and ss_cold.
 
 Loop 1 and loop 2 with 128 gates at ff_hot
 ------------------------------------------
 
-With a 10 pF Miller capacitor and 25 kΩ in every loop, replica_loop gave 40.3 degrees at ff_hot for loop 1 with 128 gates (drainK capacitor 30 pF) and 38.5 degrees once that capacitor was 20 pF. A 12.8 pF Miller capacitor in every loop gave 56.3 degrees, but bias_startup then took 5.71 µs at ss_cold. Level 1 has the lowest replica gm, so its local loop is the least damped. Fix: 12.8 pF for loop 1, 10 pF for loops 2 to 4 and 20 kΩ in each, which gives at least 51.8 degrees at ff_hot, 60.4 at tt and 65.0 at ss_cold.
+With a 10 pF Miller capacitor and 25 kΩ in every loop, replica_loop gave 40.3 degrees at ff_hot for loop 1 with 128 gates (drainK capacitor 30 pF) and 38.5 degrees once that capacitor was 20 pF. A 12.8 pF Miller capacitor in every loop gave 56.3 degrees, but bias_startup then took 5.71 µs at ss_cold. Level 1 has the lowest replica gm, so its local loop is the least damped. Fix: 12.8 pF for loop 1, 10 pF for loops 2 to 4 and 20 kΩ in each, which gives at least 54.5 degrees at ff_hot, 63.1 at tt and 68.6 at ss_cold in the final design.
 
 VREF decoupling at ss_cold
 --------------------------
 
-With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took 5.39 µs at ss_cold. VREF charges from 2 µA into 150 kΩ and that capacitor, and the replica drains, and with them the bias levels, follow its tail. Fix: 0.8 pF, which gives 4.43 µs at ss_cold.
+With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took 5.39 µs at ss_cold. VREF charges from 2 µA into 150 kΩ and that capacitor, and the replica drains, and with them the bias levels, follow its tail. Fix: 0.8 pF, which gave 4.43 µs at ss_cold.
+
+DC sweep cost of the level shift
+--------------------------------
+
+The pathological dynamic gmin stepping at every DC point of stim_dac grew worse with the new line drivers. A three-point sweep of the code (scratch deck on the bench harness, tt, reltol 1e-5) took 11063 Newton iterations and 3.6 s a point with the level shift biased at 1 µA, against about 530 iterations and 1.3 s a point for the previous stim_bias. The count fell with the bias of the level shift alone, to 5825 iterations at 2 µA and 3901 at 5 µA, while its geometry at equal current made no difference. Fix, partial: 2 µA, with MSk widened to W = 6 to keep the amplifier output at 0.68 V at ff_hot. The sweep still takes 5872 iterations and 2.2 s a point, so a 512-code linearity run is about 1.7 times longer than before. The root cause of the gmin stepping is still open.
