@@ -90,4 +90,4 @@ With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took
 DC sweep cost of the level shift
 --------------------------------
 
-The pathological dynamic gmin stepping at every DC point of stim_dac grew worse with the new line drivers. A three-point sweep of the code (scratch deck on the bench harness, tt, reltol 1e-5) took 11063 Newton iterations and 3.6 s a point with the level shift biased at 1 µA, against about 530 iterations and 1.3 s a point for the previous stim_bias. The count fell with the bias of the level shift alone, to 5825 iterations at 2 µA and 3901 at 5 µA, while its geometry at equal current made no difference. Fix, partial: 2 µA, with MSk widened to W = 6 to keep the amplifier output at 0.68 V at ff_hot. The sweep still takes 5872 iterations and 2.2 s a point, so a 512-code linearity run is about 1.7 times longer than before. The root cause of the gmin stepping is still open.
+The pathological dynamic gmin stepping at every DC point of stim_dac grew worse with the new line drivers. A sweep of the code over three points (scratch deck on the bench harness, tt, reltol 1e-5) took about 3700 Newton iterations and 3.6 s a point with the level shift biased at 1 µA, against about 530 iterations and 1.3 s a point for the previous stim_bias. The count fell with the bias of the level shift alone, to about 1900 iterations a point at 2 µA and 1300 at 5 µA, while its geometry at equal current made no difference. Fix, partial: 2 µA, with MSk widened to W = 6 to keep the amplifier output at 0.68 V at ff_hot. The sweep still takes about 2000 iterations and 2.2 s a point, so a 512-code linearity run is about 1.7 times longer than before. The root cause of the gmin stepping is still open.
