@@ -102,10 +102,23 @@ foreach k 1 2 3 4
       end
       let j = j + 1
     end
+    * gain margin at the first -180 degree crossing
+    let gain_margin = 1e9
+    let j = 1
+    while j lt npoints
+      if (tph[j - 1] gt -180) and (tph[j] le -180) and (gain_margin gt 1e8)
+        let gain_margin = -db(tmag[j])
+      end
+      let j = j + 1
+    end
+
     echo "loop $k, $gates unit gates on vb$k"
     if pm lt 1e8
       echo "pm_deg = $&pm"
       echo "ugf_hz = $&ugf"
+      if gain_margin lt 1e8
+        echo "gain_margin_db = $&gain_margin"
+      end
     else
       echo "loop $k with $gates gates never reaches 0 dB"
     end
