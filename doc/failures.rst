@@ -120,3 +120,8 @@ DC sweep cost of the level shift
 --------------------------------
 
 The pathological dynamic gmin stepping at every DC point of stim_dac grew worse with the new line drivers. A sweep of the code over three points (scratch deck on the bench harness, tt, reltol 1e-5) took about 3700 Newton iterations and 3.6 s a point with the level shift biased at 1 µA, against about 530 iterations and 1.3 s a point for the previous stim_bias. The count fell with the bias of the level shift alone, to about 1900 iterations a point at 2 µA and 1300 at 5 µA, while its geometry at equal current made no difference. Fix, partial: 2 µA, with MSk widened to W = 6 to keep the amplifier output at 0.68 V at ff_hot. The sweep still takes about 2000 iterations and 2.2 s a point, so a 512-code linearity run is about 1.7 times longer than before. The root cause of the gmin stepping is still open.
+
+A1 loop at code 1
+-----------------
+
+With 3 pF from MA's gate to AVSS, cascode_loop gave 34.6 degrees at tt, 35.8 at ss_cold and 34.0 at ff_hot for code 1 (crossover 3.3 MHz), against 45. At code 1 MA carries 2 µA, so its gm over the capacitance of VX puts a pole near the crossover. The earlier figure of 67 to 80 degrees had been taken with the kit's junction diode on VX, whose series resistance of about 1e-12 ohm also spoils the AC solution there. Fix: 12.8 pF (80 by 80 µm MIM), which moves the crossover to 1.3 MHz and gives 60.8, 62.7 and 59.2 degrees (cascode_loop at tt, ss_cold and ff_hot). The whole-macro wake-up grew from 4.4 to 6.1 µs at tt, 5.1 to 6.0 µs at ss_cold and 4.5 to 7.1 µs at ff_hot (wakeup bench).
