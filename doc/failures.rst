@@ -124,4 +124,4 @@ The pathological dynamic gmin stepping at every DC point of stim_dac grew worse 
 A1 loop at code 1
 -----------------
 
-With 3 pF from MA's gate to AVSS, cascode_loop gave 34.6 degrees at tt, 35.8 at ss_cold and 34.0 at ff_hot for code 1 (crossover 3.3 MHz), against 45. At code 1 MA carries 2 µA, so its gm over the capacitance of VX puts a pole near the crossover. The earlier figure of 67 to 80 degrees had been taken with the kit's junction diode on VX, whose series resistance of about 1e-12 ohm also spoils the AC solution there. Fix: 12.8 pF (80 by 80 µm MIM), which moves the crossover to 1.3 MHz and gives 60.8, 62.7 and 59.2 degrees (cascode_loop at tt, ss_cold and ff_hot). The whole-macro wake-up grew from 4.4 to 6.1 µs at tt, 5.1 to 6.0 µs at ss_cold and 4.5 to 7.1 µs at ff_hot (wakeup bench).
+With 3 pF from MA's gate to AVSS, cascode_loop gave 34.6 degrees at tt, 35.8 at ss_cold and 34.0 at ff_hot for code 1 (crossover 3.3 MHz), against 45. At code 1 MA carries 2 µA, so its gm over the capacitance of VX puts a pole near the crossover. The earlier figure of 67 to 80 degrees had been taken with the kit's junction diode on VX, whose series resistance of about 1e-12 ohm also spoils the AC solution there: the same bench on the earlier stim_output, diode and 3 pF, gives 68.3 degrees at code 1 at tt. Fix: 12.8 pF (80 by 80 µm MIM), which moves the crossover to 1.3 MHz and gives 60.8, 62.7 and 59.2 degrees (cascode_loop at tt, ss_cold and ff_hot). The whole-macro wake-up grew from 4.4 to 6.1 µs at tt, 5.1 to 6.0 µs at ss_cold and 4.5 to 7.1 µs at ff_hot (wakeup bench).
