@@ -124,7 +124,7 @@ C {lab_pin.sym} 1780 -300 0 0 {name=l46 lab=vb4}
 C {lab_pin.sym} 1820 -270 0 1 {name=l47 lab=avss}
 C {lab_pin.sym} 1820 -300 0 1 {name=l48 lab=avss}
 T {a series-parallel replica carries about 0.83 of a unit's current in the kit model, so every replica unit sits at the unit's own bias} 600 -450 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MD[31:0] W=20 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MD W=20 L=4 nf=1 mult=32 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2420 -330 0 1 {name=l49 lab=avss}
 C {lab_pin.sym} 2380 -300 0 0 {name=l50 lab=avss}
 C {lab_pin.sym} 2420 -270 0 1 {name=l51 lab=avss}
 C {lab_pin.sym} 2420 -300 0 1 {name=l52 lab=avss}
-T {dummy ring} 2460 -310 0 0 0.2 0.2 {}
+T {dummy ring, 32 units tied off as one device, since a dummy needs no draw of its own} 2460 -310 0 0 0.2 0.2 {}
 C {capa.sym} 2800 -300 0 0 {name=CW0 m=1 value=0.5p footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2800 -330 0 1 {name=l53 lab=vx}
 C {lab_pin.sym} 2800 -270 0 1 {name=l54 lab=avss}
