@@ -36,7 +36,7 @@ def run(folder):
         if " = " in line:
             name, value = line.split(" = ")
             figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    return result.returncode, figures, result.stderr
 
 
 def test_one_high_code_gives_its_step_errors_exactly():
@@ -58,6 +58,18 @@ def test_lsb_comes_from_the_endpoints_not_the_nominal_step():
     assert dnl[299] == pytest.approx(-0.25, abs=1e-9)
 
 
+def test_segment_step_error_moves_the_endpoint_lsb():
+    current = ideal()
+    current[128:] += 0.5 * LSB
+    dnl, inl = linearity.dnl_inl(current)
+    gain = 1 + 0.5 / 511
+    assert dnl[127] == pytest.approx(1.5 / gain - 1, abs=1e-9)
+    assert dnl[0] == pytest.approx(1 / gain - 1, abs=1e-9)
+    assert inl[128] == pytest.approx((0.5 - 0.5 * 128 / 511) / gain, abs=1e-9)
+    assert inl[127] == pytest.approx(-0.5 * 127 / 511 / gain, abs=1e-9)
+    assert linearity.extremes(inl) == pytest.approx((inl[127], inl[128]), abs=1e-12)
+
+
 def test_bow_gives_endpoint_inl_not_best_fit():
     codes = np.arange(512)
     current = ideal() + 1.5 * LSB * np.sin(np.pi * codes / 511)
@@ -76,7 +88,7 @@ def test_extremes_come_from_either_sweep_in_either_order(tmp_path, low_first):
     first, second = (low, high) if low_first else (high, low)
     write(tmp_path, "linearity_low.txt", first)
     write(tmp_path, "linearity_high.txt", second)
-    code, figures = run(tmp_path)
+    code, figures, _ = run(tmp_path)
     assert code == 0
     assert figures["inl_lsb"] == pytest.approx([-0.7, 0.3], abs=1e-3)
     assert figures["dnl_lsb"] == pytest.approx([-0.7, 0.7], abs=1e-3)
@@ -91,19 +103,37 @@ def test_unequal_errors_in_one_sweep_in_both_orders():
         assert linearity.extremes(inl) == pytest.approx((-0.6, 0.2), abs=1e-9)
 
 
+@pytest.mark.parametrize("low_first", [True, False])
+def test_unequal_dnl_extremes_in_either_order(tmp_path, low_first):
+    uneven = ideal()
+    uneven[100] += 0.6 * LSB
+    uneven[101] += 0.3 * LSB
+    clean = ideal()
+    clean[400] -= 0.1 * LSB
+    first, second = (uneven, clean) if low_first else (clean, uneven)
+    write(tmp_path, "linearity_low.txt", first)
+    write(tmp_path, "linearity_high.txt", second)
+    code, figures, _ = run(tmp_path)
+    assert code == 0
+    assert figures["dnl_lsb"] == pytest.approx([-0.3, 0.6], abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx([-0.1, 0.6], abs=1e-3)
+
+
 def test_missing_file_fails(tmp_path):
     write(tmp_path, "linearity_low.txt", ideal())
-    code, figures = run(tmp_path)
+    code, figures, errors = run(tmp_path)
     assert code != 0
     assert not figures
+    assert "linearity_high.txt: No such file" in errors
 
 
 def test_short_sweep_fails(tmp_path):
     write(tmp_path, "linearity_low.txt", ideal()[:511])
     write(tmp_path, "linearity_high.txt", ideal())
-    code, figures = run(tmp_path)
+    code, figures, errors = run(tmp_path)
     assert code != 0
     assert not figures
+    assert "511 codes, expected 512" in errors
 
 
 def test_garbled_line_fails(tmp_path):
@@ -113,9 +143,21 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[40] = " 3.9e+01 nan?"
     path.write_text("\n".join(lines))
-    code, figures = run(tmp_path)
+    code, figures, errors = run(tmp_path)
     assert code != 0
     assert not figures
+    assert "not a number" in errors
+
+
+def test_value_that_is_not_finite_fails(tmp_path):
+    current = ideal()
+    current[77] = np.nan
+    write(tmp_path, "linearity_low.txt", ideal())
+    write(tmp_path, "linearity_high.txt", current)
+    code, figures, errors = run(tmp_path)
+    assert code != 0
+    assert not figures
+    assert "not finite" in errors
 
 
 def test_codes_out_of_order_fail(tmp_path):
@@ -123,7 +165,9 @@ def test_codes_out_of_order_fail(tmp_path):
     codes[[10, 11]] = codes[[11, 10]]
     write(tmp_path, "linearity_low.txt", ideal(), codes)
     write(tmp_path, "linearity_high.txt", ideal())
-    assert run(tmp_path)[0] != 0
+    code, _, errors = run(tmp_path)
+    assert code != 0
+    assert "not 0 to 511 in order" in errors
 
 
 def test_dead_sink_fails():
