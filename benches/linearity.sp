@@ -1,7 +1,11 @@
 stim linearity: 512-code dc sweep at out = 0.6 V and at avdd
 .param code = 511 enable_on = 0 out_level = 0.6
 .include $ROOT/benches/dac_harness.inc
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=200
+
+* every dc point of stim_dac falls back to gmin stepping. The cold newton attempt is skipped and the
+* failed continuation is cut short, which leaves the tolerances of a dc sweep as they are.
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=50 gminfactor=3 noopiter
+.save i(vout) v(out) v(avdd) v(xdut.vx) v(xdut.vref)
 
 .control
 set num_threads=1
@@ -13,13 +17,22 @@ op
 set avdd_level = $&v(avdd)
 echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"
 
+* a failed sweep leaves the previous plot current, so each one is checked before it is written
 dc vcode 0 511 1
 let sink = -i(vout)
-wrdata linearity_low.txt sink
+if length(sink) = 512 and abs(v(out)[0] - 0.6) < 1e-6
+  wrdata linearity_low.txt sink
+else
+  echo "sweep at out 0.6 V did not run"
+end
 
 alter vout dc = $avdd_level
 dc vcode 0 511 1
 let sink = -i(vout)
-wrdata linearity_high.txt sink
+if length(sink) = 512 and abs(v(out)[0] - $avdd_level) < 1e-6
+  wrdata linearity_high.txt sink
+else
+  echo "sweep at out $avdd_level V did not run"
+end
 .endc
 .end

@@ -1,7 +1,9 @@
 stim output_resistance: small-signal resistance at out, codes 64 and 511, out from 0.6 V to avdd
 .param code = 64 enable_on = 0 out_level = 0.6
 .include $ROOT/benches/dac_harness.inc
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=200
+* every dc point of stim_dac falls back to gmin stepping. The cold newton attempt is skipped and the
+* failed continuation is cut short, which leaves the tolerances of a dc sweep as they are.
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=50 gminfactor=3 noopiter
 
 .control
 set num_threads=1
@@ -12,9 +14,18 @@ foreach code 64 511
   alter vcode dc = $code
   foreach level 0.6 1.0 2.0 3.0 4.0 $avdd_level
     alter vout dc = $level
+
+    * the ac plot holds no dc voltages, so the cascode state is checked on an op of its own
+    op
+    set held = 0
+    if abs(v(xdut.vx) - v(xdut.vref)) < 0.01
+      set held = 1
+    end
+    echo "code $code at out $level V: vx $&v(xdut.vx) V, vref $&v(xdut.vref) V, sink $&i(vout) A"
+
+    * a point whose cascode has let go prints 0, which fails the row
     ac lin 1 1 1
-    let rout = 1 / abs(real(i(vout))) / 1e6
-    echo "code $code at out $level V: vx $&v(xdut.vx)"
+    let rout = $held / abs(real(i(vout))) / 1e6
     echo "rout_mohm = $&rout"
   end
 end
