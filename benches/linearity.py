@@ -73,9 +73,9 @@ def main(folder):
               f"dnl worst at code {int(np.argmax(np.abs(dnl))) + 1}, inl worst at code {int(np.argmax(np.abs(inl)))}")
 
     for value in extremes(worst_dnl):
-        print(f"dnl_lsb = {value:.4f}")
+        print(f"dnl_lsb = {value:.6g}")
     for value in extremes(worst_inl):
-        print(f"inl_lsb = {value:.4f}")
+        print(f"inl_lsb = {value:.6g}")
 
 
 if __name__ == "__main__":

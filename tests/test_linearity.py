@@ -119,6 +119,17 @@ def test_unequal_dnl_extremes_in_either_order(tmp_path, low_first):
     assert figures["inl_lsb"] == pytest.approx([-0.1, 0.6], abs=1e-3)
 
 
+def test_small_errors_are_not_rounded_away(tmp_path):
+    current = ideal()
+    current[300] += 3e-5 * LSB
+    write(tmp_path, "linearity_low.txt", current)
+    write(tmp_path, "linearity_high.txt", ideal())
+    code, figures, _ = run(tmp_path)
+    assert code == 0
+    assert figures["dnl_lsb"] == pytest.approx([-3e-5, 3e-5], rel=1e-3)
+    assert figures["inl_lsb"] == pytest.approx([0, 3e-5], rel=1e-3, abs=1e-12)
+
+
 def test_missing_file_fails(tmp_path):
     write(tmp_path, "linearity_low.txt", ideal())
     code, figures, errors = run(tmp_path)
