@@ -49,3 +49,14 @@ Input inverter leakage
 ----------------------
 
 The 1.8 V input inverter of the level shifter at L = 0.15 drew 53 nA from DVDD per shifter at ff_hot with its input high. Fix: L = 0.5, which leaves a few pA.
+
+Gmin stepping at every dc point
+-------------------------------
+
+Every dc sweep point of stim_dac fails to converge from the solution of the previous point, even when the swept source changes nothing, and ngspice then falls back to a cold Newton attempt of up to itl1 iterations and to dynamic gmin stepping from 1e-3 S. At tt this took about 1250 Newton iterations and 2.1 s a point (140 points in 5 minutes of ``signoff sim signoff/stim.toml linearity --corner tt``), which puts the 1025 points of the linearity bench at about 37 minutes a corner against a budget of 12.
+
+The cause is not found. A reduced case built from the IREF input chain of stim_bias (the stacked nMOS diode, the ten W = 8 µm output units and their ten cascodes, the enable switch and the stacked pMOS diodes, each unit a kit device of its own) fails at every point in the same way. It still fails with reltol = 1e-2, abstol = 1e-6 and vntol = 1e-3, with itl2 = 5000, with bypass on or off, with other pivtol, pivrel and gminfactor values and with the junction parameters of the pMOS devices or of the input diodes removed, so the continuation is a Newton limit cycle rather than a tolerance problem. It disappears when the junction parameters are removed from the ten output unit drains alone or from the ten cascode sources alone, which are the two junction sets on the node between them, while halving or doubling those areas or removing only the area or only the perimeter changes nothing. It also disappears when a single rough ``.nodeset`` lets the first point of the sweep converge without gmin stepping. The full stim_dac is not cured that way, because a first point reached from nodesets of every node (6 iterations) is still followed by gmin stepping at the next codes.
+
+Fix: the linearity bench skips the cold attempt (``noopiter``), gives up the failed continuation after 25 iterations (``itl2 = 25``) and steps gmin by a factor of 3 (``gminfactor = 3``). A point then takes about 280 iterations at tt, 320 at ss_cold and 250 at ff_hot. The tolerances stay at reltol = 1e-5, abstol = 1e-12, vntol = 1e-7 and gmin = 1e-15, and codes 60 to 70 gave the same sink current within 0.1 pA as with the original options at tt, and the same with itl2 = 50 and 25 at ss_cold and ff_hot. The 32 array dummies are now one kit device with mult = 32, which removes 31 of the 676 MOSFETs. The convergence of stim_bias itself is still open.
+
+The short itl2 is not safe everywhere. In mismatch sample 14 of carry_mismatch and segment_mismatch (tt) the cold solution at code 0 with OUT at AVDD, where the cascode loop is open, failed dynamic gmin stepping, true gmin stepping and source stepping. ngspice then took the state after its default 10 µs transient as the operating point, with 25 µA at code 0 and a full scale 2.4 % below the one at OUT = 0.6 V, and printed a carry DNL of 0.31 LSB where the sample has 0.28 LSB. Fix: every stim_dac dc bench deselects that fallback (``optran 0 1 1 0 0 0``), so a point that no homotopy solves fails its row, and the mismatch and output resistance benches keep itl2 = 200, which solves that point.
