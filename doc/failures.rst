@@ -73,13 +73,13 @@ ff_hot   0.88 V                        1.36 V
 Wake-up time
 ------------
 
-wakeup.settle_us is 24.7 µs at tt, 29.3 µs at ss_cold and 20.8 µs at ff_hot, against the specification's 10 µs (wakeup bench at each corner). The load current follows the bias lines, which settle about 25 µs after enable at tt. On the way the load current overshoots to 1.36 mA at ff_hot (powerdown bench, awake part). Open: the settling and the overshoot of the bias generator.
+wakeup.settle_us is 24.7 µs at tt, 29.3 µs at ss_cold and 20.8 µs at ff_hot, against the specification's 10 µs (wakeup bench at each corner). The load current follows the bias lines, which settle about 25 µs after enable at tt. On the way the load current overshoots to 1.36 mA at ff_hot (powerdown bench, awake part). Fix: the replica loops of stim_bias were rebuilt (see the entries on the replica loop below), and the wakeup bench now gives 6.06 µs at tt, 5.67 µs at ss_cold and 7.06 µs at ff_hot.
 
 Charge of the first phase
 -------------------------
 
-pulse.charge_mismatch_pct is 2.74 % at tt, 4.32 % at ss_cold and 0.96 % at ff_hot, against the stretch goal of 0.1 % (pulse bench at each corner). The anodic phase starts 14 µs after enable, while the bias lines are still settling, and carries 2.9 % (tt), 4.1 % (ss_cold) and 1.4 % (ff_hot) more than 1022 µA. The cathodic phase is within 0.1 %, 0.4 % and 0.4 % of it, which is the settled full-scale error at each corner. The anodic error at ss_cold leaves 0.9 % of margin on pulse.error_pct. With both phases moved 30 µs later, after the bias lines have settled, the same deck at tt gives 0.0088 % of mismatch (1022.89 and 1022.98 µA), so the balance itself holds. Open: this follows the wake-up time.
-=======
+pulse.charge_mismatch_pct is 2.74 % at tt, 4.32 % at ss_cold and 0.96 % at ff_hot, against the stretch goal of 0.1 % (pulse bench at each corner). The anodic phase starts 14 µs after enable, while the bias lines are still settling, and carries 2.9 % (tt), 4.1 % (ss_cold) and 1.4 % (ff_hot) more than 1022 µA. The cathodic phase is within 0.1 %, 0.4 % and 0.4 % of it, which is the settled full-scale error at each corner. The anodic error at ss_cold leaves 0.9 % of margin on pulse.error_pct. With both phases moved 30 µs later, after the bias lines have settled, the same deck at tt gives 0.0088 % of mismatch (1022.89 and 1022.98 µA), so the balance itself holds. Fix: it followed the wake-up time. With the rebuilt bias generator the pulse bench at tt gives 0.016 % of mismatch and errors of 0.26 and 0.27 %.
+
 Replica loop slewing through its Miller capacitor
 -------------------------------------------------
 
@@ -120,13 +120,13 @@ With the final loops and the 3.2 pF VREF decoupling capacitor, bias_startup took
 DC sweep cost of the level shift
 --------------------------------
 
-The pathological dynamic gmin stepping at every DC point of stim_dac grew worse with the new line drivers. A sweep of the code over three points (scratch deck on the bench harness, tt, reltol 1e-5) took about 3700 Newton iterations and 3.6 s a point with the level shift biased at 1 µA, against about 530 iterations and 1.3 s a point for the previous stim_bias. The count fell with the bias of the level shift alone, to about 1900 iterations a point at 2 µA and 1300 at 5 µA, while its geometry at equal current made no difference. Fix, partial: 2 µA, with MSk widened to W = 6 to keep the amplifier output at 0.68 V at ff_hot. The sweep still takes about 2000 iterations and 2.2 s a point, so a 512-code linearity run is about 1.7 times longer than before. The root cause of the gmin stepping is still open.
+The pathological dynamic gmin stepping at every DC point of stim_dac grew worse with the new line drivers. A sweep of the code over three points (scratch deck on the bench harness, tt, reltol 1e-5) took about 3700 Newton iterations and 3.6 s a point with the level shift biased at 1 µA, against about 530 iterations and 1.3 s a point for the previous stim_bias. The count fell with the bias of the level shift alone, to about 1900 iterations a point at 2 µA and 1300 at 5 µA, while its geometry at equal current made no difference. At 2 µA, with MSk widened to W = 6 to keep the amplifier output at 0.68 V at ff_hot, the sweep still took about 2000 iterations and 2.2 s a point, which put a 512-code linearity run at about 37 minutes a corner. Fix: 5 µA (MPSk W = 2.5, L = 5) with MSk at W = 15, which keeps the amplifier output at 0.69 V at ff_hot (op of the bias_startup deck). With the options of the linearity bench a point then takes 0.75 s at tt, against 1.3 s at 2 µA (scratch sweep over ten codes). bias_startup becomes 4.81, 4.91 and 5.53 µs and the smallest replica_loop margin 63.7, 69.4 and 55.6 degrees at tt, ss_cold and ff_hot. The root cause of the gmin stepping is still open.
 
 A1 loop at code 1
 -----------------
 
 With 3 pF from MA's gate to AVSS, cascode_loop gave 34.6 degrees at tt, 35.8 at ss_cold and 34.0 at ff_hot for code 1 (crossover 3.3 MHz), against 45. At code 1 MA carries 2 µA, so its gm over the capacitance of VX puts a pole near the crossover. The earlier figure of 67 to 80 degrees had been taken with the kit's junction diode on VX, whose series resistance of about 1e-12 ohm also spoils the AC solution there: the same bench on the earlier stim_output, diode and 3 pF, gives 68.3 degrees at code 1 at tt. Fix: 12.8 pF (80 by 80 µm MIM), which moves the crossover to 1.3 MHz and gives 60.8, 62.7 and 59.2 degrees (cascode_loop at tt, ss_cold and ff_hot). The whole-macro wake-up grew from 4.4 to 6.1 µs at tt, 5.1 to 6.0 µs at ss_cold and 4.5 to 7.1 µs at ff_hot (wakeup bench).
-=======
+
 Gmin stepping at every dc point
 -------------------------------
 
