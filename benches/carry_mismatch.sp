@@ -4,7 +4,7 @@ stim carry_mismatch: dnl at the major carries of each segment
 
 * every dc point of stim_dac falls back to gmin stepping, whose steps can need up to itl2 iterations
 * at a code whose cascode loop is open. The cold newton attempt is skipped.
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=200 noopiter
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=500 itl2=200 noopiter
 .save i(vout) v(code) v(avdd) v(xdut.vx) v(xdut.vref)
 
 .control

@@ -4,7 +4,7 @@ stim linearity: 512-code dc sweep at out = 0.6 V and at avdd
 
 * every dc point of stim_dac falls back to gmin stepping. The cold newton attempt is skipped and the
 * failed continuation is cut short, which leaves the tolerances of a dc sweep as they are.
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=25 gminfactor=3 noopiter
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=500 itl2=25 gminfactor=3 noopiter
 .save i(vout) v(out) v(avdd) v(xdut.vx) v(xdut.vref)
 
 .control

@@ -3,7 +3,7 @@ stim output_resistance: small-signal resistance at out, codes 64 and 511, out fr
 .include $ROOT/benches/dac_harness.inc
 * every dc point of stim_dac falls back to gmin stepping, whose steps can need up to itl2 iterations
 * at a code whose cascode loop is open. The cold newton attempt is skipped.
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-15 itl1=500 itl2=200 noopiter
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=500 itl2=200 noopiter
 
 .control
 set num_threads=1

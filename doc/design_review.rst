@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Impact ionization in MA at code 511 and OUT at AVDD puts several percent of the drain current into the body. With the body on AVSS that current bypasses VX and the loop, and the output resistance falls to tens of kilohms.
      - fatal
      - MA sits in an isolated p-well with its body on VX, so the substrate current returns into VX. stim_output has an avdd port for the deep n-well.
-     - Row output_resistance at every corner, OUT from 0.6 V to AVDD. The comparison with the body on AVSS is the make target ``rout-body-avss``, outside CI.
+     - Row output_resistance at every corner, OUT from 0.6 V to AVDD. The comparison with the body on AVSS is the make target ``rout-body-avss``, outside CI, recorded in the README.
    * - R2
      - A single-unit replica passes its mismatch to all 127 units of its level, which puts the median die above 2 LSB of endpoint INL.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - A replica amplifier with swapped inputs latches VBk at a rail within a microsecond, which a plain "within 0.5 mV of final" settling test passes.
      - serious
      - bias_startup prints the run length instead of the settling time unless every drainK ends within 10 mV of VREF and VB1 < VB2 < VB3 < VB4.
-     - Planted fault ``replica_inputs_swapped``, which row bias_startup must catch.
+     - Planted fault ``replica_inputs_swapped``, which row bias_startup catches at every corner: with the line drivers of stim_bias, drain4 runs to about 3 V instead of VREF, so the drain check fails (``signoff sim`` on a patched copy).
    * - R5
      - Benches drove the _hv inputs of stim_dac from the 1.8 V supply, so at ss_cold the gate switches never close and the rows measure nothing.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - ss, -10 C, AVDD up, DVDD at 0, with the enable and phase shifters latched high. DVDD rises slowly. A detector that lets go near 1 V releases enable_hv while the shifters' 5 V pull-downs cannot yet overpower the latched pMOS, so up to 1 mA of DC flows through the electrode.
      - serious
      - DVDD-valid comes from a deliberately weaker replica shifter, which flips only after the real shifters can.
-     - power_sequence starts with every shifter latched in its wrong state and ramps DVDD over 200 us.
+     - Rows power_sequence_electrode and power_sequence_supply at every corner. The bench starts every level shifter latched in the state that drives the electrode, ramps AVDD over 1 ms with DVDD at 0, then ramps DVDD over 1 ms with every input low. The enable shifter flips at 0.88 to 1.03 V of DVDD and the ready replica at 1.31 to 1.36 V.
    * - C2
      - The rows for DNL, INL and output resistance ask for the extracted array, but they stand in a configuration of kind models and pass on the schematic. Metal resistance in the units' AVSS path but not the replicas' would leave about 2 LSB of endpoint INL unseen.
      - serious

@@ -137,3 +137,8 @@ The cause is not found. A reduced case built from the IREF input chain of stim_b
 Fix: the linearity bench skips the cold attempt (``noopiter``), gives up the failed continuation after 25 iterations (``itl2 = 25``) and steps gmin by a factor of 3 (``gminfactor = 3``). A point then takes about 280 iterations at tt, 320 at ss_cold and 250 at ff_hot. The tolerances stay at reltol = 1e-5, abstol = 1e-12, vntol = 1e-7 and gmin = 1e-15, and codes 60 to 70 gave the same sink current within 0.1 pA as with the original options at tt, and the same with itl2 = 50 and 25 at ss_cold and ff_hot. The 32 array dummies are now one kit device with mult = 32, which removes 31 of the 676 MOSFETs. The convergence of stim_bias itself is still open.
 
 The short itl2 is not safe everywhere. In mismatch sample 14 of carry_mismatch and segment_mismatch (tt) the cold solution at code 0 with OUT at AVDD, where the cascode loop is open, failed dynamic gmin stepping, true gmin stepping and source stepping. ngspice then took the state after its default 10 µs transient as the operating point, with 25 µA at code 0 and a full scale 2.4 % below the one at OUT = 0.6 V, and printed a carry DNL of 0.31 LSB where the sample has 0.28 LSB. Fix: every stim_dac dc bench deselects that fallback (``optran 0 1 1 0 0 0``), so a point that no homotopy solves fails its row, and the mismatch and output resistance benches keep itl2 = 200, which solves that point. With these settings sample 14 gives 0.278 LSB at both OUT levels, but the same cold solution fails in sample 12 (``signoff sim signoff/stim.toml carry_mismatch --corner tt --samples 20 -j 1``), so the carry row stays unmeasured in one sample of 20. Sample 12 solved at both levels with itl2 = 25, with the same full scale at both. The cold solution at code 0 with OUT at AVDD is still open.
+
+Cold solutions in mismatch samples
+----------------------------------
+
+With the rebuilt bias generator, mismatch samples 6 and 9 of carry_mismatch and segment_mismatch (tt, ``--samples 20``) failed every homotopy at a cold solution, so two of twenty runs gave no value. The benches held gmin at 1e-15, below ngspice's default. Fix: gmin = 1e-12, which solves both samples (the same decks run by hand) and moves their carry DNL by less than 3e-6 LSB. reltol, abstol and vntol are unchanged.
