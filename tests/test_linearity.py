@@ -79,16 +79,21 @@ def test_bow_gives_endpoint_inl_not_best_fit():
     assert inl[511] == pytest.approx(0.0, abs=1e-9)
 
 
+def run_pair(folder, one, other, one_low):
+    low, high = (one, other) if one_low else (other, one)
+    write(folder, "linearity_low.txt", low)
+    write(folder, "linearity_high.txt", high)
+    code, figures, _ = run(folder)
+    return code, figures
+
+
 @pytest.mark.parametrize("low_first", [True, False])
 def test_extremes_come_from_either_sweep_in_either_order(tmp_path, low_first):
     high = ideal()
     high[100] += 0.3 * LSB
     low = ideal()
     low[300] -= 0.7 * LSB
-    first, second = (low, high) if low_first else (high, low)
-    write(tmp_path, "linearity_low.txt", first)
-    write(tmp_path, "linearity_high.txt", second)
-    code, figures, _ = run(tmp_path)
+    code, figures = run_pair(tmp_path, low, high, low_first)
     assert code == 0
     assert figures["inl_lsb"] == pytest.approx([-0.7, 0.3], abs=1e-3)
     assert figures["dnl_lsb"] == pytest.approx([-0.7, 0.7], abs=1e-3)
@@ -110,10 +115,7 @@ def test_unequal_dnl_extremes_in_either_order(tmp_path, low_first):
     uneven[101] += 0.3 * LSB
     clean = ideal()
     clean[400] -= 0.1 * LSB
-    first, second = (uneven, clean) if low_first else (clean, uneven)
-    write(tmp_path, "linearity_low.txt", first)
-    write(tmp_path, "linearity_high.txt", second)
-    code, figures, _ = run(tmp_path)
+    code, figures = run_pair(tmp_path, uneven, clean, low_first)
     assert code == 0
     assert figures["dnl_lsb"] == pytest.approx([-0.3, 0.6], abs=1e-3)
     assert figures["inl_lsb"] == pytest.approx([-0.1, 0.6], abs=1e-3)

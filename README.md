@@ -18,7 +18,29 @@ The sink is a switchable multi-bias active-cascode DAC, after the current source
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists of this revision (no layout is drawn yet), simulated in ngspice by `signoff sim signoff/stim.toml BENCH --corner C`, with `--samples 20` for the two mismatch rows. Each is the worst over the bench's cases at that corner. The limits are the specification's, locked in signoff/stim.limits.toml.
+
+| row | bench | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| dnl | linearity | within ±0.8 LSB | 3.6e-5 LSB | LIN_SS_DNL | LIN_FF_DNL |
+| inl (endpoint) | linearity | within ±2 LSB | −0.0054 LSB | LIN_SS_INL | LIN_FF_INL |
+| dnl_carry_mismatch, 20 samples | carry_mismatch | at least −0.9 LSB | −0.286 LSB | | |
+| output_resistance | output_resistance | at least 50 MΩ | 3184 MΩ | 6325 MΩ | 725 MΩ |
+| wakeup | wakeup | at most 10 µs | 6.06 µs | 5.67 µs | 7.06 µs |
+| quiescent | quiescent | at most 300 µA | 272 µA | | |
+| powerdown | powerdown | at most 1 µA | | | 0.037 µA |
+| function_typical, function | pulse | error at most 5 % | 0.27 % | 0.51 % | 0.72 % |
+| cascode_stability | cascode_loop | at least 45° | 60.8° | 62.7° | 59.2° |
+| replica_stability | replica_loop | at least 45° | 63.7° | 69.4° | 55.6° |
+| bias_startup | bias_startup | at most 10 µs | 4.81 µs | 4.91 µs | 5.53 µs |
+| power_sequence_electrode | power_sequence | at most 1 µA | 9.8e-6 µA | 4.6e-7 µA | 8.2e-7 µA |
+| power_sequence_supply | power_sequence | at most 1 µA | 0.0017 µA | 0.0010 µA | 0.035 µA |
+| dnl_segment_mismatch (stretch), 20 samples | segment_mismatch | at least −0.9 LSB | −0.038 LSB | | |
+| charge_balance (stretch) | pulse | at most 0.1 % | 0.016 % | 0.083 % | 0.011 % |
+
+Without mismatch the array is exactly binary, so DNL and INL show only the finite output resistance. The spread under mismatch is in the carry and segment rows. The rows dnl, inl and output_resistance ask for the extracted array and stay open until the drawn array has been simulated. With MA's body on AVSS instead of VX (`make rout-body-avss`, the comparison for the isolated p-well) the output resistance falls to ROUT_AVSS_TT at tt, ROUT_AVSS_SS at ss_cold and ROUT_AVSS_FF at ff_hot.
+
+Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the drawn array, the planted faults that come with those parts, and the datasheet.
 
 ## Cells
 
