@@ -22,8 +22,8 @@ Every figure below comes from the schematic netlists of this revision (no layout
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dnl | linearity | within ±0.8 LSB | 3.6e-5 LSB | LIN_SS_DNL | LIN_FF_DNL |
-| inl (endpoint) | linearity | within ±2 LSB | −0.0054 LSB | LIN_SS_INL | LIN_FF_INL |
+| dnl | linearity | within ±0.8 LSB | 3.6e-5 LSB | 1.4e-5 LSB | 5.4e-4 LSB |
+| inl (endpoint) | linearity | within ±2 LSB | −0.0054 LSB | −0.00085 LSB | −0.052 LSB |
 | dnl_carry_mismatch, 20 samples | carry_mismatch | at least −0.9 LSB | −0.286 LSB | | |
 | output_resistance | output_resistance | at least 50 MΩ | 3184 MΩ | 6325 MΩ | 725 MΩ |
 | wakeup | wakeup | at most 10 µs | 6.06 µs | 5.67 µs | 7.06 µs |
@@ -38,7 +38,7 @@ Every figure below comes from the schematic netlists of this revision (no layout
 | dnl_segment_mismatch (stretch), 20 samples | segment_mismatch | at least −0.9 LSB | −0.038 LSB | | |
 | charge_balance (stretch) | pulse | at most 0.1 % | 0.016 % | 0.083 % | 0.011 % |
 
-Without mismatch the array is exactly binary, so DNL and INL show only the finite output resistance. The spread under mismatch is in the carry and segment rows. The rows dnl, inl and output_resistance ask for the extracted array and stay open until the drawn array has been simulated. With MA's body on AVSS instead of VX (`make rout-body-avss`, the comparison for the isolated p-well) the output resistance falls to ROUT_AVSS_TT at tt, ROUT_AVSS_SS at ss_cold and ROUT_AVSS_FF at ff_hot.
+Without mismatch the array is exactly binary, so DNL and INL show only the finite output resistance. The spread under mismatch is in the carry and segment rows. The rows dnl, inl and output_resistance ask for the extracted array and stay open until the drawn array has been simulated. With MA's body on AVSS instead of VX (`make rout-body-avss`, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
 Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the drawn array, the planted faults that come with those parts, and the datasheet.
 
