@@ -18,14 +18,14 @@ The sink is a switchable multi-bias active-cascode DAC, after the current source
 
 ## Results
 
-Every figure below comes from the schematic netlists of this revision (no layout is drawn yet), simulated in ngspice by `signoff sim signoff/stim.toml BENCH --corner C`, with `--samples 20` for the two mismatch rows. Each is the worst over the bench's cases at that corner. The limits are the specification's, locked in signoff/stim.limits.toml.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice by `signoff run signoff/stim.toml` as `.ci/run` calls it on a fresh clone, 20 fixed-seed mismatch samples for the two mismatch rows. The whole run took 18 minutes on 8 cores and ended SIGNOFF OPEN. Each figure is the worst over the bench's cases at that corner. The limits are the specification's, locked in signoff/stim.limits.toml.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dnl | linearity | within ±0.8 LSB | 3.6e-5 LSB | 1.4e-5 LSB | 5.4e-4 LSB |
+| dnl | linearity | within ±0.8 LSB | 4.3e-5 LSB | 1.4e-5 LSB | 5.4e-4 LSB |
 | inl (endpoint) | linearity | within ±2 LSB | −0.0054 LSB | −0.00085 LSB | −0.052 LSB |
 | dnl_carry_mismatch, 20 samples | carry_mismatch | at least −0.9 LSB | −0.286 LSB | | |
-| output_resistance | output_resistance | at least 50 MΩ | 3184 MΩ | 6325 MΩ | 725 MΩ |
+| output_resistance | output_resistance | at least 50 MΩ | 3179 MΩ | 6312 MΩ | 724 MΩ |
 | wakeup | wakeup | at most 10 µs | 6.06 µs | 5.67 µs | 7.06 µs |
 | quiescent | quiescent | at most 300 µA | 272 µA | | |
 | powerdown | powerdown | at most 1 µA | | | 0.037 µA |
