@@ -75,6 +75,8 @@ alter vinj_c511hi acmag=0
 alter iinj_c511hi acmag=1
 ac dec 20 1 1g
 
+* each case prints a margin, 0 where no crossing or phase was found, which fails the row
+
 * c1lo
 let ti = (1 + i(vinj_c1lo)) / i(vinj_c1lo)
 let tv = {$voltage_run}.tv_c1lo
@@ -82,16 +84,17 @@ let tl = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tl)
 let tph = 180 / pi * cph(tl)
 let ugf_c1lo = -1
+let pm_c1lo = 0
 meas ac ugf_c1lo when tmag=1 fall=1
 if ugf_c1lo > 0
   let ph_c1lo = 1e9
   meas ac ph_c1lo find tph at=ugf_c1lo
   if ph_c1lo < 1e8
     let pm_c1lo = 180 + ph_c1lo
-    echo "pm_deg = $&pm_c1lo"
     echo "ugf_hz = $&ugf_c1lo"
   end
 end
+echo "pm_deg = $&pm_c1lo"
 
 * c1hi
 let ti = (1 + i(vinj_c1hi)) / i(vinj_c1hi)
@@ -100,16 +103,17 @@ let tl = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tl)
 let tph = 180 / pi * cph(tl)
 let ugf_c1hi = -1
+let pm_c1hi = 0
 meas ac ugf_c1hi when tmag=1 fall=1
 if ugf_c1hi > 0
   let ph_c1hi = 1e9
   meas ac ph_c1hi find tph at=ugf_c1hi
   if ph_c1hi < 1e8
     let pm_c1hi = 180 + ph_c1hi
-    echo "pm_deg = $&pm_c1hi"
     echo "ugf_hz = $&ugf_c1hi"
   end
 end
+echo "pm_deg = $&pm_c1hi"
 
 * c511lo
 let ti = (1 + i(vinj_c511lo)) / i(vinj_c511lo)
@@ -118,16 +122,17 @@ let tl = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tl)
 let tph = 180 / pi * cph(tl)
 let ugf_c511lo = -1
+let pm_c511lo = 0
 meas ac ugf_c511lo when tmag=1 fall=1
 if ugf_c511lo > 0
   let ph_c511lo = 1e9
   meas ac ph_c511lo find tph at=ugf_c511lo
   if ph_c511lo < 1e8
     let pm_c511lo = 180 + ph_c511lo
-    echo "pm_deg = $&pm_c511lo"
     echo "ugf_hz = $&ugf_c511lo"
   end
 end
+echo "pm_deg = $&pm_c511lo"
 
 * c511hi
 let ti = (1 + i(vinj_c511hi)) / i(vinj_c511hi)
@@ -136,16 +141,17 @@ let tl = (tv * ti - 1) / (tv + ti + 2)
 let tmag = mag(tl)
 let tph = 180 / pi * cph(tl)
 let ugf_c511hi = -1
+let pm_c511hi = 0
 meas ac ugf_c511hi when tmag=1 fall=1
 if ugf_c511hi > 0
   let ph_c511hi = 1e9
   meas ac ph_c511hi find tph at=ugf_c511hi
   if ph_c511hi < 1e8
     let pm_c511hi = 180 + ph_c511hi
-    echo "pm_deg = $&pm_c511hi"
     echo "ugf_hz = $&ugf_c511hi"
   end
 end
+echo "pm_deg = $&pm_c511hi"
 
 .endc
 .end

@@ -120,7 +120,9 @@ foreach k 1 2 3 4
         echo "gain_margin_db = $&gain_margin"
       end
     else
-      echo "loop $k with $gates gates never reaches 0 dB"
+      * no crossing means a broken loop or probe, so the case prints a margin that fails
+      echo "loop $k with $gates gates never crosses 0 dB between 1 kHz and 1 GHz"
+      echo "pm_deg = 0"
     end
   end
 
