@@ -53,7 +53,7 @@ The 1.8 V input inverter of the level shifter at L = 0.15 drew 53 nA from DVDD p
 P-well junction diode of MA
 ---------------------------
 
-With MA's p-well junction drawn as the kit's diode (diode_pw2nd_05v5, anode on VX, cathode on AVDD), stim_dac sank 17 µA at code 0 with every unit off (op at tt), and the current changed to 14.7 µA when zero-volt probes were added around MA. The probes showed 14.7 µA entering MA's drain and 40 pA leaving its source and body, so the solution broke KCL. The kit's diode models carry a series resistance of about 1e-12 ohm, whose conductance makes the node VX ill-conditioned, and the parasitic pw2dn model behaves the same. Fix: the junction is drawn as its capacitance (0.15 pF from VX to AVDD at 4.7 V of reverse bias), and its leakage of a few pA is left out. The offset is gone (40 pA at code 0, 1.998 µA a step at codes 0 to 20, tt).
+With MA's p-well junction drawn as the kit's diode (diode_pw2nd_05v5, anode on VX, cathode on AVDD), stim_dac sank 17 µA at code 0 with every unit off (op of a scratch deck on the stim_dac bench harness, schematic, tt), and the current changed to 14.7 µA when zero-volt probes were added around MA. The probes showed 14.7 µA entering MA's drain and 40 pA leaving its source and body, so the solution broke KCL. The kit's diode models carry a series resistance of about 1e-12 ohm, whose conductance makes the node VX ill-conditioned, and the parasitic pw2dn model behaves the same. Fix: the junction is drawn as its capacitance (0.15 pF from VX to AVDD at 4.7 V of reverse bias), and its leakage of a few pA is left out. The offset is gone (40 pA at code 0 and 1.998 µA a step over codes 0 to 20, dc sweep of the same scratch deck, tt).
 
 Level shifter without DVDD
 --------------------------
