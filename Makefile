@@ -5,7 +5,7 @@ PYTHON ?= python3
 LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlist pulse test rout-body-avss clean
+.PHONY: all netlist pulse test rout-body-avss crossings clean
 
 all: pulse
 
@@ -29,6 +29,12 @@ rout-body-avss: netlist build/variants/stim_output_body_avss.spice
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim tests/cases/rout_body_avss.toml output_resistance --corner $$corner; \
 	done; true
+
+# one short bench a block at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := replica_loop cascode_loop bias_startup power_sequence powerdown pulse
+
+crossings: netlist
+	signoff sim tests/cases/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/signoff/crossings
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch

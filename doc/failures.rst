@@ -130,13 +130,17 @@ With 3 pF from MA's gate to AVSS, cascode_loop gave 34.6 degrees at tt, 35.8 at 
 Gmin stepping at every dc point
 -------------------------------
 
-Every dc sweep point of stim_dac fails to converge from the solution of the previous point, even when the swept source changes nothing, and ngspice then falls back to a cold Newton attempt of up to itl1 iterations and to dynamic gmin stepping from 1e-3 S. At tt this took about 1250 Newton iterations and 2.1 s a point (140 points in 5 minutes of ``signoff sim signoff/stim.toml linearity --corner tt``), which puts the 1025 points of the linearity bench at about 37 minutes a corner against a budget of 12.
+Every dc point of stim_dac ends in dynamic gmin stepping. At tt a point took about 1250 Newton iterations and 2.1 s with ngspice's default options (140 points in 5 minutes of ``signoff sim signoff/stim.toml linearity --corner tt``), which put the 1025 points of the linearity bench at about 37 minutes a corner against a budget of 12.
 
-The cause is not found. A reduced case built from the IREF input chain of stim_bias (the stacked nMOS diode, the ten W = 8 µm output units and their ten cascodes, the enable switch and the stacked pMOS diodes, each unit a kit device of its own) fails at every point in the same way. It still fails with reltol = 1e-2, abstol = 1e-6 and vntol = 1e-3, with itl2 = 5000, with bypass on or off, with other pivtol, pivrel and gminfactor values and with the junction parameters of the pMOS devices or of the input diodes removed, so the continuation is a Newton limit cycle rather than a tolerance problem. It disappears when the junction parameters are removed from the ten output unit drains alone or from the ten cascode sources alone, which are the two junction sets on the node between them, while halving or doubling those areas or removing only the area or only the perimeter changes nothing. It also disappears when a single rough ``.nodeset`` lets the first point of the sweep converge without gmin stepping. The full stim_dac is not cured that way, because a first point reached from nodesets of every node (6 iterations) is still followed by gmin stepping at the next codes.
+The first account of this failure blamed a continuation from the previous sweep point, and trials with itl2, with looser tolerances and with nodesets were read as attempts to mend that continuation. signoff runs ngspice in HSPICE compatibility mode, in which a dc sweep solves every point as a cold operating point and never continues from the previous one, so no continuation ran in any of those trials. Their figures are void as evidence about a continuation. Where itl2 moved the cost, it did so because dynamic gmin stepping takes itl2 as the iteration limit of each of its steps (codes 60 to 64 at tt: 5096 iterations with itl2 = 25 and 10849 with itl2 = 10, gminfactor 3, scratch deck on the bench harness).
 
-Fix: the linearity bench skips the cold attempt (``noopiter``), gives up the failed continuation after 25 iterations (``itl2 = 25``) and steps gmin by a factor of 3 (``gminfactor = 3``). A point then takes about 280 iterations at tt, 320 at ss_cold and 250 at ff_hot. The tolerances stay at reltol = 1e-5, abstol = 1e-12, vntol = 1e-7 and gmin = 1e-15, and codes 60 to 70 gave the same sink current within 0.1 pA as with the original options at tt, and the same with itl2 = 50 and 25 at ss_cold and ff_hot. The 32 array dummies are now one kit device with mult = 32, which removes 31 of the 676 MOSFETs. The convergence of stim_bias itself is still open.
+The benches also deselect ngspice's transient fallback with ``optran 0 1 1 0 0 0``. The first field of that command is the initial Newton attempt, so it switches the direct attempt off as ``noopiter`` does, and every point went straight to gmin stepping by design of the bench.
 
-The short itl2 is not safe everywhere. In mismatch sample 14 of carry_mismatch and segment_mismatch (tt) the cold solution at code 0 with OUT at AVDD, where the cascode loop is open, failed dynamic gmin stepping, true gmin stepping and source stepping. ngspice then took the state after its default 10 µs transient as the operating point, with 25 µA at code 0 and a full scale 2.4 % below the one at OUT = 0.6 V, and printed a carry DNL of 0.31 LSB where the sample has 0.28 LSB. Fix: every stim_dac dc bench deselects that fallback (``optran 0 1 1 0 0 0``), so a point that no homotopy solves fails its row, and the mismatch and output resistance benches keep itl2 = 200, which solves that point. With these settings sample 14 gives 0.278 LSB at both OUT levels, but the same cold solution fails in sample 12 (``signoff sim signoff/stim.toml carry_mismatch --corner tt --samples 20 -j 1``), so the carry row stays unmeasured in one sample of 20. Sample 12 solved at both levels with itl2 = 25, with the same full scale at both. The cold solution at code 0 with OUT at AVDD is still open.
+The direct attempt was then restored (``optran 1 0 0 0 0 0``, itl1 = 300) and the netlist bisected block by block at tt. The array, the gate switches, stim_output and one stim_ota (open loop and as a follower) each converge directly in 4 to 132 iterations. stim_bias fails. Its Newton iteration does not creep, it cycles: the midpoints of the cascoded current legs (ncasbK between MNBk and MNCBk, pdrainK between MPk and MPCk, and pvref) jump by tens to hundreds of volts from one iteration to the next (ncasb0 at -20 V and -116 V in two successive iterations), while the rest of the circuit stays put. A leg of five devices (the stacked IREF diode, MNEB0, MNCB0 and MNB0, bias0 held at 4 V) reproduces it. That leg converges in 14 iterations once its enable switch MNEB0 is wide enough for its 16 uA (W = 8, L = 1 or W = 6, L = 0.8), and in 350 to 420 iterations through the transient fallback at its drawn W = 4, L = 1. With every series enable switch of stim_bias at W = 20, L = 0.5 the IREF chain with its replica mirror converges directly in 24 iterations, but the whole stim_dac still does not: the same cycle moves into the OTA bias legs (bias0 to bias4 through the OTAs' pMOS diodes), the replica drains and the four replica amplifiers, and the point still ends in gmin stepping with 1613 iterations against 1493. Shorting the enable switches outright gives the same. ngspice applies nodesets to an operating point but not to a dc sweep point, so they were tried on a loop of ``op`` commands instead (scratch deck, tt). With nodesets on every node taken from the solution at code 200, codes 191, 192, 254 and 255 converged directly, but codes 128 to 133 of the same segment still needed gmin stepping, because the gate lines of the branches that switch sat at the other level. With the gate lines and the switch nodes left free and every other node set, all ten codes converged directly in about 43 iterations each, but a point then took 0.7 to 0.8 s, no less than a point of gmin stepping, because ngspice bypasses most device evaluations during gmin stepping and none during a Newton run from a distant start.
+
+The cost of a point is therefore set by dynamic gmin stepping, and the bench keeps the settings that make it cheapest (no direct attempt, itl2 = 25, gminfactor = 3), at about 280 iterations a point at tt. The tolerances stay at reltol = 1e-5, abstol = 1e-12 and vntol = 1e-7. A cold operating point that converges directly would need every cascoded leg of stim_bias and of the OTAs to converge from ngspice's initial junction voltages, which is still open.
+
+The short itl2 is not safe everywhere. In mismatch sample 14 of carry_mismatch and segment_mismatch (tt) the cold solution at code 0 with OUT at AVDD, where the cascode loop is open, failed dynamic gmin stepping, true gmin stepping and source stepping. ngspice then took the state after its default 10 us transient as the operating point, with 25 uA at code 0 and a full scale 2.4 % below the one at OUT = 0.6 V, and printed a carry DNL of 0.31 LSB where the sample has 0.28 LSB. Fix: every stim_dac dc bench deselects that fallback, so a point that no homotopy solves fails its row, and the mismatch and output resistance benches keep itl2 = 200, which solves that point.
 
 Cold solutions in mismatch samples
 ----------------------------------
