@@ -2,7 +2,7 @@ stim power_sequence: avdd up with dvdd absent and every shifter started wrong, t
 .param code = 0 rload = 3k
 .param enable_on = 1 enable_off = 2 anodic_on = 1 anodic_off = 2 cathodic_on = 1 cathodic_off = 2
 .param avdd_start = 0 avdd_on = 10u avdd_rise = 1m
-.param dvdd_start = 0 dvdd_on = 1.5m dvdd_rise = 1m
+.param dvdd_start = 0 dvdd_on = 1.5m dvdd_rise = 1m dvdd_off = 1 dvdd_fall = 1m
 .include $ROOT/benches/sink_harness.inc
 * Gear integration, because trapezoidal ringing after an edge leaves microamperes of
 * alternating current on the supply sources.

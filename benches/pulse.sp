@@ -3,7 +3,7 @@ stim pulse: one biphasic pulse at code 511, 50 us phases, 3 kohm and 1 uF
 .param enable_on = 1u enable_off = 1
 .param anodic_on = 15u anodic_off = 65u cathodic_on = 75u cathodic_off = 125u
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
-.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u
+.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 2 dvdd_fall = 1u
 .include $ROOT/benches/sink_harness.inc
 .options reltol=1e-4
 

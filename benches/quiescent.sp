@@ -2,7 +2,7 @@ stim quiescent: supply current less load current in an anodic phase at code 511
 .param code = 511 rload = 3k
 .param enable_on = 1u enable_off = 1 anodic_on = 0.5u anodic_off = 1 cathodic_on = 1 cathodic_off = 2
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
-.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u
+.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 2 dvdd_fall = 1u
 .include $ROOT/benches/sink_harness.inc
 * Gear integration, because trapezoidal ringing after an edge leaves microamperes of
 * alternating current on the supply sources.

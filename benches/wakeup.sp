@@ -2,7 +2,7 @@ stim wakeup: enable rises with code 511 and the anodic phase on, 3 kohm and 1 uF
 .param code = 511 rload = 3k
 .param enable_on = 2u enable_off = 1 anodic_on = 1u anodic_off = 1 cathodic_on = 1 cathodic_off = 2
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
-.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u
+.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 2 dvdd_fall = 1u
 .include $ROOT/benches/sink_harness.inc
 .options reltol=1e-4
 
