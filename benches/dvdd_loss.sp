@@ -2,13 +2,13 @@ stim dvdd_loss: DVDD falls 15 us into an anodic phase at code 511, every input w
 .param code = 511 rload = 3k
 .param enable_on = 1u enable_off = 1 anodic_on = 15u anodic_off = 1 cathodic_on = 1 cathodic_off = 2
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
-.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 30u dvdd_fall = 1u
+.param dvdd_start = {vlogic} dvdd_on = 10n dvdd_rise = 10n dvdd_off = 30u dvdd_fall = 1u
 .include $ROOT/benches/sink_harness.inc
 .options reltol=1e-4
 
 .control
 set num_threads=1
-save i(vsense) v(dvdd) v(avdd) v(xdut.enable_hv) v(xdut.xenable.ready) v(xdut.anodic_hv)
+save i(vsense) v(dvdd) v(avdd) v(xdut.enable_hv) v(xdut.xenable.ready) v(xdut.anodic_hv) v(xdut.xenable.dvdd_lost)
 tran 10n 90u 0 100n
 
 * the phase must deliver before DVDD falls
@@ -26,7 +26,8 @@ let electrode_peak = vecmax(abs(i(vsense)) * after)
 let enable_peak = vecmax(v(xdut.enable_hv) * after)
 let below = vecmax(time * (abs(i(vsense)) ge 1u))
 let enable_drop = vecmin(time + 1 * ((v(xdut.enable_hv) gt 0.5 * v(avdd)) + (time lt 30u)))
-echo "dvdd below 1 V at $&lost s, enable_hv below half AVDD at $&enable_drop s"
+let dvdd_trip = vecmax(v(dvdd) * (time ge enable_drop))
+echo "dvdd below 1 V at $&lost s, enable_hv below half AVDD at $&enable_drop s, with DVDD at $&dvdd_trip V"
 echo "electrode last at or above 1 uA at $&below s, enable_hv peak from 40 us $&enable_peak V"
 
 let electrode_ua = electrode_peak * 1e6
