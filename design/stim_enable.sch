@@ -148,7 +148,7 @@ C {lab_pin.sym} 220 770 0 1 {name=l59 lab=dvdd_lost}
 C {lab_pin.sym} 180 800 0 0 {name=l60 lab=dvdd}
 C {lab_pin.sym} 220 830 0 1 {name=l61 lab=avss}
 C {lab_pin.sym} 220 800 0 1 {name=l62 lab=avss}
-T {trips near 0.9 v of dvdd} 240 740 0 0 0.2 0.2 {}
+T {trips near 1 v of dvdd} 240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=MPD W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -157,7 +157,7 @@ C {lab_pin.sym} 420 770 0 1 {name=l63 lab=avdd}
 C {lab_pin.sym} 380 800 0 0 {name=l64 lab=enable_b}
 C {lab_pin.sym} 420 830 0 1 {name=l65 lab=dvdd_lost}
 C {lab_pin.sym} 420 800 0 1 {name=l66 lab=avdd}
-T {about 5 ua, only while enabled} 440 740 0 0 0.2 0.2 {}
+T {about 4 ua, only while enabled} 440 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 800 0 0 {name=MNCL W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

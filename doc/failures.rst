@@ -147,3 +147,8 @@ DVDD lost during a phase
 ------------------------
 
 With AVDD up and DVDD falling from its full level to 0 V in 1 µs, 15 µs into an anodic phase at code 511 with every logic input following DVDD, the electrode still carried 1021.1 µA 60 µs later (dvdd_loss bench, tt, schematic). The nMOS keepers hold every level shifter in its last state once both input pull-downs are off, and the ready latch of stim_enable cleared only through the leakage of its clearing pMOS, in 0.8 to 3 ms. Fix: a detector node in stim_enable is pulled up by a long pMOS (W = 0.42, L = 20) only while enable_b is low, and held at AVSS by an nMOS gated by DVDD. Below about 1 V of DVDD the node rises and an nMOS clears the ready latch, so enable_hv falls. The pull-up draws about 4 µA, and only while the macro is enabled, so the power-down current does not change. enable_hv now falls at 1.01 V of DVDD at tt, 1.04 V at ss_cold and 1.03 V at ff_hot, below the 1.31 to 1.36 V at which ready rises at power-up, and the electrode current from 10 µs after the fall is 1.1e-5 µA at tt, 6.7e-6 µA at ss_cold and 1.1e-5 µA at ff_hot.
+
+Phase after no interphase gap
+-----------------------------
+
+A biphasic pulse at code 511 whose cathodic input rose 20 ns after the anodic input fell gave 0.303 % of charge mismatch at tt (pulse bench, second case, schematic), against the stretch goal of 0.1 %. With enable high and no phase on, nothing fed the sink, so OUT and VX fell to 0 V and A1 drove MA's gate to AVDD. Every phase then started with MA's gate far from its operating point and peaked at 1.58 mA, the first phase after a 10 µs gap included. With no gap the cathodic phase started from a shorter collapse than the anodic one, so the two phases no longer carried the same excess. Fix: a dummy path of two series pMOS switches (W = 20, L = 0.5) in stim_bridge carries the sink current from AVDD into OUT while neither low-side switch is on. Their gates are the low-side drives themselves, so the dummy opens on the same edge that closes a low-side switch. The two overlap for the length of an edge, which takes about 1 pC from the phase, while a gap would let OUT fall at about 2 V/ns. The pulse bench now gives a mismatch of 0.0006 % at tt, 0.0008 % at ss_cold and 0.0042 % at ff_hot in both cases, and a peak electrode current of 1.07 mA at tt.
