@@ -151,4 +151,4 @@ With AVDD up and DVDD falling from its full level to 0 V in 1 µs, 15 µs into a
 Phase after no interphase gap
 -----------------------------
 
-A biphasic pulse at code 511 whose cathodic input rose 20 ns after the anodic input fell gave 0.303 % of charge mismatch at tt (pulse bench, second case, schematic), against the stretch goal of 0.1 %. With enable high and no phase on, nothing fed the sink, so OUT and VX fell to 0 V and A1 drove MA's gate to AVDD. Every phase then started with MA's gate far from its operating point and peaked at 1.58 mA, the first phase after a 10 µs gap included. With no gap the cathodic phase started from a shorter collapse than the anodic one, so the two phases no longer carried the same excess. Fix: a dummy path of two series pMOS switches (W = 20, L = 0.5) in stim_bridge carries the sink current from AVDD into OUT while neither low-side switch is on. Their gates are the low-side drives themselves, so the dummy opens on the same edge that closes a low-side switch. The two overlap for the length of an edge, which takes about 1 pC from the phase, while a gap would let OUT fall at about 2 V/ns. The pulse bench now gives a mismatch of 0.0006 % at tt, 0.0008 % at ss_cold and 0.0042 % at ff_hot in both cases, and a peak electrode current of 1.07 mA at tt.
+A biphasic pulse at code 511 whose cathodic input rose 20 ns after the anodic input fell gave 0.303 % of charge mismatch at tt (pulse bench, second case, schematic), against the stretch goal of 0.1 %. With enable high and no phase on, nothing fed the sink, so OUT and VX fell to 0 V and A1 drove MA's gate to AVDD. Every phase then started with MA's gate far from its operating point and peaked at 1.58 mA, the first phase after a 10 µs gap included. Fix: a dummy path of two series pMOS switches (W = 20, L = 0.5) in stim_bridge carries the sink current from AVDD into OUT while neither low-side switch is on. Their gates are the low-side drives themselves, so the dummy opens on the same edge that closes a low-side switch. The two overlap for the length of an edge. A gap would let the full sink current discharge OUT within nanoseconds. The pulse bench now gives a mismatch of 0.0006 % at tt, 0.0008 % at ss_cold and 0.0042 % at ff_hot in both cases, and a peak electrode current of 1.07 mA at tt.
