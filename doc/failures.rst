@@ -152,3 +152,8 @@ Phase after no interphase gap
 -----------------------------
 
 A biphasic pulse at code 511 whose cathodic input rose 20 ns after the anodic input fell gave 0.303 % of charge mismatch at tt (pulse bench, second case, schematic), against the stretch goal of 0.1 %. With enable high and no phase on, nothing fed the sink, so OUT and VX fell to 0 V and A1 drove MA's gate to AVDD. Every phase then started with MA's gate far from its operating point and peaked at 1.58 mA, the first phase after a 10 µs gap included. Fix: a dummy path of two series pMOS switches (W = 20, L = 0.5) in stim_bridge carries the sink current from AVDD into OUT while neither low-side switch is on. Their gates are the low-side drives themselves, so the dummy opens on the same edge that closes a low-side switch. The two overlap for the length of an edge. A gap would let the full sink current discharge OUT within nanoseconds. The pulse bench now gives a mismatch of 0.0006 % at tt, 0.0008 % at ss_cold and 0.0042 % at ff_hot in both cases, and a peak electrode current of 1.07 mA at tt.
+
+P-well junction as the kit's device
+-----------------------------------
+
+MA's p-well to deep n-well junction (21 by 36 µm) was tried again as the kit's device, in a scratch deck with the anode at 0.3 V and the cathode at 5 V (op and ac at 1 MHz, tt). The parasitic pw2dn junction model gives 0.162 pF, close to CDPW, but its model fixes rs at 900e-12 over an area given in µm², which is 1.2e-12 ohm for this well. The reverse current came out as 30.5 µA (2^-15 A) instead of picoamperes, because a current through 1e12 S is resolved only in steps of that size at a node near 0.3 V. A kit resistor (res_high_po, W = 0.69, L = 2) between the anode node and the junction does not isolate the error, which then flows through the resistor as 37.4 µA. Only the n+ to p-well and p+ to n-well diodes (pw2nd_05v5, pd2nw_05v5) let the instance set their series resistance (rs_int). pw2nd_05v5 with rs_int = 0 leaks 5.9 pA, but it is a different junction with 0.426 pF at this area. The capacitor therefore stays, and the deviation is listed as pending.
