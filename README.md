@@ -16,6 +16,8 @@ The sink is a switchable multi-bias active-cascode DAC, after the current source
               └──────────► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
 ```
 
+stim_enable holds enable_hv low until DVDD is high enough for every level shifter to flip, and drops it within a microsecond once DVDD falls below about 1 V while the macro is enabled, because the shifters would otherwise hold their last code and phase. While enable is high and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled, with or without a gap before it.
+
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice by `signoff run signoff/stim.toml` as `.ci/run` calls it on a fresh clone, 20 fixed-seed mismatch samples for the two mismatch rows. The whole run took 18 minutes on 8 cores and ended SIGNOFF OPEN. Each figure is the worst over the bench's cases at that corner. The limits are the specification's, locked in signoff/stim.limits.toml.
@@ -40,7 +42,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 
 Without mismatch the array is exactly binary, so DNL and INL show only the finite output resistance. The spread under mismatch is in the carry and segment rows. The rows dnl, inl and output_resistance ask for the extracted array and stay open until the drawn array has been simulated. With MA's body on AVSS instead of VX (`make rout-body-avss`, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
-Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the drawn array, the planted faults that come with those parts, and the datasheet.
+Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the drawn array, the planted faults that come with those parts, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
 
 ## Cells
 
