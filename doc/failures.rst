@@ -146,7 +146,7 @@ With the rebuilt bias generator, mismatch samples 6 and 9 of carry_mismatch and 
 DVDD lost during a phase
 ------------------------
 
-With AVDD up and DVDD falling from its full level to 0 V in 1 µs, 15 µs into an anodic phase at code 511 with every logic input following DVDD, the electrode still carried 1021.1 µA 60 µs later (dvdd_loss bench, tt, schematic). The nMOS keepers hold every level shifter in its last state once both input pull-downs are off, and the ready latch of stim_enable cleared only through the leakage of its clearing pMOS, in 0.8 to 3 ms. Fix: a detector node in stim_enable is pulled up by a long pMOS (W = 0.42, L = 20) only while enable_b is low, and held at AVSS by an nMOS gated by DVDD. Below about 1 V of DVDD the node rises and an nMOS clears the ready latch, so enable_hv falls. The pull-up draws about 4 µA, and only while the macro is enabled, so the power-down current does not change. enable_hv now falls at 1.01 V of DVDD at tt, 1.04 V at ss_cold and 1.03 V at ff_hot, below the 1.31 to 1.36 V at which ready rises at power-up, and the electrode current from 10 µs after the fall is 1.1e-5 µA at tt, 6.7e-6 µA at ss_cold and 1.1e-5 µA at ff_hot.
+With AVDD up and DVDD falling from its full level to 0 V in 1 µs, 15 µs into an anodic phase at code 511 with every logic input following DVDD, the electrode still carried 1021.1 µA 60 µs later (dvdd_loss bench, tt, schematic). The nMOS keepers hold every level shifter in its last state once both input pull-downs are off, and the ready latch of stim_enable cleared only through the leakage of its clearing pMOS, in 0.8 to 3 ms. Fix: a detector node in stim_enable is pulled up by a long pMOS (W = 0.42, L = 20) only while enable_b is low, and held at AVSS by an nMOS gated by DVDD. Below about 1 V of DVDD the node rises and an nMOS clears the ready latch, so enable_hv falls. The pull-up draws about 4 µA, and only while the macro is enabled, so the power-down current does not change. enable_hv now falls at 1.01 V of DVDD at tt, 1.04 V at ss_cold and 1.03 V at ff_hot, below the 1.31 to 1.36 V at which ready rises at power-up, and the electrode current from 10 µs after DVDD crosses 1 V is below 1e-5 µA at every corner. With DVDD falling over 100 µs instead, enable_hv falls at 0.97 V at tt, 1.02 V at ss_cold and 0.90 V at ff_hot, 5.2 µs after DVDD crossed 1 V at ff_hot, and the electrode current from 10 µs after the crossing is at most 0.0024 µA (second case of the dvdd_loss bench).
 
 Phase after no interphase gap
 -----------------------------
