@@ -72,3 +72,18 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - serious
      - linearity and output_resistance will be run at every corner with the extracted array and its wire resistance, against the same limits.
      - Comes with the drawn array. The three rows stay pending for their extracted runs.
+   * - R15
+     - AVDD up, DVDD and every input falling 15 µs into an anodic phase at code 511 (tt). The keepers hold every shifter and the ready latch clears only by leakage, so 1021 µA still flows 1 ms later.
+     - serious
+     - stim_enable pulls a detector node up while enabled and holds it low from DVDD. Below about 1 V of DVDD the node clears the ready latch, so enable_hv falls within a microsecond. The power-up behaviour of C1 is kept, because ready still rises only at 1.31 to 1.36 V.
+     - Row dvdd_loss_electrode at every corner, with DVDD falling over 1 µs and over 100 µs. Rows power_sequence_electrode, power_sequence_supply, quiescent and powerdown.
+   * - R17
+     - Code 511 with the cathodic phase 20 ns after the anodic one (tt). With no phase on, OUT and VX fall to 0 V and A1 drives MA's gate to AVDD, so each phase starts unsettled and the two phases differ by 0.31 %.
+     - serious
+     - A dummy path in stim_bridge carries the sink current from AVDD into OUT while neither low-side switch is on, switched by the low-side drives themselves.
+     - The zero-gap case of the pulse bench, judged by rows function, function_typical and charge_balance at every corner. Row wakeup.
+   * - R18
+     - MA's p-well junction is an ideal capacitor (CDPW), which the specification allows only as a wire load.
+     - minor
+     - None yet. The PDK's pw2dn junction model has a series resistance of about 1e-12 ohm that breaks KCL at VX with or without a series resistor, and the diodes whose series resistance can be set are other junctions (see the failure log).
+     - Listed in signoff/pending as pwell_junction.
