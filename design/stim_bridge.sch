@@ -525,7 +525,7 @@ C {lab_pin.sym} 1900 1230 0 1 {name=l228 lab=avss}
 C {capa.sym} 2000 1200 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2000 1170 0 1 {name=l229 lab=drive_cn}
 C {lab_pin.sym} 2000 1230 0 1 {name=l230 lab=avss}
-T {dummy path, carries the sink current while no phase is on} 0 2000 0 0 0.3 0.3 {}
+T {dummy path for the sink current while no phase is on} 0 2000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2000 0 0 {name=MSDA W=20 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -534,7 +534,7 @@ C {lab_pin.sym} 220 1970 0 1 {name=l231 lab=avdd}
 C {lab_pin.sym} 180 2000 0 0 {name=l232 lab=drive_an}
 C {lab_pin.sym} 220 2030 0 1 {name=l233 lab=dummy_mid}
 C {lab_pin.sym} 220 2000 0 1 {name=l234 lab=avdd}
-T {off with the anodic low side} 240 1940 0 0 0.2 0.2 {}
+T {opens as the anodic low side closes, 0.3 v at 1 ma} 240 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2000 0 0 {name=MSDC W=20 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -543,4 +543,4 @@ C {lab_pin.sym} 420 1970 0 1 {name=l235 lab=dummy_mid}
 C {lab_pin.sym} 380 2000 0 0 {name=l236 lab=drive_cn}
 C {lab_pin.sym} 420 2030 0 1 {name=l237 lab=out}
 C {lab_pin.sym} 420 2000 0 1 {name=l238 lab=avdd}
-T {off with the cathodic low side} 440 1940 0 0 0.2 0.2 {}
+T {opens as the cathodic low side closes, 0.3 v at 1 ma} 440 1940 0 0 0.2 0.2 {}
