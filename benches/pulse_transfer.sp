@@ -3,7 +3,7 @@ stim pulse_transfer: phase current against the settled current at codes 0, 191 a
 .param enable_on = 1u enable_off = 1
 .param anodic_on = 15u anodic_off = 65u cathodic_on = 1 cathodic_off = 2
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
-.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u
+.param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 2 dvdd_fall = 1u
 .include $ROOT/benches/sink_harness.inc
 .options reltol=1e-4
 
