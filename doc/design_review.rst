@@ -72,6 +72,16 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - serious
      - linearity and output_resistance will be run at every corner with the extracted array and its wire resistance, against the same limits.
      - Comes with the drawn array. The three rows stay pending for their extracted runs.
+   * - R11
+     - A point of the linearity sweep costs about 1 s, because signoff runs ngspice in HSPICE compatibility mode, in which every dc point is a cold operating point, and a cold point of stim_dac ends in gmin stepping. On a loaded machine all three linearity runs reached their 30 minute limit.
+     - serious
+     - Bisected at tt with the direct Newton attempt restored. The array, the switches, stim_output and the OTA alone converge directly. The cascoded current legs of stim_bias cycle by tens of volts between iterations, first where a series enable switch is weak for its current. Wider switches cure a single leg and the IREF chain, not the whole core, and nodesets cost as much as gmin stepping. No circuit or bench fix that keeps the tolerances was found, and the bench keeps the cheapest gmin stepping (see the failure log).
+     - The linearity runs of CI, with the seconds a point in the README. The benchmark of 0.3 s a point stays open in signoff/pending.
+   * - R12
+     - A pulse at code 127 (tt, 3 kohm and 1 uF) delivered 256.6 and 257.2 uA, 1.3 to 1.6 LSB above the DC transfer. The settled phase current was 253.77 uA, within 0.12 LSB of 127 x 2 uA, so the DC transfer was right and the excess was a charge of about 170 pC at the start of each phase, when OUT and VX came up from 0 V.
+     - serious
+     - The dummy path of R17 keeps OUT and the sink settled between phases.
+     - Project row pulse_transfer at every corner: endpoint INL at code 191 of the phase mean against that of the settled phase current, within 0.25 LSB (0.345 LSB before the dummy path, 0.0053 LSB after it, tt).
    * - R15
      - AVDD up, DVDD and every input falling 15 µs into an anodic phase at code 511 (tt). The keepers hold every shifter and the ready latch clears only by leakage, so 1021 µA still flows 1 ms later.
      - serious
