@@ -124,7 +124,7 @@ C {lab_pin.sym} 1780 -300 0 0 {name=l46 lab=vb4}
 C {lab_pin.sym} 1820 -270 0 1 {name=l47 lab=avss}
 C {lab_pin.sym} 1820 -300 0 1 {name=l48 lab=avss}
 T {a series-parallel replica carries about 0.83 of a unit's current in the kit model, so every replica unit sits at the unit's own bias} 600 -450 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MD W=20 L=4 nf=1 mult=32 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MD W=20 L=4 nf=1 mult=68 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,56 +132,4 @@ C {lab_pin.sym} 2420 -330 0 1 {name=l49 lab=avss}
 C {lab_pin.sym} 2380 -300 0 0 {name=l50 lab=avss}
 C {lab_pin.sym} 2420 -270 0 1 {name=l51 lab=avss}
 C {lab_pin.sym} 2420 -300 0 1 {name=l52 lab=avss}
-T {dummy ring, 32 units tied off as one device, since a dummy needs no draw of its own} 2460 -310 0 0 0.2 0.2 {}
-C {capa.sym} 2800 -300 0 0 {name=CW0 m=1 value=0.5p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -330 0 1 {name=l53 lab=vx}
-C {lab_pin.sym} 2800 -270 0 1 {name=l54 lab=avss}
-C {capa.sym} 2900 -300 0 0 {name=CW1 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2900 -330 0 1 {name=l55 lab=gate0}
-C {lab_pin.sym} 2900 -270 0 1 {name=l56 lab=avss}
-C {capa.sym} 3000 -300 0 0 {name=CW2 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 -330 0 1 {name=l57 lab=gate1}
-C {lab_pin.sym} 3000 -270 0 1 {name=l58 lab=avss}
-C {capa.sym} 3100 -300 0 0 {name=CW3 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3100 -330 0 1 {name=l59 lab=gate2}
-C {lab_pin.sym} 3100 -270 0 1 {name=l60 lab=avss}
-C {capa.sym} 3200 -300 0 0 {name=CW4 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 -330 0 1 {name=l61 lab=gate3}
-C {lab_pin.sym} 3200 -270 0 1 {name=l62 lab=avss}
-C {capa.sym} 3300 -300 0 0 {name=CW5 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3300 -330 0 1 {name=l63 lab=gate4}
-C {lab_pin.sym} 3300 -270 0 1 {name=l64 lab=avss}
-C {capa.sym} 3400 -300 0 0 {name=CW6 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3400 -330 0 1 {name=l65 lab=gate5}
-C {lab_pin.sym} 3400 -270 0 1 {name=l66 lab=avss}
-C {capa.sym} 3500 -300 0 0 {name=CW7 m=1 value=0.2p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3500 -330 0 1 {name=l67 lab=gate6}
-C {lab_pin.sym} 3500 -270 0 1 {name=l68 lab=avss}
-C {capa.sym} 3600 -300 0 0 {name=CW8 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3600 -330 0 1 {name=l69 lab=gate_low}
-C {lab_pin.sym} 3600 -270 0 1 {name=l70 lab=avss}
-C {capa.sym} 2800 -100 0 0 {name=CW9 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -130 0 1 {name=l71 lab=vb1}
-C {lab_pin.sym} 2800 -70 0 1 {name=l72 lab=avss}
-C {capa.sym} 2900 -100 0 0 {name=CW10 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2900 -130 0 1 {name=l73 lab=vb2}
-C {lab_pin.sym} 2900 -70 0 1 {name=l74 lab=avss}
-C {capa.sym} 3000 -100 0 0 {name=CW11 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 -130 0 1 {name=l75 lab=vb3}
-C {lab_pin.sym} 3000 -70 0 1 {name=l76 lab=avss}
-C {capa.sym} 3100 -100 0 0 {name=CW12 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3100 -130 0 1 {name=l77 lab=vb4}
-C {lab_pin.sym} 3100 -70 0 1 {name=l78 lab=avss}
-C {capa.sym} 3200 -100 0 0 {name=CW13 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 -130 0 1 {name=l79 lab=drain1}
-C {lab_pin.sym} 3200 -70 0 1 {name=l80 lab=avss}
-C {capa.sym} 3300 -100 0 0 {name=CW14 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3300 -130 0 1 {name=l81 lab=drain2}
-C {lab_pin.sym} 3300 -70 0 1 {name=l82 lab=avss}
-C {capa.sym} 3400 -100 0 0 {name=CW15 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3400 -130 0 1 {name=l83 lab=drain3}
-C {lab_pin.sym} 3400 -70 0 1 {name=l84 lab=avss}
-C {capa.sym} 3500 -100 0 0 {name=CW16 m=1 value=0.05p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3500 -130 0 1 {name=l85 lab=drain4}
-C {lab_pin.sym} 3500 -70 0 1 {name=l86 lab=avss}
-T {wire estimates} 2800 -400 0 0 0.3 0.3 {}
+T {dummy ring and two fillers of the drawn array, 68 units tied off as one device, since a dummy needs no draw of its own} 2460 -310 0 0 0.2 0.2 {}
