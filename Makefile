@@ -1,22 +1,31 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
 LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlist pulse test rout-body-avss clean
+.PHONY: all netlist layout pulse test rout-body-avss clean
 
 all: pulse
 
-pulse: netlist
+pulse: netlist layout
 	signoff sim signoff/stim.toml pulse --corner tt
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/stim_array.toml
 	signoff run signoff/stim.toml
 
 netlist: $(NETLISTS)
+
+# the array is redrawn on every call, so a patched script always reaches the GDS
+layout:
+	@mkdir -p build
+	rm -f build/stim_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stim_array.tcl < /dev/null
+	@test -s build/stim_array.gds || { echo "magic wrote no build/stim_array.gds"; exit 1; }
 
 # MA with its body on AVSS, the comparison case for the isolated p-well
 build/variants/stim_output_body_avss.spice: build/stim_output.spice
