@@ -58,6 +58,34 @@ proc column_to_band {x y} {
     centred via2 $x $y 0.32 0.32
 }
 
+# and on up to a metal5 row
+proc column_to_row {x y} {
+    column_to_band $x $y
+    centred m3 $x $y 0.60 0.60
+    centred m4 $x $y 1.18 1.40
+    centred via3 $x $y 0.32 0.32
+    centred via4 $x $y 1.18 1.18
+}
+
+# Each contact has an li island of its own, so the taps form a tree along
+# their diffusion. Strips of li would put a ladder of loops in the extraction.
+proc tap {x0 y0 x1 y1} {
+    rect mvpsd $x0 $y0 $x1 $y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
+    if {$x1 - $x0 > $y1 - $y0} {
+        for {set cx [expr {$x0 + 1.0}]} {$cx < $x1 - 0.5} {set cx [expr {$cx + 5.0}]} {
+            centred mvpsc $cx $y 0.17 0.17
+            centred li $cx $y 0.33 0.33
+        }
+    } else {
+        for {set cy [expr {$y0 + 1.0}]} {$cy < $y1 - 0.5} {set cy [expr {$cy + 5.0}]} {
+            centred mvpsc $x $cy 0.17 0.17
+            centred li $x $cy 0.33 0.33
+        }
+    }
+}
+
 # unit cell from the kit's generator
 load stim_unit -silent
 box values 0 0 0 0
@@ -67,7 +95,7 @@ dict set params l $unit_l
 dict set params nf 1
 dict set params guard 0
 sky130::sky130_fd_pr__nfet_g5v0d10v5_draw $params
-column_to_band $source_x [band_centre avss]
+column_to_row $source_x [band_centre avss]
 
 # placement
 set active 0
@@ -197,14 +225,12 @@ for {set r 0} {$r < $rows_all} {incr r} {
     lappend floor_plan $line
 }
 
-# row bands on metal3, gate tracks on metal2
+# vx and drain bands on metal3, gate tracks on metal2
 set drain_x1 [expr {$x_right + 2.0 + ([llength $drain_nets] - 1) * 1.5 + 0.4}]
 for {set r 0} {$r < $rows_all} {incr r} {
     set y [expr {$r * $pitch_y}]
-    foreach net {avss vx} {
-        lassign $band($net) y0 y1
-        rect m3 $x_left [expr {$y + $y0}] $x_right [expr {$y + $y1}]
-    }
+    lassign $band(vx) y0 y1
+    rect m3 $x_left [expr {$y + $y0}] $x_right [expr {$y + $y1}]
     foreach net $drain_nets {
         lassign $band($net) y0 y1
         rect m3 $x_left [expr {$y + $y0}] $drain_x1 [expr {$y + $y1}]
@@ -244,68 +270,49 @@ foreach net $drain_nets {
     incr i
 }
 
-# vx straps and avss pads on metal4 in every column
+# one wide vx strap on metal4 down the centre column, which keeps vx a tree
+set centre_x [expr {($cols_all - 1) * $pitch_x / 2.0}]
+set centre_y [expr {($rows_all - 1) * $pitch_y / 2.0}]
 set strap_y0 [expr {[lindex $band(avss) 0] - 0.2}]
 set strap_y1 [expr {($rows_all - 1) * $pitch_y + [lindex $band(vx) 1] + 0.2}]
-for {set c 0} {$c < $cols_all} {incr c} {
-    set x [expr {$c * $pitch_x}]
-    rect m4 [expr {$x + 0.25}] $strap_y0 [expr {$x + 2.60}] $strap_y1
-    for {set r 0} {$r < $rows_all} {incr r} {
-        set y [expr {$r * $pitch_y}]
-        lassign $band(avss) y0 y1
-        rect m4 [expr {$x - 2.60}] [expr {$y + $y0}] [expr {$x - 0.25}] [expr {$y + $y1}]
-        rect via3 [expr {$x - 2.50}] [expr {$y + $y0 + 0.3}] [expr {$x - 0.35}] [expr {$y + $y1 - 0.3}]
-        rect via4 [expr {$x - 2.45}] [expr {$y + $y0 + 0.5}] [expr {$x - 0.40}] [expr {$y + $y1 - 0.5}]
-        lassign $band(vx) y0 y1
-        rect via3 [expr {$x + 0.35}] [expr {$y + $y0 + 0.3}] [expr {$x + 2.50}] [expr {$y + $y1 - 0.3}]
-    }
+rect m4 [expr {$centre_x - 1.15}] $strap_y0 [expr {$centre_x + 2.55}] $strap_y1
+for {set r 0} {$r < $rows_all} {incr r} {
+    set y [expr {$r * $pitch_y}]
+    lassign $band(vx) y0 y1
+    rect via3 [expr {$centre_x - 1.05}] [expr {$y + $y0 + 0.3}] [expr {$centre_x + 2.45}] [expr {$y + $y1 - 0.3}]
 }
 
-# avss rows on metal5, joined by a spine through the centre where the port sits
+# Every source climbs to its own metal5 row and the rows meet in one spine,
+# so the avss metal is a tree. Loops would cost the extracted netlist
+# thousands of resistors for no gain in matching.
+set tie_y [expr {[lindex $band(avss) 0] - 1.7}]
 lassign $band(avss) y0 y1
 for {set r 0} {$r < $rows_all} {incr r} {
     set y [expr {$r * $pitch_y}]
     rect m5 $x_left [expr {$y + $y0}] $x_right [expr {$y + $y1}]
 }
-set centre_x [expr {($cols_all - 1) * $pitch_x / 2.0}]
-rect m5 [expr {$centre_x - 3.0}] $y0 [expr {$centre_x + 3.0}] [expr {($rows_all - 1) * $pitch_y + $y1}]
+rect m5 [expr {$centre_x - 3.0}] [expr {$tie_y - 0.8}] [expr {$centre_x + 3.0}] [expr {($rows_all - 1) * $pitch_y + $y1}]
 
-# substrate ring, tied to avss once below the centre column
-set centre_y [expr {($rows_all - 1) * $pitch_y / 2.0}]
-set ring_w [expr {2.0 * $centre_x + 2.0 * (2.29 + 1.0)}]
-set ring_h [expr {2.0 * $centre_y + 2.0 * (10.44 + 1.0)}]
-set ring [dict merge $sky130::ruleset {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}]
-box values ${centre_x}um ${centre_y}um ${centre_x}um ${centre_y}um
-tech unlock *
-sky130::guard_ring $ring_w $ring_h $ring
-tech revert
-
-# tap strips across every channel, within reach of LU.2 from every unit
-set strip_x0 [expr {$centre_x - $ring_w / 2.0}]
-set strip_x1 [expr {$centre_x + $ring_w / 2.0}]
+# tap comb within reach of LU.2 from every unit, tied to the spine once
+set tap_x0 [expr {-2.29 - 1.0 - 0.5}]
+set tap_x1 [expr {($cols_all - 1) * $pitch_x + 2.29 + 1.0}]
+set tap_y1 [expr {($rows_all - 1) * $pitch_y - $tie_y}]
+tap $tap_x0 [expr {$tie_y - 0.25}] [expr {$tap_x0 + 0.5}] [expr {$tap_y1 + 0.25}]
+tap $tap_x0 [expr {$tie_y - 0.25}] $tap_x1 [expr {$tie_y + 0.25}]
+tap $tap_x0 [expr {$tap_y1 - 0.25}] $tap_x1 [expr {$tap_y1 + 0.25}]
 for {set r 0} {$r < $rows_all - 1} {incr r} {
     set y [expr {$r * $pitch_y + $pitch_y / 2.0}]
-    rect mvpsd $strip_x0 [expr {$y - 0.25}] $strip_x1 [expr {$y + 0.25}]
-    rect li [expr {$strip_x0 + 0.3}] [expr {$y - 0.085}] [expr {$strip_x1 - 0.3}] [expr {$y + 0.085}]
-    rect mvpsc [expr {$strip_x0 + 0.4}] [expr {$y - 0.085}] [expr {$strip_x1 - 0.4}] [expr {$y + 0.085}]
+    tap $tap_x0 [expr {$y - 0.25}] $tap_x1 [expr {$y + 0.25}]
 }
 
-set tie_c [expr {$cols_all / 2}]
-set tie_x [expr {$tie_c * $pitch_x - 1.425}]
-set tie_y [expr {$centre_y - $ring_h / 2.0}]
-rect m4 [expr {$tie_x - 1.175}] [expr {$tie_y - 0.4}] [expr {$tie_x + 1.175}] [expr {[lindex $band(avss) 1]}]
-centred li $tie_x $tie_y 0.60 0.60
-centred m1 $tie_x $tie_y 0.60 0.60
-centred m2 $tie_x $tie_y 0.60 0.60
-centred m3 $tie_x $tie_y 0.60 0.60
-centred mcon $tie_x $tie_y 0.23 0.23
-centred via1 $tie_x $tie_y 0.26 0.26
-centred via2 $tie_x $tie_y 0.32 0.32
-centred via3 $tie_x $tie_y 0.32 0.32
+centred li $centre_x $tie_y 0.60 0.60
+centred mvpsc $centre_x $tie_y 0.17 0.17
+centred mcon $centre_x $tie_y 0.23 0.23
+column_to_row $centre_x $tie_y
 
 box values [expr {$centre_x - 2.0}]um [expr {$centre_y - 2.0}]um [expr {$centre_x + 2.0}]um [expr {$centre_y + 2.0}]um
 label avss c metal5
-set x [expr {$tie_c * $pitch_x + 1.425}]
+set x [expr {$centre_x + 1.425}]
 box values [expr {$x - 0.5}]um [expr {$strap_y1 - 1.0}]um [expr {$x + 0.5}]um [expr {$strap_y1 - 0.2}]um
 label vx c metal4
 
