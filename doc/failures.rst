@@ -142,3 +142,13 @@ Cold solutions in mismatch samples
 ----------------------------------
 
 With the rebuilt bias generator, mismatch samples 6 and 9 of carry_mismatch and segment_mismatch (tt, ``--samples 20``) failed every homotopy at a cold solution, so two of twenty runs gave no value. The benches held gmin at 1e-15, below ngspice's default. Fix: gmin = 1e-12, which solves both samples (the same decks run by hand) and moves their carry DNL by less than 3e-6 LSB. reltol, abstol and vntol are unchanged.
+
+Avss port at the edge of the array
+----------------------------------
+
+The first drawn array took its avss port on a metal4 strap at the bottom edge, with metal3 rows and metal4 straps in every column. array_ratio (tt, extracted) gave -0.33 % for M0 and -0.35 % for M1 against the mean unit, within the 0.5 % row but with little margin, because releasing a branch lowers the current in the shared path to the port and so raises every other unit. The replicas were within 0.01 %, since they share that path. Fix: metal5 rows over every row of units, joined by a metal5 spine through the centre that carries the port, which gave -0.035 % worst at tt.
+
+Size of the extracted array
+---------------------------
+
+With the generator's own guard ring around every unit and avss as a mesh of metal3 rows, metal4 straps in every column and a metal5 plane, ``signoff extract signoff/stim_array.toml stim_array`` wrote 107,083 resistors, 103,933 of them on avss. Every loop of li, tap diffusion and metal is reduced to dense links between device terminals. Shared tap strips in place of the rings brought this to 10,691, and with metal5 rows and metal4 straps in every third column it was still 6,071, at which the first operating point of output_resistance (tt, extracted) took about 2 minutes. Fix: avss and vx are drawn as trees. Every source climbs on its own via stack to its metal5 row, the rows meet in the spine, the vx rows meet in one wide metal4 strap down the centre column, and each tap contact has an li island of its own. The extraction holds 2,352 resistors on 864 nodes, array_ratio stays within 0.13 % at every corner, and output_resistance at tt takes 10.2 minutes extracted against 2.5 minutes on the schematic.
