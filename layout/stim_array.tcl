@@ -67,23 +67,13 @@ proc column_to_row {x y} {
     centred via4 $x $y 1.18 1.18
 }
 
-# Each contact has an li island of its own, so the taps form a tree along
-# their diffusion. Strips of li would put a ladder of loops in the extraction.
-proc tap {x0 y0 x1 y1} {
-    rect mvpsd $x0 $y0 $x1 $y1
-    set x [expr {($x0 + $x1) / 2.0}]
-    set y [expr {($y0 + $y1) / 2.0}]
-    if {$x1 - $x0 > $y1 - $y0} {
-        for {set cx [expr {$x0 + 1.0}]} {$cx < $x1 - 0.5} {set cx [expr {$cx + 5.0}]} {
-            centred mvpsc $cx $y 0.17 0.17
-            centred li $cx $y 0.33 0.33
-        }
-    } else {
-        for {set cy [expr {$y0 + 1.0}]} {$cy < $y1 - 0.5} {set cy [expr {$cy + 5.0}]} {
-            centred mvpsc $x $cy 0.17 0.17
-            centred li $x $cy 0.33 0.33
-        }
-    }
+# Each tap is an island of its own and reaches the others only through the
+# substrate, which Magic extracts without resistance. Strips of tap diffusion
+# or li would put chains and loops of resistors on avss.
+proc tap {x y} {
+    centred mvpsd $x $y 0.50 0.50
+    centred mvpsc $x $y 0.17 0.17
+    centred li $x $y 0.33 0.33
 }
 
 # unit cell from the kit's generator
@@ -293,20 +283,21 @@ for {set r 0} {$r < $rows_all} {incr r} {
 }
 rect m5 [expr {$centre_x - 3.0}] [expr {$tie_y - 0.8}] [expr {$centre_x + 3.0}] [expr {($rows_all - 1) * $pitch_y + $y1}]
 
-# tap comb within reach of LU.2 from every unit, tied to the spine once
-set tap_x0 [expr {-2.29 - 1.0 - 0.5}]
+# taps within reach of LU.2 from every unit, below, between and above the rows
+set tap_x0 [expr {-2.29 - 1.0 - 0.25}]
 set tap_x1 [expr {($cols_all - 1) * $pitch_x + 2.29 + 1.0}]
-set tap_y1 [expr {($rows_all - 1) * $pitch_y - $tie_y}]
-tap $tap_x0 [expr {$tie_y - 0.25}] [expr {$tap_x0 + 0.5}] [expr {$tap_y1 + 0.25}]
-tap $tap_x0 [expr {$tie_y - 0.25}] $tap_x1 [expr {$tie_y + 0.25}]
-tap $tap_x0 [expr {$tap_y1 - 0.25}] $tap_x1 [expr {$tap_y1 + 0.25}]
+set tap_rows [list $tie_y [expr {($rows_all - 1) * $pitch_y - $tie_y}]]
 for {set r 0} {$r < $rows_all - 1} {incr r} {
-    set y [expr {$r * $pitch_y + $pitch_y / 2.0}]
-    tap $tap_x0 [expr {$y - 0.25}] $tap_x1 [expr {$y + 0.25}]
+    lappend tap_rows [expr {$r * $pitch_y + $pitch_y / 2.0}]
+}
+foreach y $tap_rows {
+    for {set x $tap_x0} {$x < $tap_x1} {set x [expr {$x + 5.0}]} {
+        tap $x $y
+    }
 }
 
+tap $centre_x $tie_y
 centred li $centre_x $tie_y 0.60 0.60
-centred mvpsc $centre_x $tie_y 0.17 0.17
 centred mcon $centre_x $tie_y 0.23 0.23
 column_to_row $centre_x $tie_y
 
