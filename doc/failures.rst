@@ -151,4 +151,4 @@ The first drawn array took its avss port on a metal4 strap at the bottom edge, w
 Size of the extracted array
 ---------------------------
 
-With the generator's own guard ring around every unit and avss as a mesh of metal3 rows, metal4 straps in every column and a metal5 plane, ``signoff extract signoff/stim_array.toml stim_array`` wrote 107,083 resistors, 103,933 of them on avss. Every loop of li, tap diffusion and metal is reduced to dense links between device terminals. Shared tap strips in place of the rings brought this to 10,691, and with metal5 rows and metal4 straps in every third column it was still 6,071, at which the first operating point of output_resistance (tt, extracted) took about 2 minutes. Fix: avss and vx are drawn as trees. Every source climbs on its own via stack to its metal5 row, the rows meet in the spine, the vx rows meet in one wide metal4 strap down the centre column, and each tap contact has an li island of its own. The extraction holds 2,352 resistors on 864 nodes, array_ratio stays within 0.13 % at every corner, and output_resistance at tt takes 10.2 minutes extracted against 2.5 minutes on the schematic.
+With the generator's own guard ring around every unit and avss as a mesh of metal3 rows, metal4 straps in every column and a metal5 plane, ``signoff extract signoff/stim_array.toml stim_array`` wrote 107,083 resistors, 103,933 of them on avss. Every loop of li, tap diffusion and metal is reduced to dense links between device terminals. Shared tap strips in place of the rings brought this to 10,691, and with metal5 rows and metal4 straps in every third column it was still 6,071, at which the first operating point of output_resistance (tt, extracted) took about 2 minutes. Fix: avss and vx are drawn as trees. Every source climbs on its own via stack to its metal5 row, the rows meet in the spine, the vx rows meet in one wide metal4 strap down the centre column, and the taps are separate islands that meet only in the substrate. The extraction holds 1,799 resistors on 850 nodes, and array_ratio stays within 0.13 % at every corner. One operating point of stim_dac at code 511 (scratch deck on the bench harness, tt) still takes about 12 ms a Newton iteration against 2.6 ms on the schematic and 2.7 ms with the array extracted without resistance, so the resistor network itself, whose roughly 680 device terminals are all kept, sets the cost. The trees cut that operating point from about 2 minutes to 30 s, and the rest of the cost is open.

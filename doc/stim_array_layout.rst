@@ -53,12 +53,12 @@ Wiring
      - via stack from every source to a 7.6 µm metal5 row, rows joined by a 6 µm metal5 spine through the centre column
      - metal5, centre of the spine
 
-Avss and vx are trees with no loop, because Magic's resistance extraction turns every loop of metal, li or tap diffusion into dense links between device terminals, and every dc point of the sink solves that network. The taps form a comb (one strip at the left edge and one across every channel, above the top row and below the bottom row), within the 15 µm of LU.2 from every unit. Each tap contact has its own li island, and the comb is tied to the avss spine once below the centre.
+Avss and vx are trees with no loop, because Magic's resistance extraction turns every loop of metal, li or tap diffusion into dense links between device terminals, and every dc point of the sink solves that network. The taps are islands of 0.5 µm at a pitch of 5 µm below the bottom row, in every channel and above the top row, within the 15 µm of LU.2 from every unit. They reach one another through the substrate only, and one of them, below the centre column, is tied to the avss spine. The substrate is therefore tied weakly, which is harmless in an array of nMOS devices that carries no substrate current.
 
 Results
 -------
 
-``signoff run signoff/stim_array.toml`` passes DRC in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen and catches the planted fault (one M6 unit on gate5). The extracted netlist holds 216 devices, 2,352 resistors and 602 capacitors on 864 nodes.
+``signoff run signoff/stim_array.toml`` passes DRC in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen and catches the planted fault (one M6 unit on gate5). The extracted netlist holds 216 devices, 1,799 resistors and 602 capacitors on 850 nodes.
 
 Bench array_ratio holds every gate at 0.95 V and every drain at 0.3 V (VREF). A branch current is the drop in the vx current when that branch alone is released, so it includes the change in the shared avss drop, and a replica current is read on its own drain. Each is compared with its unit count times the mean unit (the vx current over 128).
 
