@@ -82,6 +82,8 @@ Bench array_ratio holds every gate at 0.95 V and every drain at 0.3 V (VREF). A 
      - -0.125 % to -0.064 %
      - 0.043 % to 0.057 %
 
+With the extracted array in place of the schematic, output_resistance gives 3,121 MΩ at its worst point at tt (3,179 MΩ on the schematic) and bias_startup 4.83 µs (4.74 µs). Every dc point costs about four times as long as on the schematic, so output_resistance takes 9.1 minutes at tt against 2.5.
+
 ``layout/avss_resistance.py`` reads the extracted netlist and gives the avss resistance between sources (``python3 layout/avss_resistance.py build/extracted/stim_array.spice`` after ``signoff extract signoff/stim_array.toml stim_array``). About 103 Ω of it lies between each source terminal and its via stack, where Magic puts the terminal at one point of the 20 µm source strip, and it is the same in every unit. The metal beyond differs by less than 0.6 Ω from source to source.
 
 .. list-table::
