@@ -161,3 +161,13 @@ P-well junction as the kit's device
 -----------------------------------
 
 MA's p-well to deep n-well junction (21 by 36 µm) was tried again as the kit's device, in a scratch deck with the anode at 0.3 V and the cathode at 5 V (op and ac at 1 MHz, tt). The parasitic pw2dn junction model gives 0.162 pF, close to CDPW, but its model fixes rs at 900e-12 over an area given in µm², which is 1.2e-12 ohm for this well. The reverse current came out as 30.5 µA (2^-15 A) instead of picoamperes, because a current through 1e12 S is resolved only in steps of that size at a node near 0.3 V. A kit resistor (res_high_po, W = 0.69, L = 2) between the anode node and the junction does not isolate the error, which then flows through the resistor as 37.4 µA. Only the n+ to p-well and p+ to n-well diodes (pw2nd_05v5, pd2nw_05v5) let the instance set their series resistance (rs_int). pw2nd_05v5 with rs_int = 0 leaks 5.9 pA, but it is a different junction with 0.426 pF at this area. The capacitor therefore stays, and the deviation is listed as pending.
+
+Avss port at the edge of the array
+----------------------------------
+
+The first drawn array took its avss port on a metal4 strap at the bottom edge, with metal3 rows and metal4 straps in every column. array_ratio (tt, extracted) gave -0.33 % for M0 and -0.35 % for M1 against the mean unit, within the 0.5 % row but with little margin, because releasing a branch lowers the current in the shared path to the port and so raises every other unit. The replicas were within 0.01 %, since they share that path. Fix: metal5 rows over every row of units, joined by a metal5 spine through the centre that carries the port, which gave -0.035 % worst at tt.
+
+Size of the extracted array
+---------------------------
+
+With the generator's own guard ring around every unit and avss as a mesh of metal3 rows, metal4 straps in every column and a metal5 plane, ``signoff extract signoff/stim_array.toml stim_array`` wrote 107,083 resistors, 103,933 of them on avss. Every loop of li, tap diffusion and metal is reduced to dense links between device terminals. Shared tap strips in place of the rings brought this to 10,691, and with metal5 rows and metal4 straps in every third column it was still 6,071, at which the first operating point of output_resistance (tt, extracted) took about 2 minutes. Fix: avss and vx are drawn as trees. Every source climbs on its own via stack to its metal5 row, the rows meet in the spine, the vx rows meet in one wide metal4 strap down the centre column, and the taps are separate islands that meet only in the substrate. The extraction holds 1,799 resistors on 850 nodes, and array_ratio stays within 0.13 % at every corner. One operating point of stim_dac at code 511 (scratch deck on the bench harness, tt) still takes about 12 ms a Newton iteration against 2.6 ms on the schematic and 2.7 ms with the array extracted without resistance, so the resistor network itself, whose roughly 680 device terminals are all kept, sets the cost. The trees cut that operating point from about 2 minutes to 30 s, and the rest of the cost is open.
