@@ -5,7 +5,7 @@ PYTHON ?= python3
 LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlist pulse test rout-body-avss clean
+.PHONY: all netlist pulse test rout-body-avss replica10 mirror-stack clean
 
 all: pulse
 
@@ -29,6 +29,37 @@ rout-body-avss: netlist build/variants/stim_output_body_avss.spice
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim tests/cases/rout_body_avss.toml output_resistance --corner $$corner; \
 	done; true
+
+# ten units in each replica, fed twice the replica current, for the level mismatch comparison
+build/variants/stim_array_replica10.spice: build/stim_array.spice
+	@mkdir -p build/variants
+	awk '{ print } /^XMR[1-4]\[0\] / { unit = $$0; getline; print; for (i = 5; i < 10; i++) \
+		{ copy = unit; sub(/\[0\]/, "[" i "]", copy); print copy; print } }' $< > $@
+	@test $$(grep -c '^XMR[1-4]\[' $@) -eq 40 || { echo "replicas not widened in $<"; rm -f $@; exit 1; }
+
+build/variants/stim_bias_replica10.spice: build/stim_bias.spice
+	@mkdir -p build/variants
+	awk '/^XMP[1-4] |^XMPC[1-4] / { widen = 1 } \
+		widen && /mult=/ { match($$0, /mult=[0-9]+/); count = 2 * substr($$0, RSTART + 5, RLENGTH - 5); \
+		gsub(/mult=[0-9]+ m=[0-9]+/, "mult=" count " m=" count); widen = 0 } { print }' $< > $@
+	@test $$(grep -c 'mult=40 m=40' $@) -eq 2 || { echo "replica mirror not doubled in $<"; rm -f $@; exit 1; }
+
+# MNR and MNP each as two stacked devices, which doubles their length for matching
+build/variants/stim_bias_mirror_stack.spice: build/stim_bias.spice
+	@mkdir -p build/variants
+	awk '/^XMN[RP] / { name = $$1; mid = ($$2 == "nmirror") ? "nmirror_stack" : "ncasp_stack"; \
+		upper = $$0; lower = $$0; sub(/ avss avss /, " " mid " avss ", upper); \
+		sub(/^XMN[RP] [a-z]+ /, name "S " mid " ", lower); getline rest; \
+		print upper; print rest; print lower; print rest; next } { print }' $< > $@
+	@test $$(grep -c 'nmirror_stack\|ncasp_stack' $@) -eq 4 || { echo "mirror not stacked in $<"; rm -f $@; exit 1; }
+
+# both rows are expected to miss or cost current here, so the runs go on whatever they give
+replica10: netlist build/variants/stim_array_replica10.spice build/variants/stim_bias_replica10.spice
+	signoff sim tests/cases/replica10.toml level_mismatch --corner tt --samples 20 -j 2; true
+	signoff sim tests/cases/replica10.toml quiescent --corner tt; true
+
+mirror-stack: netlist build/variants/stim_bias_mirror_stack.spice
+	signoff sim tests/cases/mirror_stack.toml level_mismatch --corner tt --samples 20 -j 2; true
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch

@@ -142,3 +142,29 @@ Cold solutions in mismatch samples
 ----------------------------------
 
 With the rebuilt bias generator, mismatch samples 6 and 9 of carry_mismatch and segment_mismatch (tt, ``--samples 20``) failed every homotopy at a cold solution, so two of twenty runs gave no value. The benches held gmin at 1e-15, below ngspice's default. Fix: gmin = 1e-12, which solves both samples (the same decks run by hand) and moves their carry DNL by less than 3e-6 LSB. reltol, abstol and vntol are unchanged.
+
+Full-scale and INL spread under mismatch
+----------------------------------------
+
+Over 20 mismatch samples at tt (level_mismatch, schematic, ``signoff sim signoff/stim.toml level_mismatch --corner tt --samples 20 -j 2``) the endpoint LSB lay between 1.873 and 2.188 µA, a full-scale error of -6.4 to +9.4 % with a standard deviation of 3.79 %. The endpoint INL at codes 128, 256 and 384 lay between -4.3 and +4.7 LSB, with a standard deviation of 1.77 LSB over the 60 values (1.05, 1.68 and 2.31 LSB at the three codes), and 14 of the 60 values were outside the specification's 2 LSB.
+
+The terms were separated by reading the mirror currents and the replica drain voltages in the operating point of each sample, together with the sink current at codes 0, 128, 256, 384 and 511. The gain of level k is the product of the IREF input mirror (MNP against MNR), the pMOS output k (MPk against MPR), and the replica with the array units and the amplifier offsets.
+
+==================================  ==========================  ===============================
+term                                standard deviation          share of INL at code 384 (σ)
+==================================  ==========================  ===============================
+IREF input mirror                   3.4 %                       none, common to every level
+pMOS outputs MP1 to MP4             0.10 to 0.17 % per level    0.41 LSB
+replicas, units and offsets         0.44 to 0.60 % per level    1.96 LSB
+==================================  ==========================  ===============================
+
+The input mirror units (W = 8, L = 2 at 1 µA) have their gates at 0.82 V, below threshold. The kit's model gives each device a threshold mismatch of 8.2 mV·µm over the square root of its area, and in weak inversion the current follows it by about 2 % per mV. The replica offsets (drainK against VX) have a standard deviation of 3.5 to 5 mV and move the level gain by about 0.035 % per mV.
+
+Fix: MNR and MNP are W = 4, L = 20. In strong inversion the current mismatch of a mirror falls with its length and with the square root of its current, and does not depend on its width. At that length the 76 units on nmirror would have slowed the start-up, so the OTA and follower biases (MNB0 to MNB4, MNF1 to MNF4) take their gate from a diode of their own (MNBD, W = 8, L = 2, six units), which the pMOS mirror feeds with 6 µA through MPB and MPBC. The same run then gives a full-scale error of -1.79 to +1.21 % with a standard deviation of 0.92 %, and INL at the segment starts of -3.1 to +5.6 LSB with a standard deviation of 1.66 LSB (1.06, 1.61 and 2.15 LSB at the three codes), 11 of 60 outside 2 LSB. The remaining full-scale terms are the input mirror (0.58 %), replica 4 with its offset (0.43 %) and MP4 (0.18 %). The INL spread is still set by the replicas (2.07 LSB at code 384, against 0.39 LSB from the pMOS outputs). The goals of 0.5 % and 0.7 LSB are missed. Quiescent current is 278.4 µA at tt. bias_startup grew from 4.81 to 6.51 µs at tt, and wakeup is 7.36, 7.81 and 7.87 µs at tt, ss_cold and ff_hot. replica_loop gives at least 63.3 degrees at tt.
+
+Ten-unit replicas
+-----------------
+
+With ten units in each replica and the replica currents doubled (MP1 to MP4 and MPC1 to MPC4 at twice their units), on a variant netlist of stim_array and stim_bias (``make replica10``, tt, schematic, 20 samples), the full-scale error lay between -1.33 and +1.60 % with a standard deviation of 0.69 %. The INL at the segment starts had a standard deviation of 1.21 LSB (0.73, 1.30 and 1.50 LSB at codes 128, 256 and 384), with 8 of 60 values outside 2 LSB. The quiescent current rose to 378.2 µA at tt, against the specification's 300 µA, because the replicas draw 200 µA instead of 100 µA. The drainK capacitors were not rescaled to the doubled replica gm, so the variant is for DC figures only.
+
+The replica term falls with the square root of 1/n + 1/128 for n units, and a spread of 0.7 LSB at code 384 needs about 0.13 % on each of levels 3 and 4. At 0.43 % for five units that takes about 100 units per replica and 2 mA of replica current, so the goal cannot be reached with unit replicas within the quiescent limit.
