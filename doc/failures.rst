@@ -168,3 +168,10 @@ Ten-unit replicas
 With ten units in each replica and the replica currents doubled (MP1 to MP4 and MPC1 to MPC4 at twice their units), on a variant netlist of stim_array and stim_bias (``make replica10``, tt, schematic, 20 samples), the full-scale error lay between -1.33 and +1.60 % with a standard deviation of 0.69 %. The INL at the segment starts had a standard deviation of 1.21 LSB (0.73, 1.30 and 1.50 LSB at codes 128, 256 and 384), with 8 of 60 values outside 2 LSB. The quiescent current rose to 378.2 µA at tt, against the specification's 300 µA, because the replicas draw 200 µA instead of 100 µA. The drainK capacitors were not rescaled to the doubled replica gm, so the variant is for DC figures only.
 
 The replica term falls with the square root of 1/n + 1/128 for n units, and a spread of 0.7 LSB at code 384 needs about 0.13 % on each of levels 3 and 4. At 0.43 % for five units that takes about 100 units per replica and 2 mA of replica current, so the goal cannot be reached with unit replicas within the quiescent limit.
+
+Stacked input mirror
+--------------------
+
+With MNR and MNP each drawn as two stacked W = 4, L = 20 devices, on a variant netlist of stim_bias (``make mirror-stack``, tt, schematic, 20 samples, five-unit replicas), the full-scale error lay between -1.29 and +0.67 % with a standard deviation of 0.48 %, which meets the 0.5 % goal on these samples with little margin. The INL at the segment starts had a standard deviation of 1.85 LSB (0.64, 1.95 and 2.50 LSB at codes 128, 256 and 384), with 15 of 60 values outside 2 LSB, because the input mirror is common to every level and the replicas still set the INL. The stack doubles the gate area on nmirror and raises its voltage, so start-up and the headroom of MNCP at ss_cold have not been checked, and the schematic keeps the single L = 20 devices.
+
+For the committed design, replica_loop gives at least 63.3, 69.1 and 55.1 degrees and bias_startup 6.51, 6.65 and 6.44 µs at tt, ss_cold and ff_hot.
