@@ -171,3 +171,36 @@ Size of the extracted array
 ---------------------------
 
 With the generator's own guard ring around every unit and avss as a mesh of metal3 rows, metal4 straps in every column and a metal5 plane, ``signoff extract signoff/stim_array.toml stim_array`` wrote 107,083 resistors, 103,933 of them on avss. Every loop of li, tap diffusion and metal is reduced to dense links between device terminals. Shared tap strips in place of the rings brought this to 10,691, and with metal5 rows and metal4 straps in every third column it was still 6,071, at which the first operating point of output_resistance (tt, extracted) took about 2 minutes. Fix: avss and vx are drawn as trees. Every source climbs on its own via stack to its metal5 row, the rows meet in the spine, the vx rows meet in one wide metal4 strap down the centre column, and the taps are separate islands that meet only in the substrate. The extraction holds 1,799 resistors on 850 nodes, and array_ratio stays within 0.13 % at every corner. One operating point of stim_dac at code 511 (scratch deck on the bench harness, tt) still takes about 12 ms a Newton iteration against 2.6 ms on the schematic and 2.7 ms with the array extracted without resistance, so the resistor network itself, whose roughly 680 device terminals are all kept, sets the cost. The trees cut that operating point from about 2 minutes to 30 s, and the rest of the cost is open.
+
+Full-scale and INL spread under mismatch
+----------------------------------------
+
+Over 20 mismatch samples at tt (level_mismatch, schematic, ``signoff sim signoff/stim.toml level_mismatch --corner tt --samples 20 -j 2``) the endpoint LSB lay between 1.873 and 2.188 µA, a full-scale error of -6.4 to +9.4 % with a standard deviation of 3.79 %. The endpoint INL at codes 128, 256 and 384 lay between -4.3 and +4.7 LSB, with a standard deviation of 1.77 LSB over the 60 values (1.05, 1.68 and 2.31 LSB at the three codes), and 14 of the 60 values were outside the specification's 2 LSB.
+
+The terms were separated by reading the mirror currents and the replica drain voltages in the operating point of each sample, together with the sink current at codes 0, 128, 256, 384 and 511. The gain of level k is the product of the IREF input mirror (MNP against MNR), the pMOS output k (MPk against MPR), and the replica with the array units and the amplifier offsets.
+
+==================================  ==========================  ===============================
+term                                standard deviation          share of INL at code 384 (σ)
+==================================  ==========================  ===============================
+IREF input mirror                   3.4 %                       none, common to every level
+pMOS outputs MP1 to MP4             0.10 to 0.17 % per level    0.41 LSB
+replicas, units and offsets         0.44 to 0.60 % per level    1.96 LSB
+==================================  ==========================  ===============================
+
+The input mirror units (W = 8, L = 2 at 1 µA) have their gates at 0.82 V, below threshold. The kit's model gives each device a threshold mismatch of 8.2 mV·µm over the square root of its area, and in weak inversion the current follows it by about 2 % per mV. The replica offsets (drainK against VX) have a standard deviation of 3.5 to 5 mV and move the level gain by about 0.035 % per mV.
+
+Fix: MNR and MNP are W = 4, L = 20. In strong inversion the current mismatch of a mirror falls with its length and with the square root of its current, and does not depend on its width. At that length the 76 units on nmirror would have slowed the start-up, so the OTA and follower biases (MNB0 to MNB4, MNF1 to MNF4) take their gate from a diode of their own (MNBD, W = 8, L = 2, six units), which the pMOS mirror feeds with 6 µA through MPB and MPBC. The same run then gives a full-scale error of -1.79 to +1.21 % with a standard deviation of 0.92 %, and INL at the segment starts of -3.1 to +5.6 LSB with a standard deviation of 1.66 LSB (1.06, 1.61 and 2.15 LSB at the three codes), 11 of 60 outside 2 LSB. The remaining full-scale terms are the input mirror (0.58 %), replica 4 with its offset (0.43 %) and MP4 (0.18 %). The INL spread is still set by the replicas (2.07 LSB at code 384, against 0.39 LSB from the pMOS outputs). The goals of 0.5 % and 0.7 LSB are missed. Quiescent current is 278.4 µA at tt. bias_startup grew from 4.81 to 6.51 µs at tt, and wakeup is 7.36, 7.81 and 7.87 µs at tt, ss_cold and ff_hot. replica_loop gives at least 63.3 degrees at tt.
+
+Ten-unit replicas
+-----------------
+
+With ten units in each replica and the replica currents doubled (MP1 to MP4 and MPC1 to MPC4 at twice their units), on a variant netlist of stim_array and stim_bias (``make replica10``, tt, schematic, 20 samples), the full-scale error lay between -1.33 and +1.60 % with a standard deviation of 0.69 %. The INL at the segment starts had a standard deviation of 1.21 LSB (0.73, 1.30 and 1.50 LSB at codes 128, 256 and 384), with 8 of 60 values outside 2 LSB. The quiescent current rose to 378.2 µA at tt, against the specification's 300 µA, because the replicas draw 200 µA instead of 100 µA. The drainK capacitors were not rescaled to the doubled replica gm, so the variant is for DC figures only.
+
+The replica term falls with the square root of 1/n + 1/128 for n units, and a spread of 0.7 LSB at code 384 needs about 0.13 % on each of levels 3 and 4. At 0.43 % for five units that takes about 100 units per replica and 2 mA of replica current, so the goal cannot be reached with unit replicas within the quiescent limit.
+
+Stacked input mirror
+--------------------
+
+With MNR and MNP each drawn as two stacked W = 4, L = 20 devices, on a variant netlist of stim_bias (``make mirror-stack``, tt, schematic, 20 samples, five-unit replicas), the full-scale error lay between -1.29 and +0.67 % with a standard deviation of 0.48 %, which meets the 0.5 % goal on these samples with little margin. The INL at the segment starts had a standard deviation of 1.85 LSB (0.64, 1.95 and 2.50 LSB at codes 128, 256 and 384), with 15 of 60 values outside 2 LSB, because the input mirror is common to every level and the replicas still set the INL. The stack doubles the gate area on nmirror and raises its voltage, so start-up and the headroom of MNCP at ss_cold have not been checked, and the schematic keeps the single L = 20 devices.
+
+For the committed design, replica_loop gives at least 63.3, 69.1 and 55.1 degrees and bias_startup 6.51, 6.65 and 6.44 µs at tt, ss_cold and ff_hot.
