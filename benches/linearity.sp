@@ -1,9 +1,12 @@
-stim linearity: 512-code dc sweep at out = 0.6 V and at avdd
+stim linearity: dc sweep of codes first to last at out = 0.6 V and at avdd
 .param code = 511 enable_on = 0 out_level = 0.6
+.param first = 0 last = 511
+.csparam first = {first}
+.csparam last = {last}
 .include $ROOT/benches/dac_harness.inc
 
-* every dc point of stim_dac falls back to gmin stepping. The cold newton attempt is skipped and the
-* failed continuation is cut short, which leaves the tolerances of a dc sweep as they are.
+* every dc point of stim_dac is a cold operating point that ends in gmin stepping, so the direct
+* newton attempt is skipped and each gmin step is cut short at itl2, with the tolerances of a dc sweep
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=500 itl2=25 gminfactor=3 noopiter
 .save i(vout) v(out) v(avdd) v(xdut.vx) v(xdut.vref)
 
@@ -19,20 +22,21 @@ option numdgt=12
 op
 set avdd_level = $&v(avdd)
 echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"
+let count = last - first + 1
 
 * a failed sweep leaves the previous plot current, so each one is checked before it is written
-dc vcode 0 511 1
+dc vcode $&first $&last 1
 let sink = -i(vout)
-if length(sink) = 512 and abs(v(out)[0] - 0.6) < 1e-6
+if length(sink) = count and abs(v(out)[0] - 0.6) < 1e-6
   wrdata linearity_low.txt sink
 else
   echo "sweep at out 0.6 V did not run"
 end
 
 alter vout dc = $avdd_level
-dc vcode 0 511 1
+dc vcode $&first $&last 1
 let sink = -i(vout)
-if length(sink) = 512 and abs(v(out)[0] - $avdd_level) < 1e-6
+if length(sink) = count and abs(v(out)[0] - $avdd_level) < 1e-6
   wrdata linearity_high.txt sink
 else
   echo "sweep at out $avdd_level V did not run"
