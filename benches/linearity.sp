@@ -1,8 +1,8 @@
-stim linearity: dc sweep of codes first to last at out = 0.6 V and at avdd
+stim linearity: dc sweep of codes first_code to last_code at out = 0.6 V and at avdd
 .param code = 511 enable_on = 0 out_level = 0.6
-.param first = 0 last = 511
-.csparam first = {first}
-.csparam last = {last}
+.param first_code = 0 last_code = 511
+.csparam first_code = {first_code}
+.csparam last_code = {last_code}
 .include $ROOT/benches/dac_harness.inc
 
 * every dc point of stim_dac is a cold operating point that ends in gmin stepping, so the direct
@@ -19,13 +19,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* before the first analysis, so that the vector stays in the constant plot
+let count = last_code - first_code + 1
+
 op
 set avdd_level = $&v(avdd)
 echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"
-let count = last - first + 1
 
 * a failed sweep leaves the previous plot current, so each one is checked before it is written
-dc vcode $&first $&last 1
+dc vcode $&first_code $&last_code 1
 let sink = -i(vout)
 if length(sink) = count and abs(v(out)[0] - 0.6) < 1e-6
   wrdata linearity_low.txt sink
@@ -34,7 +36,7 @@ else
 end
 
 alter vout dc = $avdd_level
-dc vcode $&first $&last 1
+dc vcode $&first_code $&last_code 1
 let sink = -i(vout)
 if length(sink) = count and abs(v(out)[0] - $avdd_level) < 1e-6
   wrdata linearity_high.txt sink

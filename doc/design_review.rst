@@ -41,7 +41,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Exchanging the gates of one M5 and one M6 unit leaves an isomorphic netlist, so the planted layout fault escapes LVS.
      - serious
      - The layout fault puts one M6 unit on gate5 (63 and 33 devices).
-     - Comes with the drawn array.
+     - Planted fault m6_unit_on_gate5 in signoff/stim_array.toml, a patch to the layout script that LVS catches.
    * - R7
      - M7 on the wrong line adds exactly 1 ILSB at every code and moves no row.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The rows for DNL, INL and output resistance ask for the extracted array, but they stand in a configuration of kind models and pass on the schematic. Metal resistance in the units' AVSS path but not the replicas' would leave about 2 LSB of endpoint INL unseen.
      - serious
      - linearity and output_resistance will be run at every corner with the extracted array and its wire resistance, against the same limits.
-     - Comes with the drawn array. The three rows stay pending for their extracted runs.
+     - The array is drawn. CI runs linearity and output_resistance at every corner with the array extracted with its capacitance, because a linearity point with its wire resistance costs about 4.6 s (R11). The wire resistance is held by row array_ratio of signoff/stim_array.toml with the resistance extracted, and output_resistance with it runs as ``make rc-runs``. The rows stay pending for the sweep with wire resistance.
    * - R11
      - A point of the linearity sweep costs about 1 s, because signoff runs ngspice in HSPICE compatibility mode, in which every dc point is a cold operating point, and a cold point of stim_dac ends in gmin stepping. On a loaded machine all three linearity runs reached their 30 minute limit.
      - serious
@@ -82,11 +82,21 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - serious
      - The dummy path of R17 keeps OUT and the sink settled between phases.
      - Project row pulse_transfer at every corner: endpoint INL at code 191 of the phase mean against that of the settled phase current, within 0.25 LSB (0.345 LSB before the dummy path, 0.0053 LSB after it, tt).
+   * - R14
+     - 20 fixed-seed mismatch samples at tt (schematic, OUT at 0.6 V): endpoint INL at codes 128, 256 and 384 from -4.3 to +4.7 LSB, standard deviation 1.77 LSB, 14 of 60 values outside 2 LSB. A replica's error is a gain error of every unit on its level, and the binding INL row runs without mismatch.
+     - serious
+     - Not fixed. The IREF input mirror was rebuilt (W = 4, L = 20) and the spread fell only to 1.66 LSB. Ten-unit replicas gave 1.21 LSB at 378 uA of quiescent current, over the 300 uA limit. Code 384 needs about 0.13 % on each of levels 3 and 4, which takes about 100 units a replica and 2 mA (failure log, three attempts). The drawn array keeps five-unit replicas.
+     - Project row inl_level_mismatch (20 samples, against the specification's 2 LSB), pending with its best figure.
    * - R15
      - AVDD up, DVDD and every input falling 15 µs into an anodic phase at code 511 (tt). The keepers hold every shifter and the ready latch clears only by leakage, so 1021 µA still flows 1 ms later.
      - serious
      - stim_enable pulls a detector node up while enabled and holds it low from DVDD. Below about 1 V of DVDD the node clears the ready latch, so enable_hv falls within a microsecond. The power-up behaviour of C1 is kept, because ready still rises only at 1.31 to 1.36 V.
      - Row dvdd_loss_electrode at every corner, with DVDD falling over 1 µs and over 100 µs. Rows power_sequence_electrode, power_sequence_supply, quiescent and powerdown.
+   * - R16
+     - In the same samples the endpoint LSB spans 1.873 to 2.188 uA, standard deviation 3.79 %, worst +9.4 %. The IREF input mirror (W = 8, L = 2) sat below threshold, where its matching does not improve with width.
+     - serious
+     - MNR and MNP at W = 4, L = 20, the OTA and follower biases on their own diode fed from the pMOS mirror, so the long devices carry no large gate load. The spread falls to 0.92 % (worst +1.21 %, -1.79 %), short of the 0.5 % target. A stacked input mirror reached 0.48 % but is not checked for start-up and headroom at ss_cold.
+     - Project row full_scale_mismatch (20 samples, against the specification's 5 %). The 0.5 % target stays pending as full_scale_spread.
    * - R17
      - Code 511 with the cathodic phase 20 ns after the anodic one (tt). With no phase on, OUT and VX fall to 0 V and A1 drives MA's gate to AVDD, so each phase starts unsettled and the two phases differ by 0.31 %.
      - serious

@@ -44,13 +44,35 @@ Without mismatch the array is exactly binary, so DNL and INL show only the finit
 
 Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the drawn array, the planted faults that come with those parts, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
 
+## Crossings
+
+Before the corners were closed, the shortest bench of each block was run once at the crossings of the specification's ranges that the three sign-off corners leave out (`make crossings`, configuration tests/cases/crossings.toml, schematic, at commit b21381f). Every figure is the worst over the bench's cases. Every block works and every figure meets its row's limit there. The IREF input mirror and the bias of the OTAs and followers in stim_bias changed after that run, and it was not repeated. The slow and cold corner with high resistors and capacitors is the sign-off corner ss_cold.
+
+| bench | figure | limit | ss_cold_low | ss_hot_low | ff_hot_low | ff_hot_high |
+|---|---|---|---|---|---|---|
+| replica_loop | phase margin | at least 45° | 58.4° | 67.5° | 57.9° | 67.3° |
+| cascode_loop | phase margin | at least 45° | 58.2° | 61.5° | 59.0° | 63.5° |
+| bias_startup | settling | at most 10 µs | 4.88 µs | 5.12 µs | 5.24 µs | 4.76 µs |
+| power_sequence | electrode current | at most 1 µA | 7.1e-5 µA | 8.0e-6 µA | 4.7e-6 µA | 2.8e-5 µA |
+| power_sequence | supply current | at most 1 µA | 0.0011 µA | 0.0054 µA | 0.024 µA | 0.036 µA |
+| powerdown | supply current | at most 1 µA | 0.0093 µA | 0.016 µA | 0.047 µA | 0.053 µA |
+| pulse | phase current error | at most 5 % | 0.44 % | 0.13 % | 0.088 % | 0.062 % |
+| pulse | charge mismatch (stretch) | at most 0.1 % | 0.00088 % | 0.0023 % | 0.0054 % | 0.0020 % |
+
+| corner | transistors | AVDD | DVDD | temperature | resistors and capacitors |
+|---|---|---|---|---|---|
+| ss_cold_low | ss | 4.5 V | 1.6 V | −10 °C | low |
+| ss_hot_low | ss | 4.5 V | 1.6 V | 85 °C | high |
+| ff_hot_low | ff | 4.5 V | 1.6 V | 85 °C | low |
+| ff_hot_high | ff | 5.5 V | 1.95 V | 85 °C | high |
+
 ## Cells
 
 | cell | view | ports |
 |---|---|---|
 | stim_sink | SPICE, spice/stim_sink.spice | avdd dvdd avss iref enable anodic cathodic code0..code8 ela elb |
 | stim_dac | SPICE, spice/stim_dac.spice | avdd avss iref enable_hv code0_hv..code8_hv out |
-| stim_array | xschem | vx gate0..gate6 gate_low vb1..vb4 drain1..drain4 avss |
+| stim_array | xschem, Magic layout (layout/stim_array.tcl) | vx gate0..gate6 gate_low vb1..vb4 drain1..drain4 avss |
 | stim_switches | xschem | avdd avss enable_hv code0_hv..code8_hv vb1..vb4 gate0..gate6 gate_low |
 | stim_ota | xschem | avdd avss enable_hv ibias inp inn out |
 | stim_bias | xschem | avdd avss enable_hv iref vref drain1..drain4 amp1..amp4 vb1..vb4 bias0..bias4 |
@@ -59,16 +81,23 @@ Not built yet, and open in signoff/pending: the model of code errors and its agr
 | stim_level_shifter | xschem | dvdd avdd avss in out out_b |
 | stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
 
-The leaf schematics are under design/ and are netlisted into build/ by the Makefile. Benches are plain ngspice decks under benches/.
+The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/, except linearity, whose script runs the deck in four code ranges at once.
 
 ## Use
 
 Two commands set up and check the project on a new machine:
 
-    make          # netlists the leaves and runs the pulse bench at the typical corner
-    make test     # the measurement tests, then signoff run signoff/stim.toml
+    make          # netlists the leaves, draws the array and runs the pulse bench at the typical corner
+    make test     # the measurement tests, then signoff run on signoff/stim_array.toml and signoff/stim.toml
 
-`.ci/run` installs what they need and runs `make test`.
+`.ci/run` installs what they need and runs `make test`. Runs too long for CI are make targets whose results are recorded above:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | the shortest bench of each block at the crossing corners |
+| `make rc-runs` | output_resistance at every corner with the array's wire resistance |
+| `make rout-body-avss` | output_resistance with MA's body on AVSS |
+| `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -76,3 +105,4 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 - doc/design_review.rst: the review findings and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
+- doc/stim_array_layout.rst: floor plan, wiring and extracted figures of the unit array.
