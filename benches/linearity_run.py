@@ -13,7 +13,7 @@ import linearity  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "linearity.sp")
 RANGES = [(0, 127), (128, 255), (256, 383), (384, 511)]
-RANGE_LINE = ".param first = 0 last = 511"
+RANGE_LINE = ".param first_code = 0 last_code = 511"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|did not run|no such vector", re.I | re.M)
 
 
@@ -21,7 +21,7 @@ def chunk_deck(first, last, header, netlist):
     text = open(DECK).read()
     if text.count(RANGE_LINE) != 1:
         raise linearity.TransferError(f"{DECK}: no single line {RANGE_LINE!r}")
-    lines = text.replace(RANGE_LINE, f".param first = {first} last = {last}").replace("$ROOT", ROOT).split("\n")
+    lines = text.replace(RANGE_LINE, f".param first_code = {first} last_code = {last}").replace("$ROOT", ROOT).split("\n")
 
     # the title line stays first, ahead of the models and cells that signoff supplies
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
@@ -32,7 +32,8 @@ def run_range(folder, first, last, header, netlist):
     with open(os.path.join(folder, "linearity.sp"), "w") as handle:
         handle.write(chunk_deck(first, last, header, netlist))
     with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "ROOT": ROOT})
     text = open(os.path.join(folder, "run.log")).read()
     failure = FAILURE.search(text)
     if result.returncode != 0 or failure:

@@ -78,5 +78,5 @@ def test_range_deck_carries_its_codes_and_the_supplied_files(tmp_path):
     deck = runner.chunk_deck(128, 255, "/h/header.spice", "/n/cells.spice").split("\n")
     assert deck[0].startswith("stim linearity")
     assert deck[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
-    assert ".param first = 128 last = 255" in deck
+    assert ".param first_code = 128 last_code = 255" in deck
     assert not any("$ROOT" in line for line in deck)
