@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* before the first analysis, so that the vector stays in the constant plot
+* before the first analysis, and compared as text, because a vector of another plot is interpolated
 let count = last_code - first_code + 1
 
 op
@@ -29,7 +29,7 @@ echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V
 * a failed sweep leaves the previous plot current, so each one is checked before it is written
 dc vcode $&first_code $&last_code 1
 let sink = -i(vout)
-if length(sink) = count and abs(v(out)[0] - 0.6) < 1e-6
+if length(sink) = $&count and abs(v(out)[0] - 0.6) < 1e-6
   wrdata linearity_low.txt sink
 else
   echo "sweep at out 0.6 V did not run"
@@ -38,7 +38,7 @@ end
 alter vout dc = $avdd_level
 dc vcode $&first_code $&last_code 1
 let sink = -i(vout)
-if length(sink) = count and abs(v(out)[0] - $avdd_level) < 1e-6
+if length(sink) = $&count and abs(v(out)[0] - $avdd_level) < 1e-6
   wrdata linearity_high.txt sink
 else
   echo "sweep at out $avdd_level V did not run"
