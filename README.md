@@ -20,29 +20,31 @@ stim_enable holds enable_hv low until DVDD is high enough for every level shifte
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated in ngspice by `signoff run signoff/stim.toml` as `.ci/run` calls it on a fresh clone, 20 fixed-seed mismatch samples for the two mismatch rows. The whole run took 18 minutes on 8 cores and ended SIGNOFF OPEN. Each figure is the worst over the bench's cases at that corner. The limits are the specification's, locked in signoff/stim.limits.toml.
+The figures below come from the single-bench runs of `signoff sim` made while the repairs of this revision were designed, each at the corners shown, because the whole sign-off run of this revision had not finished when this table was written. Every block is the schematic netlist except stim_array, which is the drawn array extracted with its capacitance (C) or with its capacitance and wire resistance (RC) where a row says so. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked.
 
-| row | bench | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| dnl | linearity | within ±0.8 LSB | 4.3e-5 LSB | 1.4e-5 LSB | 5.4e-4 LSB |
-| inl (endpoint) | linearity | within ±2 LSB | −0.0054 LSB | −0.00085 LSB | −0.052 LSB |
-| dnl_carry_mismatch, 20 samples | carry_mismatch | at least −0.9 LSB | −0.286 LSB | | |
-| output_resistance | output_resistance | at least 50 MΩ | 3179 MΩ | 6312 MΩ | 724 MΩ |
-| wakeup | wakeup | at most 10 µs | 6.06 µs | 5.67 µs | 7.06 µs |
-| quiescent | quiescent | at most 300 µA | 272 µA | | |
-| powerdown | powerdown | at most 1 µA | | | 0.037 µA |
-| function_typical, function | pulse | error at most 5 % | 0.27 % | 0.51 % | 0.72 % |
-| cascode_stability | cascode_loop | at least 45° | 60.8° | 62.7° | 59.2° |
-| replica_stability | replica_loop | at least 45° | 63.7° | 69.4° | 55.6° |
-| bias_startup | bias_startup | at most 10 µs | 4.81 µs | 4.91 µs | 5.53 µs |
-| power_sequence_electrode | power_sequence | at most 1 µA | 9.8e-6 µA | 4.6e-7 µA | 8.2e-7 µA |
-| power_sequence_supply | power_sequence | at most 1 µA | 0.0017 µA | 0.0010 µA | 0.035 µA |
-| dnl_segment_mismatch (stretch), 20 samples | segment_mismatch | at least −0.9 LSB | −0.038 LSB | | |
-| charge_balance (stretch) | pulse | at most 0.1 % | 0.016 % | 0.083 % | 0.011 % |
+| row | bench | limit | tt | ss_cold | ff_hot | netlist and run |
+|---|---|---|---|---|---|---|
+| output_resistance | output_resistance | at least 50 MΩ | 3125 MΩ | 6240 MΩ | 707 MΩ | array RC, `make rc-runs` |
+| wakeup | wakeup | at most 10 µs | 7.36 µs | 7.81 µs | 7.87 µs | schematic, after the input mirror change |
+| quiescent | quiescent | at most 300 µA | 278.4 µA | | | schematic, after the input mirror change |
+| powerdown | powerdown | at most 1 µA | | | 0.058 µA | schematic, with the dummy path |
+| function_typical, function | pulse | error at most 5 % | 0.091 % | 0.44 % | 0.028 % | schematic, both pulses |
+| charge_balance (stretch) | pulse | at most 0.1 % | 0.0006 % | 0.0008 % | 0.0042 % | schematic, both pulses |
+| replica_stability | replica_loop | at least 45° | 63.3° | 69.1° | 55.1° | schematic, after the input mirror change |
+| bias_startup | bias_startup | at most 10 µs | 6.51 µs | 6.65 µs | 6.44 µs | schematic, after the input mirror change |
+| array_ratio (own, stim_array.toml) | array_ratio | within ±0.5 % | −0.067 to +0.020 % | −0.041 to +0.009 % | −0.125 to +0.057 % | array RC, `signoff run signoff/stim_array.toml` |
+| pulse_transfer (own) | pulse_transfer | within ±0.25 LSB | 0.0053 LSB | 0.0030 LSB | 0.012 LSB | schematic |
+| dvdd_loss_electrode (own) | dvdd_loss | at most 1 µA | 0.0024 µA | 0.00023 µA | 0.0013 µA | schematic |
+| full_scale_mismatch (own), 20 samples | level_mismatch | within ±5 % | −1.79 to +1.21 % | | | schematic, standard deviation 0.92 % |
+| inl_level_mismatch (own), 20 samples | level_mismatch | within ±2 LSB | −3.1 to +5.6 LSB (missed) | | | schematic, standard deviation 1.66 LSB |
 
-Without mismatch the array is exactly binary, so DNL and INL show only the finite output resistance. The spread under mismatch is in the carry and segment rows. The rows dnl, inl and output_resistance ask for the extracted array and stay open until the drawn array has been simulated. With MA's body on AVSS instead of VX (`make rout-body-avss`, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
+The rows dnl, inl, dnl_carry_mismatch, dnl_segment_mismatch, cascode_stability and the power_sequence rows are judged by the whole sign-off run with the array extracted with its capacitance. Their last figures on the schematic are in the history of this file. cascode_loop and power_sequence were not changed by this revision. In the crossing runs below they keep at least 58° and 7.1e-5 µA.
 
-Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the drawn array, the planted faults that come with those parts, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
+A point of the linearity sweep costs about 2.2 s at tt on one idle process with the array extracted with its capacitance, and about 4.6 s with its wire resistance (scratch sweeps on the bench's options, see the failure log). The linearity bench therefore runs in four code ranges on four ngspice processes at once, and its sweep with the wire resistance is not run (signoff/pending). The benchmark of 0.3 s a point is not met. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
+
+With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
+
+Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the planted faults that come with those parts, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
 
 ## Crossings
 
@@ -99,7 +101,7 @@ Two commands set up and check the project on a new machine:
 | `make rout-body-avss` | output_resistance with MA's body on AVSS |
 | `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs the sign-off command `signoff` and Magic, which are installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Documents
 
