@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all netlist layout pulse test rout-body-avss crossings rc-runs replica10 mirror-stack clean
+.PHONY: all netlist layout pulse test rout-body-avss crossings replica10 mirror-stack clean
 
 
 all: pulse
@@ -40,10 +40,6 @@ rout-body-avss: netlist build/variants/stim_output_body_avss.spice
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim tests/cases/rout_body_avss.toml output_resistance --corner $$corner; \
 	done; true
-
-# output resistance with the array's wire resistance, about 9 minutes a corner, outside CI
-rc-runs: netlist layout
-	signoff sim tests/cases/array_rc.toml output_resistance -j 3 --out build/signoff/array_rc
 
 # one short bench a block at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := replica_loop cascode_loop bias_startup power_sequence powerdown pulse

@@ -2,16 +2,18 @@ stim carry_mismatch: dnl at the major carries of each segment
 .param code = 511 enable_on = 0 out_level = 0.6
 .include $ROOT/benches/dac_harness.inc
 
-* every dc point of stim_dac falls back to gmin stepping, whose steps can need up to itl2 iterations
-* at a code whose cascode loop is open. The cold newton attempt is skipped.
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=500 itl2=200 noopiter
+* each cold dc point starts from the bias nodes of the bench's own operating point, written by
+* dc_run.py. A point that newton misses, such as code 0 with the cascode loop open, falls back to
+* gmin stepping, whose steps can need up to itl2 iterations there.
+.include nodesets.spice
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=200
 .save i(vout) v(code) v(avdd) v(xdut.vx) v(xdut.vref)
 
 .control
 set num_threads=1
 
 * a point that no homotopy solves must fail, not become the end of a 10 us transient
-optran 0 1 1 0 0 0
+optran 1 1 1 0 0 0
 op
 set avdd_level = $&v(avdd)
 echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"

@@ -5,16 +5,18 @@ stim linearity: dc sweep of codes first_code to last_code at out = 0.6 V and at 
 .csparam last_code = {last_code}
 .include $ROOT/benches/dac_harness.inc
 
-* every dc point of stim_dac is a cold operating point that ends in gmin stepping, so the direct
-* newton attempt is skipped and each gmin step is cut short at itl2, with the tolerances of a dc sweep
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=500 itl2=25 gminfactor=3 noopiter
+* each cold dc point starts from the range's own operating point of the bias generator and the
+* amplifiers, so newton converges directly, and a point that fails falls back to gmin stepping
+.include nodesets.spice
+
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=25 gminfactor=3
 .save i(vout) v(out) v(avdd) v(xdut.vx) v(xdut.vref)
 
 .control
 set num_threads=1
 
 * a point that no homotopy solves must fail, not become the end of a 10 us transient
-optran 0 1 1 0 0 0
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -22,15 +24,13 @@ option numdgt=12
 * before the first analysis, and compared as text, because a vector of another plot is interpolated
 let count = last_code - first_code + 1
 
-op
-set avdd_level = $&v(avdd)
-echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"
-
 * a failed sweep leaves the previous plot current, so each one is checked before it is written
 dc vcode $&first_code $&last_code 1
 let sink = -i(vout)
 if length(sink) = $&count and abs(v(out)[0] - 0.6) < 1e-6
   wrdata linearity_low.txt sink
+  let supply = v(avdd)[0]
+  set avdd_level = $&supply
 else
   echo "sweep at out 0.6 V did not run"
 end

@@ -71,12 +71,12 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The rows for DNL, INL and output resistance ask for the extracted array, but they stand in a configuration of kind models and pass on the schematic. Metal resistance in the units' AVSS path but not the replicas' would leave about 2 LSB of endpoint INL unseen.
      - serious
      - linearity and output_resistance will be run at every corner with the extracted array and its wire resistance, against the same limits.
-     - The array is drawn. CI runs linearity and output_resistance at every corner with the array extracted with its capacitance, because a linearity point with its wire resistance costs about 4.6 s (R11). The wire resistance is held by row array_ratio of signoff/stim_array.toml with the resistance extracted, and output_resistance with it runs as ``make rc-runs``. The rows stay pending for the sweep with wire resistance.
+     - The array is drawn, and every bench of signoff/stim.toml simulates it extracted with its capacitance and wire resistance. Rows dnl, inl and output_resistance at every corner, and row array_ratio of signoff/stim_array.toml.
    * - R11
      - A point of the linearity sweep costs about 1 s, because signoff runs ngspice in HSPICE compatibility mode, in which every dc point is a cold operating point, and a cold point of stim_dac ends in gmin stepping. On a loaded machine all three linearity runs reached their 30 minute limit.
      - serious
-     - Bisected at tt with the direct Newton attempt restored. The array, the switches, stim_output and the OTA alone converge directly. The cascoded current legs of stim_bias cycle by tens of volts between iterations, first where a series enable switch is weak for its current. Wider switches cure a single leg and the IREF chain, not the whole core, and nodesets cost as much as gmin stepping. No circuit or bench fix that keeps the tolerances was found, and the bench keeps the cheapest gmin stepping (see the failure log).
-     - The linearity runs of CI, with the seconds a point in the README. The benchmark of 0.3 s a point stays open in signoff/pending.
+     - Bisected at tt with the direct Newton attempt restored. The array, the switches, stim_output and the OTA alone converge directly. The cascoded current legs of stim_bias and of the amplifiers cycle by tens of volts between iterations from ngspice's initial junction voltages, and at low codes with OUT at AVDD so does A1 with MA's gate. Every dc bench of stim_dac now first solves one operating point of its own (code 64, gmin stepping) and starts every point from nodesets of the nodes of stim_bias, the five amplifiers, MA's gate and VX (benches/dac_state.py). ngspice applies nodesets at every point of a dc sweep. Every point then converges directly in about 30 iterations, with the tolerances unchanged. The sparse solver is kept, because KLU with the nodesets failed every homotopy at one point at ff_hot (see the failure log).
+     - The dc benches of signoff/stim.toml at every corner and in every mismatch sample (linearity prints how many points fell back to gmin stepping, none at tt), and the tests of benches/dac_state.py. The seconds a point are in the README.
    * - R12
      - A pulse at code 127 (tt, 3 kohm and 1 uF) delivered 256.6 and 257.2 uA, 1.3 to 1.6 LSB above the DC transfer. The settled phase current was 253.77 uA, within 0.12 LSB of 127 x 2 uA, so the DC transfer was right and the excess was a charge of about 170 pC at the start of each phase, when OUT and VX came up from 0 V.
      - serious

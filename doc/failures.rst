@@ -136,11 +136,15 @@ The first account of this failure blamed a continuation from the previous sweep 
 
 The benches also deselect ngspice's transient fallback with ``optran 0 1 1 0 0 0``. The first field of that command is the initial Newton attempt, so it switches the direct attempt off as ``noopiter`` does, and every point went straight to gmin stepping by design of the bench.
 
-The direct attempt was then restored (``optran 1 0 0 0 0 0``, itl1 = 300) and the netlist bisected block by block at tt. The array, the gate switches, stim_output and one stim_ota (open loop and as a follower) each converge directly in 4 to 132 iterations. stim_bias fails. Its Newton iteration does not creep, it cycles: the midpoints of the cascoded current legs (ncasbK between MNBk and MNCBk, pdrainK between MPk and MPCk, and pvref) jump by tens to hundreds of volts from one iteration to the next (ncasb0 at -20 V and -116 V in two successive iterations), while the rest of the circuit stays put. A leg of five devices (the stacked IREF diode, MNEB0, MNCB0 and MNB0, bias0 held at 4 V) reproduces it. That leg converges in 14 iterations once its enable switch MNEB0 is wide enough for its 16 uA (W = 8, L = 1 or W = 6, L = 0.8), and in 350 to 420 iterations through the transient fallback at its drawn W = 4, L = 1. With every series enable switch of stim_bias at W = 20, L = 0.5 the IREF chain with its replica mirror converges directly in 24 iterations, but the whole stim_dac still does not: the same cycle moves into the OTA bias legs (bias0 to bias4 through the OTAs' pMOS diodes), the replica drains and the four replica amplifiers, and the point still ends in gmin stepping with 1613 iterations against 1493. Shorting the enable switches outright gives the same. ngspice applies nodesets to an operating point but not to a dc sweep point, so they were tried on a loop of ``op`` commands instead (scratch deck, tt). With nodesets on every node taken from the solution at code 200, codes 191, 192, 254 and 255 converged directly, but codes 128 to 133 of the same segment still needed gmin stepping, because the gate lines of the branches that switch sat at the other level. With the gate lines and the switch nodes left free and every other node set, all ten codes converged directly in about 43 iterations each, but a point then took 0.7 to 0.8 s, no less than a point of gmin stepping, because ngspice bypasses most device evaluations during gmin stepping and none during a Newton run from a distant start.
+The direct attempt was then restored (``optran 1 0 0 0 0 0``, itl1 = 300) and the netlist bisected block by block at tt. The array, the gate switches, stim_output and one stim_ota (open loop and as a follower) each converge directly in 4 to 132 iterations. stim_bias fails. Its Newton iteration does not creep, it cycles: the midpoints of the cascoded current legs (ncasbK between MNBk and MNCBk, pdrainK between MPk and MPCk, and pvref) jump by tens to hundreds of volts from one iteration to the next (ncasb0 at -20 V and -116 V in two successive iterations), while the rest of the circuit stays put. A leg of five devices (the stacked IREF diode, MNEB0, MNCB0 and MNB0, bias0 held at 4 V) reproduces it. That leg converges in 14 iterations once its enable switch MNEB0 is wide enough for its 16 uA (W = 8, L = 1 or W = 6, L = 0.8), and in 350 to 420 iterations through the transient fallback at its drawn W = 4, L = 1. With every series enable switch of stim_bias at W = 20, L = 0.5 the IREF chain with its replica mirror converges directly in 24 iterations, but the whole stim_dac still does not: the same cycle moves into the OTA bias legs (bias0 to bias4 through the OTAs' pMOS diodes), the replica drains and the four replica amplifiers, and the point still ends in gmin stepping with 1613 iterations against 1493. Shorting the enable switches outright gives the same. Nodesets were then tried on a loop of ``op`` commands (scratch deck, tt), in the belief that ngspice applies them to an operating point but not to a dc sweep point. With nodesets on every node taken from the solution at code 200, codes 191, 192, 254 and 255 converged directly, but codes 128 to 133 of the same segment still needed gmin stepping, because the gate lines of the branches that switch sat at the other level. With the gate lines and the switch nodes left free and every other node set, all ten codes converged directly in about 43 iterations each, but a point then took 0.7 to 0.8 s, no less than a point of gmin stepping. That figure held the set-up of a whole new analysis for every ``op`` command, and was wrongly read as the cost of the Newton run.
 
-The cost of a point is therefore set by dynamic gmin stepping, and the bench keeps the settings that make it cheapest (no direct attempt, itl2 = 25, gminfactor = 3). Scratch sweeps of twenty codes (100 to 119, tt, the bench's options) took about 1000 iterations and 1.7 s a point before the array was drawn and 1150 iterations and 2.2 s a point with the array extracted with its capacitance. With itl2 = 50, gminfactor = 6 or 10, or the KLU solver the cost moved by less than 15 %. The tolerances stay at reltol = 1e-5, abstol = 1e-12 and vntol = 1e-7. A cold operating point that converges directly would need every cascoded leg of stim_bias and of the OTAs to converge from ngspice's initial junction voltages, which is still open.
+The cost of a point was therefore taken to be set by dynamic gmin stepping, and the bench kept the settings that make it cheapest (no direct attempt, itl2 = 25, gminfactor = 3). Scratch sweeps of twenty codes (100 to 119, tt, the bench's options) took about 1000 iterations and 1.7 s a point before the array was drawn and 1150 iterations and 2.2 s a point with the array extracted with its capacitance. With itl2 = 50, gminfactor = 6 or 10, or the KLU solver the cost moved by less than 15 %. The tolerances stay at reltol = 1e-5, abstol = 1e-12 and vntol = 1e-7. A cold operating point that converges directly would need every cascoded leg of stim_bias and of the OTAs to converge from ngspice's initial junction voltages, which is still open.
 
 The short itl2 is not safe everywhere. In mismatch sample 14 of carry_mismatch and segment_mismatch (tt) the cold solution at code 0 with OUT at AVDD, where the cascode loop is open, failed dynamic gmin stepping, true gmin stepping and source stepping. ngspice then took the state after its default 10 us transient as the operating point, with 25 uA at code 0 and a full scale 2.4 % below the one at OUT = 0.6 V, and printed a carry DNL of 0.31 LSB where the sample has 0.28 LSB. Fix: every stim_dac dc bench deselects that fallback, so a point that no homotopy solves fails its row, and the mismatch and output resistance benches keep itl2 = 200, which solves that point.
+
+Fix, after a second look: ngspice loads nodesets whenever it starts a dc solution from its initial junction voltages, which in HSPICE mode is every point of a dc sweep. A dc sweep that held the 108 nodes of stim_bias and the five amplifiers at their values from one operating point took about 30 Newton iterations a point at codes 4 to 511 with OUT at 0.6 V, against about 1150 of gmin stepping (scratch sweeps, tt, array extracted with its capacitance), and a sweep of 20 points converged to within 0.4 nA of the gmin-stepping solution. Codes 0 to 3 with OUT at 0.6 V and codes 0 to 30 with OUT at AVDD still fell back to gmin stepping. There, with little current in MA, A1's nodes cycled from fold1 at -15 V to mirror at -52 V once released (``optran 1 0 0 0 0 0`` on one code, which prints the last node voltages). Held at the same operating point, MA's gate and VX let every code converge directly. Every dc bench of stim_dac now runs through benches/dc_run.py or benches/linearity_run.py, which solve one operating point at code 64 with gmin stepping and write the nodesets of those nodes into the bench's folder. A point that Newton misses still falls back to gmin stepping, and the linearity bench prints how many did. A linearity point costs about 0.3 s at tt with the capacitance extracted (no fallback), so the sweep with the array's wire resistance runs in CI too.
+
+KLU does not serve these nodesets. With ``.options klu`` the sweep of codes 128 to 255 at ff_hot failed its first point in every homotopy, direct, dynamic and true gmin stepping and source stepping, while the sparse solver solved every point of the same deck directly. With the array's wire resistance KLU fell back to gmin stepping at 24 to 32 of 32 points where the sparse solver fell back at none. The benches keep ngspice's sparse solver.
 
 Cold solutions in mismatch samples
 ----------------------------------
@@ -208,6 +212,6 @@ For the committed design, replica_loop gives at least 63.3, 69.1 and 55.1 degree
 Linearity sweep beyond its time limit
 -------------------------------------
 
-At 2.2 s a point with the array extracted with its capacitance, and 4.6 s a point with its wire resistance (KLU, eleven codes from 0 to 511, tt), the 1024 points of the linearity bench take about 38 and 80 minutes a corner on one process, against the bench's limit of 30 minutes. Fix: no circuit change made a cold operating point converge directly (see the entry on gmin stepping), so the bench runs its deck in four code ranges on four ngspice processes at once and joins the two sweeps before DNL and INL are taken. Every point is a cold operating point in either case, so the figures do not depend on the split. The signoff configuration of the sink simulates the array with its extracted capacitance, and output_resistance with the wire resistance as well runs as a make target (3125 MOhm at tt, 6240 MOhm at ss_cold and 707 MOhm at ff_hot, ``make rc-runs``). The linearity sweep with the wire resistance is not run.
+At 2.2 s a point with the array extracted with its capacitance, and 4.6 s a point with its wire resistance (KLU, eleven codes from 0 to 511, tt), the 1024 points of the linearity bench take about 38 and 80 minutes a corner on one process, against the bench's limit of 30 minutes. Fix: no circuit change made a cold operating point converge directly (see the entry on gmin stepping), so the bench runs its deck in four code ranges on four ngspice processes at once and joins the two sweeps before DNL and INL are taken. Every point is a cold operating point in either case, so the figures do not depend on the split. The signoff configuration of the sink simulates the array with its extracted capacitance, and output_resistance with the wire resistance as well runs as a make target (3125 MOhm at tt, 6240 MOhm at ss_cold and 707 MOhm at ff_hot, ``make rc-runs``). The linearity sweep with the wire resistance was not run until the nodesets of the entry on gmin stepping made a point about ten times cheaper. The split stays, and every bench of the sink now simulates the array with its wire resistance.
 
 The first run of the split bench in a clean clone failed the code ranges 128 to 255 and 384 to 511 at tt and ff_hot with "sweep did not run", while their sweeps had 128 rows. The check compared the sweep's length with a vector of the constant plot, which ngspice evaluates against the sweep's scale and which then held for some ranges only (a resistor deck reproduced it for 128 to 255 and not for 0 to 127). Fix: the expected length enters the check as text.

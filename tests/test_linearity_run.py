@@ -80,3 +80,4 @@ def test_range_deck_carries_its_codes_and_the_supplied_files(tmp_path):
     assert deck[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
     assert ".param first_code = 128 last_code = 255" in deck
     assert not any("$ROOT" in line for line in deck)
+

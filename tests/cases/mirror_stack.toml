@@ -12,7 +12,8 @@ schematic = "build/variants/stim_bias_mirror_stack.spice"
 
 [[bench]]
 name = "level_mismatch"
-deck = "benches/level_mismatch.sp"
+command = "python3 benches/dc_run.py benches/level_mismatch.sp"
+cell = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output"]
 
 [[spec]]
 name = "inl_level_mismatch"

@@ -16,7 +16,8 @@ schematic = "build/variants/stim_bias_replica10.spice"
 
 [[bench]]
 name = "level_mismatch"
-deck = "benches/level_mismatch.sp"
+command = "python3 benches/dc_run.py benches/level_mismatch.sp"
+cell = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output"]
 
 [[bench]]
 name = "quiescent"

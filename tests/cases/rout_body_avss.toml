@@ -13,4 +13,5 @@ schematic = "build/variants/stim_output_body_avss.spice"
 
 [[bench]]
 name = "output_resistance"
-deck = "benches/output_resistance.sp"
+command = "python3 benches/dc_run.py benches/output_resistance.sp"
+cell = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output"]

@@ -1,0 +1,100 @@
+"""Operating point of stim_dac, written as nodesets of the bias generator, the amplifiers and the
+cascode loop.
+
+In ngspice's HSPICE mode every dc point is a cold operating point. From ngspice's initial junction
+voltages the cascoded legs of stim_bias and of the amplifiers keep Newton from converging, and the point
+ends in gmin stepping. Started at their own operating point, those nodes let the rest of the sink
+converge directly. The code moves the bias nodes by less than a millivolt; MA's gate moves by up to a
+volt, and Newton still converges from there.
+"""
+
+import math
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STATE_DECK = os.path.join(ROOT, "benches", "dac_state.sp")
+STATE_FILE = "state.txt"
+NODESET_FILE = "nodesets.spice"
+
+BIAS_BLOCKS = ("xbias", "xab1", "xab2", "xab3", "xab4", "xa1")
+BIAS_NETS = ("vref", "drain1", "drain2", "drain3", "drain4", "amp1", "amp2", "amp3", "amp4",
+             "vb1", "vb2", "vb3", "vb4", "bias0", "bias1", "bias2", "bias3", "bias4", "vx", "gate_ma")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|did not run|no such vector", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def with_cells(path, header, netlist, line=None, replacement=None):
+    text = open(path).read()
+    if line is not None:
+        if text.count(line) != 1:
+            raise SimulationError(f"{path}: no single line {line!r}")
+        text = text.replace(line, replacement)
+    lines = text.replace("$ROOT", ROOT).split("\n")
+
+    # the title line stays first, ahead of the models and cells that signoff supplies
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
+
+
+def run_deck(folder, name, text, what):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, os.path.splitext(name)[0] + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "ROOT": ROOT})
+    text = open(log_path).read()
+    failure = FAILURE.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
+        raise SimulationError(f"{what}: {reason}, see {log_path}")
+    return text
+
+
+def read_state(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().split("\n") if line.strip()]
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from error
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise SimulationError(f"{path}: expected a row of names and a row of as many values")
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise SimulationError(f"{path}: a value is not finite")
+    return dict(zip(lines[0], values))
+
+
+def nodesets(state):
+    missing = [net for net in BIAS_NETS if f"xdut.{net}" not in state]
+    if missing:
+        raise SimulationError(f"operating point lacks {', '.join(missing)}")
+
+    chosen = {}
+    for name, value in state.items():
+        if "#" in name or not name.startswith("xdut."):
+            continue
+        path = name[len("xdut."):]
+        if path in BIAS_NETS or path.split(".")[0] in BIAS_BLOCKS:
+            chosen[name] = value
+    return chosen
+
+
+def nodeset_cards(chosen):
+    return "".join(f".nodeset v({name}) = {value:.12g}\n" for name, value in sorted(chosen.items()))
+
+
+def write_nodesets(folder, header, netlist):
+    os.makedirs(folder, exist_ok=True)
+    run_deck(folder, "state.sp", with_cells(STATE_DECK, header, netlist), "operating point for the nodesets")
+    chosen = nodesets(read_state(os.path.join(folder, STATE_FILE)))
+    with open(os.path.join(folder, NODESET_FILE), "w") as handle:
+        handle.write(nodeset_cards(chosen))
+    return len(chosen)

@@ -1,0 +1,94 @@
+import importlib.util
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+spec = importlib.util.spec_from_file_location("dac_state", os.path.join(ROOT, "benches", "dac_state.py"))
+dac_state = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dac_state)
+
+
+def operating_point():
+    state = {f"xdut.{net}": 0.5 + index / 100 for index, net in enumerate(dac_state.BIAS_NETS)}
+    state.update({
+        "xdut.xbias.ncasb0": 1.25,
+        "xdut.xa1.fold2": 0.26,
+        "xdut.xab3.top2": 4.69,
+        "m.xdut.xbias.xms1.msky130_fd_pr__pfet_g5v0d10v5#body": 1.97,
+        "xdut.xswitches.vbh": 0.85,
+        "xdut.xswitches.nd1_x1": 4.1,
+        "xdut.gate3": 0.85,
+        "xdut.gate_low": 0.0,
+        "xdut.xarray.avss__label17xt3": 1e-4,
+        "code3_hv": 5.0,
+        "avdd": 5.0,
+    })
+    return state
+
+
+def test_nodesets_hold_the_bias_generator_and_the_amplifiers_only():
+    chosen = dac_state.nodesets(operating_point())
+    expected = {f"xdut.{net}" for net in dac_state.BIAS_NETS}
+    expected |= {"xdut.xbias.ncasb0", "xdut.xa1.fold2", "xdut.xab3.top2"}
+    assert set(chosen) == expected
+    assert chosen["xdut.xbias.ncasb0"] == 1.25
+    assert chosen["xdut.vb3"] == pytest.approx(0.5 + dac_state.BIAS_NETS.index("vb3") / 100)
+
+
+def test_an_operating_point_without_a_bias_net_fails():
+    state = operating_point()
+    del state["xdut.vb3"]
+    with pytest.raises(dac_state.SimulationError, match="vb3"):
+        dac_state.nodesets(state)
+
+
+def test_nodeset_cards_name_each_node_once():
+    cards = dac_state.nodeset_cards({"xdut.xa1.fold2": 0.2647, "xdut.vb1": 0.8517663}).split("\n")
+    assert cards == [".nodeset v(xdut.vb1) = 0.8517663", ".nodeset v(xdut.xa1.fold2) = 0.2647", ""]
+
+
+def test_state_is_read_by_name(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text(" avdd xdut.vb1 xdut.gate_low\n 5.0 8.517663e-01 0.0\n")
+    assert dac_state.read_state(str(path)) == {"avdd": 5.0, "xdut.vb1": 0.8517663, "xdut.gate_low": 0.0}
+
+
+@pytest.mark.parametrize("text", [
+    " avdd xdut.vb1\n 5.0 0.85?\n",
+    " avdd xdut.vb1\n 5.0 nan\n",
+    " avdd xdut.vb1\n 5.0\n",
+    " avdd xdut.vb1\n",
+    "",
+])
+def test_a_garbled_state_fails(tmp_path, text):
+    path = tmp_path / "state.txt"
+    path.write_text(text)
+    with pytest.raises(dac_state.SimulationError):
+        dac_state.read_state(str(path))
+
+
+def test_a_missing_state_fails(tmp_path):
+    with pytest.raises(dac_state.SimulationError):
+        dac_state.read_state(str(tmp_path / "state.txt"))
+
+
+def test_a_deck_gets_the_supplied_files_after_its_title():
+    deck = dac_state.with_cells(dac_state.STATE_DECK, "/h/header.spice", "/n/cells.spice").split("\n")
+    assert deck[0].startswith("stim dac state")
+    assert deck[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
+    assert not any("$ROOT" in line for line in deck)
+
+
+def test_a_deck_without_the_line_to_replace_fails():
+    with pytest.raises(dac_state.SimulationError):
+        dac_state.with_cells(dac_state.STATE_DECK, "/h", "/n", ".param first_code = 0", ".param first_code = 1")
+
+
+def test_a_failed_simulation_is_reported(tmp_path):
+    deck = "failing deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"sweep at out 0.6 V did not run\"\n.endc\n.end\n"
+    with pytest.raises(dac_state.SimulationError, match="did not run"):
+        dac_state.run_deck(str(tmp_path), "failing.sp", deck, "failing deck")

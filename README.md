@@ -20,27 +20,34 @@ stim_enable holds enable_hv low until DVDD is high enough for every level shifte
 
 ## Results
 
-The figures below come from the single-bench runs of `signoff sim` made while the repairs of this revision were designed, each at the corners shown, because the whole sign-off run of this revision had not finished when this table was written. Every block is the schematic netlist except stim_array, which is the drawn array extracted with its capacitance (C) or with its capacitance and wire resistance (RC) where a row says so. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked.
+The figures below come from one whole `signoff run signoff/stim.toml` of this revision (verdict SIGNOFF OPEN, every failing item on the pending list) and from `signoff run signoff/stim_array.toml` (SIGNOFF PASS). Every block is the schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked.
 
-| row | bench | limit | tt | ss_cold | ff_hot | netlist and run |
-|---|---|---|---|---|---|---|
-| output_resistance | output_resistance | at least 50 MΩ | 3125 MΩ | 6240 MΩ | 707 MΩ | array RC, `make rc-runs` |
-| wakeup | wakeup | at most 10 µs | 7.36 µs | 7.81 µs | 7.87 µs | schematic, after the input mirror change |
-| quiescent | quiescent | at most 300 µA | 278.4 µA | | | schematic, after the input mirror change |
-| powerdown | powerdown | at most 1 µA | | | 0.058 µA | schematic, with the dummy path |
-| function_typical, function | pulse | error at most 5 % | 0.091 % | 0.44 % | 0.028 % | schematic, both pulses |
-| charge_balance (stretch) | pulse | at most 0.1 % | 0.0006 % | 0.0008 % | 0.0042 % | schematic, both pulses |
-| replica_stability | replica_loop | at least 45° | 63.3° | 69.1° | 55.1° | schematic, after the input mirror change |
-| bias_startup | bias_startup | at most 10 µs | 6.51 µs | 6.65 µs | 6.44 µs | schematic, after the input mirror change |
-| array_ratio (own, stim_array.toml) | array_ratio | within ±0.5 % | −0.067 to +0.020 % | −0.041 to +0.009 % | −0.125 to +0.057 % | array RC, `signoff run signoff/stim_array.toml` |
-| pulse_transfer (own) | pulse_transfer | within ±0.25 LSB | 0.0053 LSB | 0.0030 LSB | 0.012 LSB | schematic |
-| dvdd_loss_electrode (own) | dvdd_loss | at most 1 µA | 0.0024 µA | 0.00023 µA | 0.0013 µA | schematic |
-| full_scale_mismatch (own), 20 samples | level_mismatch | within ±5 % | −1.79 to +1.21 % | | | schematic, standard deviation 0.92 % |
-| inl_level_mismatch (own), 20 samples | level_mismatch | within ±2 LSB | −3.1 to +5.6 LSB (missed) | | | schematic, standard deviation 1.66 LSB |
+| row | bench | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| dnl | linearity | within ±0.8 LSB | −0.0030 to +0.0009 LSB | −0.0033 to +0.0009 LSB | −0.0026 to +0.0013 LSB |
+| inl | linearity | within ±2 LSB | 0 to +0.026 LSB | 0 to +0.024 LSB | −0.0090 to +0.0040 LSB |
+| dnl_carry_mismatch, 20 samples | carry_mismatch | at least −0.9 LSB | −0.213 LSB | | |
+| dnl_segment_mismatch (stretch), 20 samples | segment_mismatch | at least −0.9 LSB | −0.042 LSB | | |
+| output_resistance | output_resistance | at least 50 MΩ | 3125 MΩ | 6240 MΩ | 707 MΩ |
+| wakeup | wakeup | at most 10 µs | 7.42 µs | 8.17 µs | 7.95 µs |
+| quiescent | quiescent | at most 300 µA | 282.6 µA | | |
+| powerdown | powerdown | at most 1 µA | | | 0.058 µA |
+| function_typical, function | pulse | error at most 5 % | 0.131 % | 0.474 % | 0.082 % |
+| charge_balance (stretch) | pulse | at most 0.1 % | 0.0018 % | 0.0020 % | 0.0030 % |
+| cascode_stability | cascode_loop | at least 45° | 56.5° | 58.5° | 54.5° |
+| replica_stability | replica_loop | at least 45° | 63.4° | 69.4° | 55.2° |
+| bias_startup | bias_startup | at most 10 µs | 6.53 µs | 6.64 µs | 6.47 µs |
+| power_sequence_electrode (own) | power_sequence | at most 1 µA | 3.1e-5 µA | 1.4e-4 µA | 7.6e-5 µA |
+| power_sequence_supply (own) | power_sequence | at most 1 µA | 0.0017 µA | 0.0011 µA | 0.036 µA |
+| pulse_transfer (own) | pulse_transfer | within ±0.25 LSB | 0.0054 LSB | 0.0029 LSB | 0.0126 LSB |
+| dvdd_loss_electrode (own) | dvdd_loss | at most 1 µA | 0.0013 µA | 0.00014 µA | 0.00016 µA |
+| full_scale_mismatch (own), 20 samples | level_mismatch | within ±5 % | −1.43 to +1.55 % | | |
+| inl_level_mismatch (own), 20 samples | level_mismatch | within ±2 LSB | −5.2 to +5.8 LSB (missed) | | |
+| array_ratio (own, stim_array.toml) | array_ratio | within ±0.5 % | −0.067 to +0.020 % | −0.041 to +0.009 % | −0.125 to +0.057 % |
 
-The rows dnl, inl, dnl_carry_mismatch, dnl_segment_mismatch, cascode_stability and the power_sequence rows are judged by the whole sign-off run with the array extracted with its capacitance. Their last figures on the schematic are in the history of this file. cascode_loop and power_sequence were not changed by this revision. In the crossing runs below they keep at least 58° and 7.1e-5 µA.
+Over the 20 samples the full-scale error has a standard deviation of 0.76 %, and the endpoint INL at codes 127, 128, 255, 256, 383 and 384 one of 1.98 LSB. Both are set by the IREF input mirror and the five-unit replicas (doc/failures.rst).
 
-A point of the linearity sweep costs about 2.2 s at tt on one idle process with the array extracted with its capacitance, and about 4.6 s with its wire resistance (scratch sweeps on the bench's options, see the failure log). The linearity bench therefore runs in four code ranges on four ngspice processes at once, and its sweep with the wire resistance is not run (signoff/pending). The benchmark of 0.3 s a point is not met. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
+Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (64 codes at both OUT levels, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. The whole run of signoff/stim.toml took 25 minutes on 8 cores. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
 
 With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
@@ -83,7 +90,7 @@ Before the corners were closed, the shortest bench of each block was run once at
 | stim_level_shifter | xschem | dvdd avdd avss in out out_b |
 | stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
 
-The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/, except linearity, whose script runs the deck in four code ranges at once.
+The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges at once.
 
 ## Use
 
@@ -97,7 +104,6 @@ Two commands set up and check the project on a new machine:
 | target | what it runs |
 |---|---|
 | `make crossings` | the shortest bench of each block at the crossing corners |
-| `make rc-runs` | output_resistance at every corner with the array's wire resistance |
 | `make rout-body-avss` | output_resistance with MA's body on AVSS |
 | `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
 
