@@ -209,6 +209,11 @@ With MNR and MNP each drawn as two stacked W = 4, L = 20 devices, on a variant n
 
 For the committed design, replica_loop gives at least 63.3, 69.1 and 55.1 degrees and bias_startup 6.51, 6.65 and 6.44 µs at tt, ss_cold and ff_hot.
 
+Stacked input mirror in the schematic
+-------------------------------------
+
+MNR and MNP were then drawn in stim_bias itself as two stacked W = 4, L = 20 devices each. Over 20 mismatch samples at tt, with the array extracted with its capacitance and wire resistance (``signoff sim signoff/stim.toml level_mismatch --corner tt --samples 20 -j 2``), the full-scale error lay between -1.23 and +1.78 % with a standard deviation of 0.62 %, against 0.78 % for the single L = 20 devices in the same configuration. The INL at the segment starts had a standard deviation of 1.82 LSB. The input mirror term, taken from the ratio of the MNP and MNR currents in the operating point of each sample at code 511, fell from 0.53 to 0.27 %. The rest, from the replicas, the amplifier offsets, the array and MP1 to MP4, had a standard deviation of 0.49 and 0.54 % in the two runs. Adding instances changes the draws of every device after stim_bias, so the 0.48 % of the variant netlist was a favourable draw. Result: no change to the input mirror alone can meet the 0.5 % goal with five-unit replicas. The stack also raised nmirror by 0.16 V at tt and left MNCP with 10 mV above its saturation voltage, so the schematic keeps the single devices. bias_startup, wakeup, replica_loop and quiescent met their limits with the stack.
+
 Linearity sweep beyond its time limit
 -------------------------------------
 
