@@ -5,8 +5,9 @@ stim linearity: dc sweep of codes first_code to last_code at out = 0.6 V and at 
 .csparam last_code = {last_code}
 .include $ROOT/benches/dac_harness.inc
 
-* each cold dc point starts from the range's own operating point of the bias generator and the
-* amplifiers, so newton converges directly, and a point that fails falls back to gmin stepping
+* each cold dc point starts from the bias nodes, MA's gate and VX of one operating point at code 64,
+* written by linearity_run.py, so newton converges directly; a point that fails falls back to gmin
+* stepping
 .include nodesets.spice
 
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=25 gminfactor=3

@@ -95,7 +95,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R16
      - In the same samples the endpoint LSB spans 1.873 to 2.188 uA, standard deviation 3.79 %, worst +9.4 %. The IREF input mirror (W = 8, L = 2) sat below threshold, where its matching does not improve with width.
      - serious
-     - MNR and MNP at W = 4, L = 20, the OTA and follower biases on their own diode fed from the pMOS mirror, so the long devices carry no large gate load. The spread falls to 0.92 % (worst +1.21 %, -1.79 %), short of the 0.5 % target. With the array's wire resistance the same samples give 0.76 %. A stacked input mirror drawn in the schematic gave 0.62 %, because the replicas, offsets and pMOS outputs alone give about 0.5 % (see the failure log).
+     - MNR and MNP at W = 4, L = 20, the OTA and follower biases on their own diode fed from the pMOS mirror, so the long devices carry no large gate load. The spread falls to 0.92 % (worst +1.21 %, -1.79 %), short of the 0.5 % target. With the array's wire resistance the same samples give 0.76 % (CI run of commit cc46ab9). A stacked input mirror drawn in the schematic gave 0.62 %, because the replicas, offsets and pMOS outputs alone give about 0.5 % (see the failure log).
      - Project row full_scale_mismatch (20 samples, against the specification's 5 %). The 0.5 % target stays pending as full_scale_spread.
    * - R17
      - Code 511 with the cathodic phase 20 ns after the anodic one (tt). With no phase on, OUT and VX fall to 0 V and A1 drives MA's gate to AVDD, so each phase starts unsettled and the two phases differ by 0.31 %.
@@ -108,7 +108,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - None yet. The PDK's pw2dn junction model has a series resistance of about 1e-12 ohm that breaks KCL at VX with or without a series resistor, and the diodes whose series resistance can be set are other junctions (see the failure log).
      - Listed in signoff/pending as pwell_junction.
    * - R19
-     - At ss_cold (4.5 V, -10 C) the input mirror cascode MNCP of stim_bias sits in its linear region with 3 mV across it, because the pMOS diode pair MPR and MPRC holds pcas at 0.74 V, and ncasp then follows pcas instead of being held by MNCP. MNP stays saturated with 0.48 V of margin, and the MNP to MNR ratio stays within about 0.3 % of nominal. Found in the operating points of the stacked-mirror trial.
+     - At ss_cold (4.5 V, -10 C) the input mirror cascode MNCP of stim_bias sits in its linear region with 3 mV across it, because the pMOS diode pair MPR and MPRC holds pcas at 0.74 V, and ncasp then follows pcas instead of being held by MNCP. MNP stays saturated with 0.48 V of margin, and the MNP to MNR ratio stays within about 0.3 % of nominal. Found in the operating points of the stacked-mirror trial (code 511, OUT at 0.6 V, committed stim_bias schematic, array RC, scratch decks on the signoff header of each corner).
      - minor
      - None yet. MNCP's gate bias must come down, or the drop across MPR and MPRC must shrink, so that MNCP keeps its saturation voltage at every corner.
      - Rows function at ss_cold (0.47 %, against 0.13 % at tt) and bias_startup, wakeup and replica_loop at ss_cold, which are met. Listed in signoff/pending as input_cascode_headroom.

@@ -142,9 +142,11 @@ The cost of a point was therefore taken to be set by dynamic gmin stepping, and 
 
 The short itl2 is not safe everywhere. In mismatch sample 14 of carry_mismatch and segment_mismatch (tt) the cold solution at code 0 with OUT at AVDD, where the cascode loop is open, failed dynamic gmin stepping, true gmin stepping and source stepping. ngspice then took the state after its default 10 us transient as the operating point, with 25 uA at code 0 and a full scale 2.4 % below the one at OUT = 0.6 V, and printed a carry DNL of 0.31 LSB where the sample has 0.28 LSB. Fix: every stim_dac dc bench deselects that fallback, so a point that no homotopy solves fails its row, and the mismatch and output resistance benches keep itl2 = 200, which solves that point.
 
-Fix, after a second look: ngspice loads nodesets whenever it starts a dc solution from its initial junction voltages, which in HSPICE mode is every point of a dc sweep. A dc sweep that held the 108 nodes of stim_bias and the five amplifiers at their values from one operating point took about 30 Newton iterations a point at codes 4 to 511 with OUT at 0.6 V, against about 1150 of gmin stepping (scratch sweeps, tt, array extracted with its capacitance), and a sweep of 20 points converged to within 0.4 nA of the gmin-stepping solution. Codes 0 to 3 with OUT at 0.6 V and codes 0 to 30 with OUT at AVDD still fell back to gmin stepping. There, with little current in MA, A1's nodes cycled from fold1 at -15 V to mirror at -52 V once released (``optran 1 0 0 0 0 0`` on one code, which prints the last node voltages). Held at the same operating point, MA's gate and VX let every code converge directly. Every dc bench of stim_dac now runs through benches/dc_run.py or benches/linearity_run.py, which solve one operating point at code 64 with gmin stepping and write the nodesets of those nodes into the bench's folder. A point that Newton misses still falls back to gmin stepping, and the linearity bench prints how many did. A linearity point costs about 0.3 s at tt with the capacitance extracted (no fallback), so the sweep with the array's wire resistance runs in CI too.
+Fix, after a second look: ngspice loads nodesets whenever it starts a dc solution from its initial junction voltages, which in HSPICE mode is every point of a dc sweep. A dc sweep that held the 108 nodes of stim_bias and the five amplifiers at their values from one operating point took about 30 Newton iterations a point at codes 4 to 511 with OUT at 0.6 V, against about 1150 of gmin stepping (scratch sweeps, tt, array extracted with its capacitance), and a sweep of 20 points converged to within 0.4 nA of the gmin-stepping solution. Codes 0 to 3 with OUT at 0.6 V and codes 0 to 30 with OUT at AVDD still fell back to gmin stepping. There, with little current in MA, A1's nodes cycled from fold1 at -15 V to mirror at -52 V once released (``optran 1 0 0 0 0 0`` on one code, which prints the last node voltages). Held at the same operating point, MA's gate and VX let every code converge directly. Every dc bench of stim_dac now runs through benches/dc_run.py or benches/linearity_run.py, which solve one operating point at code 64 with gmin stepping and write the nodesets of those nodes into the bench's folder. A point that Newton misses still falls back to gmin stepping, and the linearity bench prints how many did. A linearity point then cost 0.37 s at tt with the capacitance extracted and 0.67 s with the wire resistance as well, with no fallback (one ngspice process, codes 192 to 255 at both OUT levels, on the netlists of a whole run of signoff/stim.toml), so the sweep with the array's wire resistance runs in CI too.
 
-KLU does not serve these nodesets. With ``.options klu`` the sweep of codes 128 to 255 at ff_hot failed its first point in every homotopy, direct, dynamic and true gmin stepping and source stepping, while the sparse solver solved every point of the same deck directly. With the array's wire resistance KLU fell back to gmin stepping at 24 to 32 of 32 points where the sparse solver fell back at none. The benches keep ngspice's sparse solver.
+KLU does not serve these nodesets. With ``.options klu`` the sweep of codes 128 to 255 at ff_hot (whole run of signoff/stim.toml in the working copy, array extracted with its capacitance) failed its first point in every homotopy, direct, dynamic and true gmin stepping and source stepping, while the sparse solver solved every point of the same deck directly. With the array's wire resistance KLU fell back to gmin stepping at 24 to 32 of 32 points where the sparse solver fell back at none (scratch sweeps of 16 codes at both OUT levels, tt). The benches keep ngspice's sparse solver.
+
+Two other routes to a cheap point were tried first and dropped. Source stepping alone (``optran 0 0 1 0 0 0``, itl2 = 10, 25 and 100) failed at codes 100 to 104 (scratch deck, tt). A transient staircase of the code, 5 µs a code with the bits as pulse sources, cost 0.75 s a code and still drifted by 0.05 LSB in the last microsecond of each step after glitches from 86 to 249 µA at a carry (codes 96 to 111, tt, array extracted with its capacitance), so it would need far longer steps to reach the accuracy of the dc sweep.
 
 Cold solutions in mismatch samples
 ----------------------------------
@@ -217,6 +219,6 @@ MNR and MNP were then drawn in stim_bias itself as two stacked W = 4, L = 20 dev
 Linearity sweep beyond its time limit
 -------------------------------------
 
-At 2.2 s a point with the array extracted with its capacitance, and 4.6 s a point with its wire resistance (KLU, eleven codes from 0 to 511, tt), the 1024 points of the linearity bench take about 38 and 80 minutes a corner on one process, against the bench's limit of 30 minutes. Fix: no circuit change made a cold operating point converge directly (see the entry on gmin stepping), so the bench runs its deck in four code ranges on four ngspice processes at once and joins the two sweeps before DNL and INL are taken. Every point is a cold operating point in either case, so the figures do not depend on the split. The signoff configuration of the sink simulates the array with its extracted capacitance, and output_resistance with the wire resistance as well runs as a make target (3125 MOhm at tt, 6240 MOhm at ss_cold and 707 MOhm at ff_hot, ``make rc-runs``). The linearity sweep with the wire resistance was not run until the nodesets of the entry on gmin stepping made a point about ten times cheaper. The split stays, and every bench of the sink now simulates the array with its wire resistance.
+At 2.2 s a point with the array extracted with its capacitance, and 4.6 s a point with its wire resistance (KLU, eleven codes from 0 to 511, tt), the 1024 points of the linearity bench take about 38 and 80 minutes a corner on one process, against the bench's limit of 30 minutes. Fix: no circuit change made a cold operating point converge directly (see the entry on gmin stepping), so the bench runs its deck in four code ranges on four ngspice processes at once and joins the two sweeps before DNL and INL are taken. Every point is a cold operating point in either case, so the figures do not depend on the split. The signoff configuration of the sink simulates the array with its extracted capacitance, and output_resistance with the wire resistance as well runs as a make target (3125 MOhm at tt, 6240 MOhm at ss_cold and 707 MOhm at ff_hot, ``make rc-runs``). The linearity sweep with the wire resistance was not run until the nodesets of the entry on gmin stepping made a point about seven times cheaper. The split stays, every bench of the sink now simulates the array with its wire resistance, and the make target rc-runs is gone.
 
 The first run of the split bench in a clean clone failed the code ranges 128 to 255 and 384 to 511 at tt and ff_hot with "sweep did not run", while their sweeps had 128 rows. The check compared the sweep's length with a vector of the constant plot, which ngspice evaluates against the sweep's scale and which then held for some ranges only (a resistor deck reproduced it for 128 to 255 and not for 0 to 127). Fix: the expected length enters the check as text.

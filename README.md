@@ -47,7 +47,7 @@ The figures below come from `.ci/run` in a clean clone of commit cc46ab9 with an
 
 Over the 20 samples the full-scale error has a standard deviation of 0.76 %, and the endpoint INL at codes 127, 128, 255, 256, 383 and 384 one of 1.98 LSB. Both are set by the IREF input mirror and the five-unit replicas (doc/failures.rst).
 
-Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (64 codes at both OUT levels, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. That `.ci/run` took 24 minutes on 8 cores, 23 of them in signoff/stim.toml, whose longest runs are pulse and pulse_transfer at 8 to 11 minutes a corner. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
+Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (scratch sweep of codes 192 to 255 at both OUT levels on the netlists of a whole run of signoff/stim.toml, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. That `.ci/run` of commit cc46ab9 took 24 minutes on 8 cores, 23 of them in signoff/stim.toml, whose longest runs are pulse and pulse_transfer at 8 to 11 minutes a corner. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
 
 With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
