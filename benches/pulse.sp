@@ -18,6 +18,11 @@ while case le 2
     tran 10n 135u
     let stop_anodic = 64u
     let stop_cathodic = 124u
+
+    * waveform for the datasheet's plot
+    set wr_singlescale
+    set wr_vecnames
+    wrdata pulse_wave.txt i(vsense) v(xdut.out)
   else
     alterparam cathodic_on = 65.025u
     alterparam cathodic_off = 115.025u

@@ -11,6 +11,11 @@ set num_threads=1
 save i(vsense) v(enable) v(dvdd)
 tran 10n 62u 0 40n
 
+* waveform for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt i(vsense) v(enable)
+
 * release of enable at the pin, half the logic supply
 let release = vecmin(time + 1 * (v(enable) lt 0.5 * v(dvdd)))
 
