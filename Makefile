@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all netlist layout pulse test rout-body-avss crossings replica10 mirror-stack clean
+.PHONY: all netlist layout pulse test sequencer rout-body-avss crossings replica10 mirror-stack clean
 
 
 all: pulse
@@ -21,6 +21,10 @@ test: netlist layout
 	signoff run signoff/stim.toml
 
 netlist: $(NETLISTS)
+
+# the sequencer's Icarus benches and its stock OpenROAD flow, about three minutes
+sequencer:
+	signoff sim signoff/stim.toml sequencer sequencer_flow --corner tt -j 2 --out build/signoff/sequencer
 
 # the array is redrawn on every call, so a patched script always reaches the GDS
 layout:

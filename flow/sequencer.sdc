@@ -1,0 +1,14 @@
+current_design stim_sequencer
+
+set period 1000.0
+set io_delay [expr {0.2 * $period}]
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+
+# inputs from the bench, outputs into the level shifters' buffers
+set inputs [all_inputs -no_clocks]
+set_input_delay $io_delay -clock clk $inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_output_delay $io_delay -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
