@@ -51,7 +51,7 @@ Every dc bench of the sink first solves one operating point and starts every col
 
 With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
-Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the planted faults that come with those parts, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
+Not built yet, and open in signoff/pending: the model of code errors and its agreement row with the planted fault that comes with it, the co-simulation of the sequencer with the sink, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
 
 ## Crossings
 
@@ -75,6 +75,55 @@ Before the corners were closed, the shortest bench of each block was run once at
 | ff_hot_low | ff | 4.5 V | 1.6 V | 85 °C | low |
 | ff_hot_high | ff | 5.5 V | 1.95 V | 85 °C | high |
 
+## Sequencer
+
+stim_sequencer is the logic that drives the macro's enable, phase and code inputs from a 1 MHz clock. A rising edge of start wakes the sink, waits for the bias to settle, runs a train of biphasic pulses and powers the sink down again. It has two parameters, WAKE_MIN (default 10) and DEAD (default 1), in clock cycles. Every output is driven by a flip-flop that the asynchronous reset clears.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | input | 1 | clock, 1 MHz from the bench |
+| rst_n | input | 1 | asynchronous reset, active low |
+| start | input | 1 | a rising edge starts a train while busy is low |
+| cathodic_first | input | 1 | the cathodic phase leads every pulse of the train when high |
+| train | input | 8 | pulses in the train (0 gives one pulse) |
+| wake_cycles | input | 8 | cycles from enable to the first phase, raised to WAKE_MIN |
+| phase_cycles | input | 8 | length of each phase (0 gives one cycle) |
+| gap_cycles | input | 8 | cycles added to DEAD between the two phases of a pulse |
+| rest_cycles | input | 8 | cycles between pulses, raised to DEAD |
+| code_in | input | 9 | code of the next pulse |
+| enable | output | 1 | powers the sink up, high for the whole train |
+| anodic | output | 1 | anodic phase |
+| cathodic | output | 1 | cathodic phase |
+| code | output | 9 | code to the DAC, steady through every pulse and 0 while idle |
+| busy | output | 1 | a train is running, equal to enable |
+
+The clock edge that accepts start also samples train, wake_cycles, phase_cycles, gap_cycles, rest_cycles and cathodic_first, which are then held for the whole train. A rising edge of start while busy is high is ignored, and so is a start that is already high when reset is released.
+
+| from | to | cycles |
+|---|---|---|
+| first clock edge with start high after it was low, while idle | enable and busy asserted, code loaded from code_in | 0 (same edge) |
+| enable asserted | first phase asserted | max(wake_cycles, WAKE_MIN) |
+| phase asserted | phase released | max(phase_cycles, 1) |
+| first phase released | second phase asserted | DEAD + gap_cycles |
+| second phase released | code loaded from code_in for the next pulse | 0 (same edge) |
+| second phase released | first phase of the next pulse asserted | max(rest_cycles, DEAD) |
+| second phase of the last pulse released | enable and busy released, code cleared to 0 | DEAD |
+
+The code of every pulse after the first is loaded at the start of the rest before it, so the sink has max(rest_cycles, DEAD) cycles to settle on a new code before the next phase.
+
+The testbench (benches/sequencer/tb_stim_sequencer.sv) compares every output at every cycle with a reference model and checks the phase order, the dead time and the lengths of each interval from the outputs alone. It runs 13 directed trains and 300 fixed-seed random trains, with the inputs changed while a train runs and resets placed inside trains, once with the default parameters and once with WAKE_MIN = 4 and DEAD = 3. The reset test (tb_stim_sequencer_reset.sv) starts with every input unknown and counts every output bit that is X or Z, under reset and after its release. benches/sequencer_run.py runs both in Icarus and prints the sum of their failures and the unknown outputs. The planted fault tests/faults/no_dead_time.patch removes the dead time between the phases.
+
+flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd (configuration flow/sequencer.mk, constraints flow/sequencer.sdc) in the run folder, with the slow (ss, −40 °C, 1.60 V) and fast (ff, 100 °C, 1.95 V) Liberty corners, a 1000 ns clock, a fixed router seed and at most 20 detailed routing iterations. The slow library is the slowest one at the 1.60 V logic supply of the ss_cold corner, because these cells are slower cold than hot at that supply, and the fast one is the fastest at 1.95 V. OpenSTA then times the routed netlist with the parasitics that OpenRCX extracted at the flow's single RC corner, one Liberty corner at a time, with delays derated by 0.95 early and 1.05 late. The script counts the detailed router's DRC violations on the final database, the nets that break the antenna rule and the unrouted signal nets.
+
+| row | bench | limit | figure |
+|---|---|---|---|
+| sequencer_bench | sequencer | at most 0 failures | 0 |
+| sequencer_reset | sequencer | at most 0 unknown outputs | 0 |
+| sequencer_slack | sequencer_flow | at least 0 ns | 0.081 ns (hold, fast corner) |
+| sequencer_routing | sequencer_flow | at most 0 violations | 0 |
+
+These figures come from `make sequencer` at commit 68e5d1b, the benches on the RTL and the flow on the routed layout with extracted parasitics. The worst setup slack is 795.7 ns at the slow corner, where the constraints give 200 ns of every input and output path to the logic outside. The layout is 110 by 110 µm with 62 flip-flops and 1261 instances, fill and taps included. The sequencer bench takes 6 s and the flow bench 2.5 minutes on two cores.
+
 ## Cells
 
 | cell | view | ports |
@@ -89,6 +138,7 @@ Before the corners were closed, the shortest bench of each block was run once at
 | stim_bridge | xschem | avdd avss enable_hv anodic_hv cathodic_hv ela elb out |
 | stim_level_shifter | xschem | dvdd avdd avss in out out_b |
 | stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
+| stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
 The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges at once.
 
@@ -106,6 +156,7 @@ Two commands set up and check the project on a new machine:
 | `make crossings` | the shortest bench of each block at the crossing corners |
 | `make rout-body-avss` | output_resistance with MA's body on AVSS |
 | `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
+| `make sequencer` | the sequencer's Icarus benches and its flow, as in CI but on their own |
 
 The project needs the sign-off command `signoff` and Magic, which are installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -114,3 +165,4 @@ The project needs the sign-off command `signoff` and Magic, which are installed 
 - doc/design_review.rst: the review findings and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/stim_array_layout.rst: floor plan, wiring and extracted figures of the unit array.
+- doc/sequencer_tables.rst: the sequencer's port and timing tables, in the datasheet's format.
