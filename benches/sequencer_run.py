@@ -67,7 +67,9 @@ def summarise(logs):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR is not set, so there is no run folder")
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     logs = {label: simulate(folder, label, source, top, parameters)
             for label, source, top, parameters in RUNS}
     failures, unknown = summarise(logs)

@@ -109,7 +109,9 @@ def flow_variables(folder, names):
 
 
 def main():
-    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.getcwd())
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise FlowError("SIGNOFF_DIR is not set, so there is no run folder")
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
 
