@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all netlist layout pulse test rout-body-avss crossings replica10 mirror-stack clean
+.PHONY: all netlist layout pulse test rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
 
 
 all: pulse
@@ -77,6 +77,13 @@ replica10: netlist build/variants/stim_array_replica10.spice build/variants/stim
 
 mirror-stack: netlist build/variants/stim_bias_mirror_stack.spice
 	signoff sim tests/cases/mirror_stack.toml level_mismatch --corner tt --samples 20 -j 2; true
+
+# the model's endpoint INL over 20 mismatch samples at tt, four samples at a time on one core each
+MISMATCH_INL_OUT := build/signoff/mismatch_inl
+
+mismatch-inl: netlist layout
+	signoff sim tests/cases/mismatch_inl.toml model --corner tt --samples 20 -j 4 --out $(MISMATCH_INL_OUT)
+	$(PYTHON) -m model.record $(MISMATCH_INL_OUT)/spec/model 20
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch

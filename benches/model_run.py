@@ -97,7 +97,8 @@ def main(record):
         jobs.append((os.path.join(folder, f"codes_{first}_{last}"), "model_sweep.sp", text, {},
                      f"transistor sweep of codes {first} to {last}"))
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    # a record runs its samples side by side, one process each
+    with ThreadPoolExecutor(1 if record else WORKERS) as pool:
         futures = [pool.submit(run_job, path, name, text, files, nodesets, what)
                    for path, name, text, files, what in jobs]
         for future in futures:
