@@ -21,7 +21,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - A single-unit replica passes its mismatch to all 127 units of its level, which puts the median die above 2 LSB of endpoint INL.
      - serious
      - The plan's 5 by 5 series-parallel replica failed in simulation (see the failure log). Each replica is five parallel units at a unit's own bias, so its mismatch is the unit's divided by the square root of five.
-     - Comes with the model's mismatch record, which is not built yet and stays pending.
+     - The model's record of endpoint INL over 20 mismatch samples at tt (``make mismatch-inl``, README): the standard deviation of the largest INL magnitude is 1.51 LSB, against the plan's budget of 0.7 LSB, which five-unit replicas do not meet.
    * - R3
      - Each replica loop has two high-impedance nodes (VBk and drainK) and no compensation, so its phase margin is 0 to 10 degrees.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - M7 on the wrong line adds exactly 1 ILSB at every code and moves no row.
      - serious
      - The second circuit fault holds the gate switch of branch 1 on VBL.
-     - Comes with the model.
+     - Planted fault ``branch1_on_vbl``, which project row model_dnl catches at every corner: the model's branch-1 current drops to zero and its DNL reaches -2.0 and +2.0 LSB (``signoff sim`` on a patched copy, tt and ff_hot).
    * - R8
      - With AVDD up and DVDD absent the shifters settle by mismatch, so enable_hv and a phase can come up high with a random code and drive DC into the electrode.
      - serious

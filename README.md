@@ -51,7 +51,48 @@ Every dc bench of the sink first solves one operating point and starts every col
 
 With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
-Not built yet, and open in signoff/pending: the model of code errors and its agreement row, the phase sequencer with its bench and flow, the planted faults that come with those parts, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
+Not built yet, and open in signoff/pending: the phase sequencer with its bench and flow, the planted fault that comes with it, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
+
+## Model of code errors
+
+The model under model/ builds the sink current at every code from currents simulated at the same corner. A code in segment s puts each branch M0 to M6 on VBH (level s + 1) when its bit is set and on VBL (level s) when it is clear, and M7 on VBL, where level 0 is AVSS and level k is VBk. The model adds the currents of the eight branches at those levels. Each branch current is moved from the VX of its own run to the VX of the code by the units' drain conductance at that level, and the VX of the code follows its total current through the output cascode's finite gain.
+
+The bench model (benches/model_run.py) simulates the parameters through the leaves at each corner:
+
+| run | netlist | what it gives |
+|---|---|---|
+| segment end points | stim_dac, codes 0, 127, 128, 255, 256, 383, 384 and 511 | sink current and VX, the leakage of every unit on AVSS at code 0 |
+| one run a level, VB1 to VB4 | stim_dac rebuilt with xswitches' vb1 input on VBk and its vb2 input on AVSS | each branch alone at VBk (codes 1 to 64), M7 alone at VBk (code 255), VX at each |
+| drain conductance | the same run, code 64, with VX moved by ±20 mV through a probe in A1's reference input | relative conductance of the units at VBk |
+| transistor sweep, tt only | stim_dac, codes 0 to 511 in four ranges | the transistor INL that the model is compared with |
+
+The rebuilt stim_dac keeps the instances and names of spice/stim_dac.spice, so the nodesets of benches/dac_state.py fit and a mismatch sample draws the same devices in every run. In segment 0 the switches take VBL from AVSS and VBH from the vb1 input, and in segment 1 VBL from the vb1 input and VBH from the vb2 input, so a segment-0 code with one bit set leaves that branch alone on VBk and code 255 leaves M7 alone on it. Every OUT is 0.6 V. The bench prints the model's DNL and endpoint INL (codes 0 and 511 as endpoints) at every corner, and at tt the largest difference between model and transistor INL. It writes model_transfer.txt (code, model current and, at tt, transistor current) into its run folder.
+
+Figures of `signoff sim signoff/stim.toml model` at each corner at commit 5a15e86, with the drawn array extracted with RC and the other blocks as schematics. The first two rows are figures of the model, the third compares it with the transistor sweep.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_dnl (own), the model's DNL | within ±0.8 LSB | −0.0150 to +0.0004 LSB | −0.0142 to +0.0031 LSB | −0.0182 to +0.0007 LSB |
+| model INL, no row | | −0.0193 to +0.0011 LSB | −0.0153 to +0.0053 LSB | −0.0633 to 0 LSB |
+| model_agreement, model against transistor INL | at most 0.25 LSB | 0.0341 LSB (code 323) | | |
+
+The transistor INL of that sweep lies from 0 to +0.0256 LSB. The bench took 125 s at tt (four ngspice processes, 7 CPU-minutes), 48 s at ss_cold and 29 s at ff_hot, on a lightly loaded machine, plus about 25 s of extraction that signoff adds. No point fell back to gmin stepping. At the segment end points the model lies above stim_dac by 0.020 LSB at code 255, 0.040 LSB at code 383 and 0.089 LSB at code 511 (tt, 0.149 LSB at ff_hot). The branches alone do not see a loss that grows with the total current, and the unit current of M6 at VB4 being 0.02 % below that of M0 points to a shared source resistance. The model does not include one.
+
+The planted fault tests/faults/branch1_on_vbl.patch labels the drain of branch 1's high-side gate switch gate_low instead of vbh, so gate1 stays on VBL. On a patched copy the model's branch-1 current is zero at every level, M7's run carries three units, and the model's DNL reaches −2.004 to +2.012 LSB at tt and −2.005 to +2.014 LSB at ff_hot, so row model_dnl fails. The model still agrees with the transistor INL of the patched sink within 0.034 LSB at tt.
+
+### Endpoint INL over mismatch
+
+`make mismatch-inl` runs the model bench without its transistor sweep over 20 fixed-seed mismatch samples at tt (configuration tests/cases/mismatch_inl.toml, `signoff sim --samples 20 -j 4`, one ngspice process a sample), and `python3 -m model.record` prints the worst endpoint INL of each sample and their spread. The record below comes from that target at commit 142b6d8, with the drawn array extracted with RC and the other blocks as schematics, and took 6.6 minutes. In every sample the model lies within 0.095 LSB of the simulated segment end points of the same sample.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst INL, LSB | +3.679 | −2.441 | −2.249 | +1.052 | −1.071 | −5.183 | +1.374 | −2.842 | +2.796 | −2.594 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst INL, LSB | −4.053 | +5.755 | −1.658 | −0.778 | −1.920 | −0.663 | +3.540 | +1.689 | +5.179 | −2.769 |
+
+Over the 20 samples max |INL| has a worst of 5.755 LSB, a median of 2.517 LSB and a standard deviation of 1.506 LSB, and 12 samples exceed the specification's 2 LSB. With five-unit replicas the standard deviation of max |INL| is about twice the plan's budget of 0.7 LSB, and the median die misses 2 LSB. The project row inl_level_mismatch stays pending for the same cause (doc/failures.rst).
 
 ## Crossings
 
@@ -106,6 +147,7 @@ Two commands set up and check the project on a new machine:
 | `make crossings` | the shortest bench of each block at the crossing corners |
 | `make rout-body-avss` | output_resistance with MA's body on AVSS |
 | `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
+| `make mismatch-inl` | the model's endpoint INL over 20 mismatch samples at tt |
 
 The project needs the sign-off command `signoff` and Magic, which are installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
