@@ -80,8 +80,8 @@ def sink_current(branches, codes=None):
     vx = branches.vx[index, levels]
     conductance = branches.conductance[levels]
 
-    # each branch was simulated alone at its own VX, and moves to the code's VX by its drain
-    # conductance; the code's VX follows its own total through the cascode's finite gain
+    # each branch moves from the VX of its own run to the code's VX by its drain conductance, and
+    # the code's VX follows the total through the cascode's finite gain
     def settle(total):
         shift = branches.vx_at(total)[:, None] - vx
         return np.sum(current * (1.0 + conductance * shift), axis=1)
