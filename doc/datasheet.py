@@ -1,0 +1,646 @@
+#!/usr/bin/env python3
+"""Plots and table of characteristics of the datasheet, from one run folder of signoff/stim.toml."""
+
+import argparse
+import csv
+import io
+import math
+import os
+import re
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import linearity  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TYPICAL = "tt"
+CONFIGURATION = os.path.join(ROOT, "signoff", "stim.toml")
+PNG_LIMIT = 100_000
+LSB = 2e-6
+
+SINK_RC = "schematic, stim_array extracted (RC)"
+MODEL = "Python model"
+MODEL_AGAINST_SINK = "Python model against the schematic, stim_array extracted (RC)"
+LOGIC = "RTL in Icarus"
+FLOW = "gate level, stock OpenROAD flow"
+
+UNITS = {"us": "µs", "uA": "µA", "Mohm": "MΩ", "deg": "°", "nC": "nC", "LSB": "LSB", "%": "%", "ns": "ns", "": ""}
+MINUS = "\u2212"
+DASH = "\u2014"
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# readers of the run folder
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: not finite: {text!r}")
+    return value
+
+
+WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample (\d+))?$")
+
+
+@dataclass
+class Value:
+    corner: str
+    sample: int | None
+    value: float
+
+
+def read_values(path):
+    """Values of every row in spec/values.csv, by row name, with the unit of each row."""
+    lines = read_text(path).splitlines()
+    if not lines or lines[0].strip() != "row,where,value,unit,netlist":
+        raise DatasheetError(f"{path}:1: not the header of values.csv")
+
+    rows = {}
+    units = {}
+    for number_, fields in enumerate(csv.reader(lines[1:]), 2):
+        where = f"{path}:{number_}"
+        if not fields:
+            continue
+        if len(fields) != 5:
+            raise DatasheetError(f"{where}: expected 5 fields, got {len(fields)}")
+        row, place, text, unit, _ = fields
+        match = WHERE.match(place)
+        if not row or not match:
+            raise DatasheetError(f"{where}: no row or corner in {','.join(fields)!r}")
+        if units.setdefault(row, unit) != unit:
+            raise DatasheetError(f"{where}: row {row} in {unit!r} and in {units[row]!r}")
+        sample = int(match.group(2)) if match.group(2) else None
+        rows.setdefault(row, []).append(Value(match.group(1), sample, number(text, where)))
+    return rows, units
+
+
+def read_log_figure(path, name):
+    """Every value printed as 'name = number' in a bench's log; none if the bench did not print it."""
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$")
+    values = []
+    for number_, line in enumerate(read_text(path).splitlines(), 1):
+        match = pattern.match(line)
+        if match:
+            values.append(number(match.group(1), f"{path}:{number_}"))
+    return values
+
+
+def bench_log(folder):
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            return path
+    raise DatasheetError(f"{folder}: no run.log or command.log")
+
+
+ROUT_POINT = re.compile(r"^code (\d+) at out (\S+) V:")
+ROUT_FIGURE = re.compile(r"^rout_mohm\s*=\s*(.*?)\s*$")
+
+
+def read_output_resistance(path):
+    """(code, OUT in V, resistance in Mohm) of every point in the output_resistance log."""
+    points = []
+    pending = None
+    for number_, line in enumerate(read_text(path).splitlines(), 1):
+        where = f"{path}:{number_}"
+        point = ROUT_POINT.match(line)
+        if point:
+            if pending:
+                raise DatasheetError(f"{where}: no rout_mohm after the point of line {pending[2]}")
+            pending = (int(point.group(1)), number(point.group(2), where), number_)
+            continue
+        figure = ROUT_FIGURE.match(line)
+        if figure:
+            if not pending:
+                raise DatasheetError(f"{where}: rout_mohm with no point before it")
+            points.append((pending[0], pending[1], number(figure.group(1), where)))
+            pending = None
+    if pending:
+        raise DatasheetError(f"{path}: no rout_mohm after the point of line {pending[2]}")
+    if not points:
+        raise DatasheetError(f"{path}: no output resistance point")
+    return points
+
+
+def read_wave(path, names):
+    """Columns of an ngspice wrdata file with one scale and vector names, which must be the ones given."""
+    lines = read_text(path).splitlines()
+    if not lines or lines[0].split() != list(names):
+        raise DatasheetError(f"{path}:1: expected the columns {' '.join(names)}")
+    rows = []
+    for number_, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise DatasheetError(f"{path}:{number_}: expected {len(names)} fields, got {len(fields)}")
+        rows.append([number(field, f"{path}:{number_}") for field in fields])
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: fewer than two points")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: time does not rise")
+    return table
+
+
+def read_model_transfer(path):
+    """Model current, and at the typical corner the transistor current, of every code."""
+    rows = []
+    for number_, line in enumerate(read_text(path).splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if not rows and number_ == 1:
+                continue
+            raise DatasheetError(f"{path}:{number_}: not a number: {line.strip()!r}") from None
+        if len(values) not in (2, 3) or (rows and len(values) != len(rows[0])):
+            raise DatasheetError(f"{path}:{number_}: expected code, model current and transistor current")
+        rows.append(values)
+    if len(rows) != linearity.CODES:
+        raise DatasheetError(f"{path}: {len(rows)} codes, expected {linearity.CODES}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{path}: a value is not finite")
+    if np.max(np.abs(table[:, 0] - np.arange(linearity.CODES))) > 1e-6:
+        raise DatasheetError(f"{path}: codes are not 0 to {linearity.CODES - 1} in order")
+    return table[:, 1], (table[:, 2] if table.shape[1] == 3 else None)
+
+
+def corner_folders(spec, bench):
+    """Folders of a bench's runs at the sign-off corners, in their order; a bench never run gives none."""
+    return [(corner, os.path.join(spec, bench, corner)) for corner in CORNERS
+            if os.path.isdir(os.path.join(spec, bench, corner))]
+
+
+# limits
+
+def read_limits(path=CONFIGURATION):
+    """Every row of the configuration and its included limits, with its limit, corners and samples."""
+    rows = {}
+
+    def load(name, own):
+        try:
+            with open(name, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{name}: {error}") from error
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = {**spec, "own": own}
+        include = data.get("include")
+        if include:
+            load(os.path.join(ROOT, include), False)
+
+    load(path, True)
+    return rows
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{limit_value(low)} to {limit_value(high)}"
+    elif low is not None:
+        text = f"≥ {limit_value(low)}"
+    else:
+        text = f"≤ {limit_value(high)}"
+    notes = [word for word, flag in (("stretch", spec.get("stretch")), ("project row", spec["own"])) if flag]
+    return text + (f" ({', '.join(notes)})" if notes else "")
+
+
+# table of characteristics
+
+def signed(value):
+    """A figure to three significant digits, one decimal from 100 up, with a true minus sign."""
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 1000:
+        text = f"{magnitude:,.0f}"
+    elif magnitude >= 100:
+        text = f"{magnitude:.1f}"
+    elif magnitude >= 1e-4:
+        text = f"{magnitude:#.3g}".rstrip(".")
+    else:
+        mantissa, exponent = f"{magnitude:.2e}".split("e")
+        text = f"{mantissa}e{int(exponent)}"
+    return (MINUS if value < 0 else "") + text
+
+
+def limit_value(value):
+    return f"{value:g}".replace("-", MINUS)
+
+
+@dataclass
+class Line:
+    parameter: str
+    conditions: str
+    source: str
+    reduce: str
+    netlist: str
+    unit: str = ""
+
+
+@dataclass
+class Group:
+    title: str
+    lines: list
+
+
+# rows that repeat a figure shown on another line
+RESTATED = {"function_typical": "function"}
+
+GROUPS = [
+    Group("Transfer", [
+        Line("DNL, most negative", "every code, OUT at 0.6 V and at AVDD", "dnl", "least", SINK_RC),
+        Line("DNL, most positive", "every code, OUT at 0.6 V and at AVDD", "dnl", "greatest", SINK_RC),
+        Line("Endpoint INL, most negative", "every code, OUT at 0.6 V and at AVDD", "inl", "least", SINK_RC),
+        Line("Endpoint INL, most positive", "every code, OUT at 0.6 V and at AVDD", "inl", "greatest", SINK_RC),
+        Line("Output resistance", "codes 64 and 511, OUT from 0.6 V to AVDD", "output_resistance", "least",
+             SINK_RC),
+        Line("Phase current error", "biphasic pulse, code 511, 3 kΩ and 1 µF", "function", "greatest", SINK_RC),
+        Line("Anodic against cathodic charge", "biphasic pulse, code 511", "charge_balance", "greatest", SINK_RC),
+        Line("Pulse INL against DC INL", "code 191, phase mean less settled current", "pulse_transfer", "single",
+             SINK_RC),
+    ]),
+    Group("Matching", [
+        Line("DNL at the carries", "codes 64, 192, 320 and 448", "dnl_carry_mismatch", "samples", SINK_RC),
+        Line("DNL at the segment steps", "codes 128, 256 and 384", "dnl_segment_mismatch", "samples", SINK_RC),
+        Line("Endpoint INL at the segment steps", "codes 127, 128, 255, 256, 383 and 384", "inl_level_mismatch",
+             "samples", SINK_RC),
+        Line("Endpoint INL at the segment steps, standard deviation", "codes 127, 128, 255, 256, 383 and 384",
+             "inl_level_mismatch", "sigma", SINK_RC),
+        Line("Full-scale error", "endpoint LSB against 2 µA", "full_scale_mismatch", "samples", SINK_RC),
+        Line("Full-scale error, standard deviation", "endpoint LSB against 2 µA", "full_scale_mismatch", "sigma",
+             SINK_RC),
+    ]),
+    Group("Wake-up and supply", [
+        Line("Wake-up time", "enable to within 1 LSB, code 511, 3 kΩ and 1 µF", "wakeup", "single", SINK_RC),
+        Line("Wake-up peak load current", "code 511, anodic phase asserted before enable", "wakeup.peak_ua",
+             "greatest", SINK_RC, "uA"),
+        Line("Wake-up charge above the final current", "code 511, anodic phase asserted before enable",
+             "wakeup.excess_charge_nc", "greatest", SINK_RC, "nC"),
+        Line("Bias start-up", "enable to every bias level within 0.5 mV", "bias_startup", "single", SINK_RC),
+        Line("Quiescent supply current", "awake, less delivered and reference current", "quiescent", "single",
+             SINK_RC),
+        Line("Power-down supply current", "enable low", "powerdown", "single", SINK_RC),
+        Line("Electrode current at power-up", "AVDD first, DVDD late, shifters started wrong",
+             "power_sequence_electrode", "single", SINK_RC),
+        Line("Supply current at power-up", "both supplies up, every input low", "power_sequence_supply", "single",
+             SINK_RC),
+        Line("Electrode current after DVDD loss", "from 10 µs after DVDD falls below 1 V, code 511",
+             "dvdd_loss_electrode", "greatest", SINK_RC),
+    ]),
+    Group("Stability", [
+        Line("Active-cascode loop phase margin", "codes 1 and 511, OUT at 0.6 V and at AVDD", "cascode_stability",
+             "least", SINK_RC),
+        Line("Replica loop phase margin", "each level, no unit gate and all 128 on its line", "replica_stability",
+             "least", SINK_RC),
+    ]),
+    Group("Model", [
+        Line("Model DNL, most negative", "every code", "model.dnl_lsb", "least", MODEL, "LSB"),
+        Line("Model DNL, most positive", "every code", "model.dnl_lsb", "greatest", MODEL, "LSB"),
+        Line("Model endpoint INL, most negative", "every code", "model.inl_lsb", "least", MODEL, "LSB"),
+        Line("Model endpoint INL, most positive", "every code", "model.inl_lsb", "greatest", MODEL, "LSB"),
+        Line("Model against transistor INL", "largest difference over every code", "model_agreement", "single",
+             MODEL_AGAINST_SINK),
+    ]),
+    Group("Sequencer", [
+        Line("Bench failures", "self-checking bench and reset test", "sequencer_bench", "single", LOGIC),
+        Line("Unknown outputs after reset", "Icarus", "sequencer_reset", "single", LOGIC),
+        Line("Worst slack", "slow and fast corners, 5 % derate", "sequencer_slack", "least", FLOW),
+        Line("Routing and DRC violations", "after the stock flow", "sequencer_routing", "single", FLOW),
+    ]),
+]
+
+
+@dataclass
+class Figures:
+    """Values of one line by corner, with the corners and sample count that its row asks for."""
+    by_corner: dict
+    corners: tuple
+    samples: int
+
+
+def row_figures(line, values, limits):
+    spec = limits[line.source]
+    corners = tuple(spec.get("corners", CORNERS))
+    by_corner = {}
+    for value in values.get(line.source, []):
+        if (value.sample is not None) != bool(spec.get("samples")):
+            raise DatasheetError(f"row {line.source}: a value at {value.corner} does not match its sample count")
+        by_corner.setdefault(value.corner, []).append(value.value)
+    return Figures(by_corner, corners, spec.get("samples", 0))
+
+
+def log_figures(line, spec_folder):
+    bench, name = line.source.split(".")
+    by_corner = {}
+    for corner, folder in corner_folders(spec_folder, bench):
+        found = read_log_figure(bench_log(folder), name)
+        if found:
+            by_corner[corner] = found
+    return Figures(by_corner, CORNERS, 0)
+
+
+def reduce(line, figures):
+    """Minimum, typical and maximum of a line as text."""
+    not_measured = "not measured"
+    by_corner = figures.by_corner
+
+    if line.reduce in ("samples", "sigma"):
+        values = [value for corner in figures.corners for value in by_corner.get(corner, [])]
+        if not values:
+            return not_measured, not_measured, not_measured
+        if line.reduce == "sigma":
+            return DASH, signed(float(np.std(values))), DASH
+        return signed(min(values)), DASH, signed(max(values))
+
+    per_corner = {}
+    for corner, values in by_corner.items():
+        if line.reduce == "single" and len(values) != 1:
+            raise DatasheetError(f"{line.source}: {len(values)} values at {corner}, expected one")
+        per_corner[corner] = min(values) if line.reduce == "least" else max(values)
+
+    if TYPICAL not in figures.corners:
+        typical = DASH
+    else:
+        typical = signed(per_corner[TYPICAL]) if TYPICAL in per_corner else not_measured
+    if all(corner in per_corner for corner in figures.corners):
+        judged = [per_corner[corner] for corner in figures.corners]
+        return signed(min(judged)), typical, signed(max(judged))
+    return not_measured, typical, not_measured
+
+
+def conditions(line, figures):
+    if line.reduce in ("samples", "sigma"):
+        return f"{line.conditions}, {figures.samples} mismatch samples at {TYPICAL}"
+    if figures.corners != CORNERS and line.netlist not in (LOGIC, FLOW):
+        return f"{line.conditions}, {' and '.join(figures.corners)} only"
+    return line.conditions
+
+
+def characteristics(spec_folder, limits):
+    values, units = read_values(os.path.join(spec_folder, "values.csv"))
+
+    shown = {line.source for group in GROUPS for line in group.lines}
+    for row in values:
+        if row not in shown and row not in RESTATED:
+            raise DatasheetError(f"row {row} of values.csv has no line in the table of characteristics")
+    for row in shown:
+        if "." not in row and row not in limits:
+            raise DatasheetError(f"row {row} is not in the configuration")
+
+    tables = []
+    for group in GROUPS:
+        lines = []
+        for line in group.lines:
+            if "." in line.source:
+                figures = log_figures(line, spec_folder)
+                unit, limit, bench = line.unit, "none", line.source.split(".")[0]
+            else:
+                figures = row_figures(line, values, limits)
+                spec = limits[line.source]
+                unit = units.get(line.source, spec.get("unit", ""))
+                limit, bench = limit_text(spec), spec["figure"].split(".")[0]
+                if figures.samples and line.source in values:
+                    found = len({value.sample for value in values[line.source]})
+                    if found != figures.samples:
+                        raise DatasheetError(f"row {line.source}: {found} samples, expected {figures.samples}")
+            low, typical, high = reduce(line, figures)
+            lines.append([line.parameter, conditions(line, figures), low, typical, high, UNITS.get(unit, unit),
+                          limit, f"{bench}, {line.netlist}"])
+        tables.append((group.title, lines))
+    return tables
+
+
+def render(tables, label, command):
+    out = [".. Generated by doc/datasheet.py, do not edit by hand. Command:",
+           "   " + command, ""]
+    out.append(f"The figures come from the {label}. Minimum and maximum are taken over the corners at which "
+               "each row is judged, and typical is the figure at tt. A mismatch row gives the least and greatest "
+               "value over its samples. A dash marks a column that does not apply, and \"not measured\" a figure "
+               "that the run did not produce. The last column names the bench and the netlist it simulated.")
+    out.append("")
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Bench, netlist"]
+    for title, lines in tables:
+        out += [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 20 22 8 8 8 5 12 17", ""]
+        for cells in [header] + lines:
+            out.append(f"   * - {cells[0]}")
+            out += [f"     - {cell}" for cell in cells[1:]]
+        out.append("")
+    return "\n".join(out)
+
+
+# plots
+
+def plotting():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    pyplot.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 0.9})
+    return pyplot
+
+
+COLOURS = {"tt": "#1f4e9a", "ss_cold": "#2a9d3a", "ff_hot": "#c0392b"}
+
+
+def footnote(figure, label, what):
+    figure.text(0.01, 0.01, f"Made by doc/datasheet.py from the {label}.\n{what}", fontsize=6.5, color="#444444")
+
+
+def save(figure, path):
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    buffer.seek(0)
+
+    # an adaptive palette keeps line plots a few tens of kilobytes
+    image = Image.open(buffer).convert("RGB").quantize(colors=48)
+    image.save(path, optimize=True)
+    size = os.path.getsize(path)
+    if size > PNG_LIMIT:
+        raise DatasheetError(f"{path}: {size} bytes, over {PNG_LIMIT}")
+    return size
+
+
+def plot_linearity(pyplot, spec_folder, label, path):
+    runs = corner_folders(spec_folder, "linearity")
+    if not runs:
+        raise DatasheetError(f"{spec_folder}: no linearity run")
+    models = dict(corner_folders(spec_folder, "model"))
+
+    figure, axes = pyplot.subplots(2, len(runs), figsize=(8.4, 4.8), sharex=True, squeeze=False)
+    for column, (corner, folder) in enumerate(runs):
+        curves = []
+        for name, text in (("linearity_low.txt", "OUT 0.6 V"), ("linearity_high.txt", "OUT at AVDD")):
+            current = linearity.read_transfer(os.path.join(folder, name))
+            curves.append((text, *linearity.dnl_inl(current), None))
+        if corner in models:
+            model, _ = read_model_transfer(os.path.join(models[corner], "model_transfer.txt"))
+            curves.append(("model", *linearity.dnl_inl(model), "#000000"))
+
+        for text, dnl, inl, colour in curves:
+            axes[0][column].plot(np.arange(1, len(dnl) + 1), dnl, label=text, color=colour)
+            axes[1][column].plot(np.arange(len(inl)), inl, label=text, color=colour)
+        axes[0][column].set_title(corner)
+        axes[1][column].set_xlabel("code")
+        axes[1][column].set_xticks([0, 128, 256, 384, 512])
+    axes[0][0].set_ylabel("DNL (LSB)")
+    axes[1][0].set_ylabel("endpoint INL (LSB)")
+    axes[0][0].legend(loc="best", fontsize=7)
+
+    model_note = "the model's curve from the bench model" if models else "no model run"
+    footnote(figure, label, f"Transistors: schematic with stim_array extracted (RC), bench linearity; {model_note}.")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    return save(figure, path)
+
+
+def plot_output_resistance(pyplot, spec_folder, label, limit, path):
+    runs = corner_folders(spec_folder, "output_resistance")
+    if not runs:
+        raise DatasheetError(f"{spec_folder}: no output_resistance run")
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(8.4, 3.2), sharey=True)
+    for corner, folder in runs:
+        points = read_output_resistance(bench_log(folder))
+        for axis, code in zip(axes, (64, 511)):
+            chosen = sorted((out, rout) for point_code, out, rout in points if point_code == code)
+            if not chosen:
+                raise DatasheetError(f"{folder}: no point at code {code}")
+            axis.plot([out for out, _ in chosen], [rout for _, rout in chosen], "o-", markersize=3,
+                      color=COLOURS[corner], label=corner)
+    for axis, code in zip(axes, (64, 511)):
+        axis.axhline(limit, color="#888888", linestyle="--", linewidth=0.8)
+        axis.set_yscale("log")
+        axis.set_title(f"code {code}")
+        axis.set_xlabel("OUT (V)")
+    axes[0].set_ylabel("output resistance (MΩ)")
+    axes[0].legend(loc="lower right", fontsize=7)
+
+    footnote(figure, label, f"Schematic with stim_array extracted (RC), bench output_resistance. "
+                            f"Dashed: the specification's {limit_value(limit)} MΩ.")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    return save(figure, path)
+
+
+def release_time(time, enable):
+    """First time the enable pin crosses half its final level."""
+    crossing = np.nonzero(enable >= 0.5 * enable[-1])[0]
+    if enable[-1] <= 0 or not len(crossing):
+        raise DatasheetError("enable never rises")
+    return time[crossing[0]]
+
+
+def plot_wakeup(pyplot, spec_folder, label, path):
+    runs = corner_folders(spec_folder, "wakeup")
+    if not runs:
+        raise DatasheetError(f"{spec_folder}: no wakeup run")
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(8.4, 4.8), sharex=True)
+    for corner, folder in runs:
+        wave = read_wave(os.path.join(folder, "wakeup_wave.txt"), ("time", "i(vsense)", "v(enable)"))
+        time, current, enable = wave.T
+        start = release_time(time, enable)
+        after = (time - start) * 1e6
+        final = np.mean(current[time >= time[-1] - 10e-6])
+        top.plot(after, current * 1e3, color=COLOURS[corner], label=corner)
+        bottom.plot(after, (current - final) / LSB, color=COLOURS[corner])
+    top.axhline(1.022, color="#888888", linestyle="--", linewidth=0.8)
+    top.set_ylabel("load current (mA)")
+    top.legend(loc="lower right", fontsize=7)
+    bottom.axhspan(-1, 1, color="#dddddd")
+    bottom.set_ylim(-5, 5)
+    bottom.set_ylabel("from final (LSB)")
+    bottom.set_xlabel("time from enable (µs)")
+    bottom.set_xlim(-1, 20)
+
+    footnote(figure, label, "Schematic with stim_array extracted (RC), bench wakeup: code 511, anodic phase "
+                            "asserted, 3 kΩ and 1 µF. Final: mean of the last 10 µs. Grey band: 1 LSB.")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    return save(figure, path)
+
+
+def plot_pulse(pyplot, spec_folder, label, path):
+    runs = corner_folders(spec_folder, "pulse")
+    if not runs:
+        raise DatasheetError(f"{spec_folder}: no pulse run")
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(8.4, 4.4), sharex=True)
+    for corner, folder in runs:
+        wave = read_wave(os.path.join(folder, "pulse_wave.txt"), ("time", "i(vsense)", "v(xdut.out)"))
+        time, current, out = wave.T
+        top.plot(time * 1e6, current * 1e3, color=COLOURS[corner], label=corner)
+        bottom.plot(time * 1e6, out, color=COLOURS[corner])
+    top.set_ylabel("electrode current (mA)")
+    top.legend(loc="upper right", fontsize=7)
+    bottom.set_ylabel("OUT (V)")
+    bottom.set_xlabel("time (µs)")
+
+    footnote(figure, label, "Schematic with stim_array extracted (RC), bench pulse: code 511, 50 µs phases, "
+                            "10 µs gap, 3 kΩ and 1 µF.")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    return save(figure, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of signoff run or signoff sim --out, holding spec/")
+    parser.add_argument("--label", required=True, help='the run in words, such as "CI run of commit abc1234"')
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the table and plots")
+    arguments = parser.parse_args(argv)
+
+    spec_folder = os.path.join(arguments.run, "spec")
+    command = shlex.join(["python3", "doc/datasheet.py", arguments.run, "--label", arguments.label])
+    limits = read_limits()
+
+    text = render(characteristics(spec_folder, limits), arguments.label, command)
+
+    pyplot = plotting()
+    rout_limit = limits["output_resistance"]["min"]
+    plots = [
+        ("datasheet_linearity.png", lambda path: plot_linearity(pyplot, spec_folder, arguments.label, path)),
+        ("datasheet_output_resistance.png",
+         lambda path: plot_output_resistance(pyplot, spec_folder, arguments.label, rout_limit, path)),
+        ("datasheet_wakeup.png", lambda path: plot_wakeup(pyplot, spec_folder, arguments.label, path)),
+        ("datasheet_pulse.png", lambda path: plot_pulse(pyplot, spec_folder, arguments.label, path)),
+    ]
+    for name, plot in plots:
+        path = os.path.join(arguments.out, name)
+        print(f"wrote {path}, {plot(path)} bytes")
+        pyplot.close("all")
+
+    path = os.path.join(arguments.out, "characteristics.rst")
+    with open(path, "w") as handle:
+        handle.write(text + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, linearity.TransferError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

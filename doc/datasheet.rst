@@ -1,0 +1,335 @@
+stim: 9-bit current-sink stimulator
+====================================
+
+stim is the current sink of a cochlear-implant stimulator on SKY130. It sinks code × 2 µA (code 0 to 511, so 2 µA to 1022 µA in 2 µA steps) through a biphasic H-bridge into an electrode of 1 to 3 kΩ in series with a 1 µF double-layer capacitance. Between pulse trains it is held in a power-down state, from which it wakes up in less than 10 µs. All errors are untrimmed.
+
+The sink is a switchable multi-bias active-cascode DAC. Seven binary-weighted nMOS branches of 1 to 64 unit devices share the drain node VX. The gate of each branch is switched to a low bias line VBL when its bit is 0 and to a high line VBH when it is 1. The two upper code bits move both lines over four levels VB1 to VB4, at which one unit carries 1, 2, 3 and 4 ILSB, and a compensation unit M7 on VBL makes segment s start at 128·s·ILSB. Each level is set by a replica of five units and its own amplifier loop. The output cascode MA, driven by amplifier A1, holds VX at VREF (about 0.3 V). MA sits in an isolated p-well with its body on VX, so its impact-ionization current stays inside the loop.
+
+Every analog device is a g5v0d10v5 transistor on AVDD. The control inputs are 1.8 V logic on DVDD and are level-shifted to AVDD inside the macro.
+
+Block diagram
+-------------
+
+::
+
+    DVDD domain        AVDD domain
+    code[8:0] ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
+    enable    ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv (every block)
+    anodic    ──► level shifter ──┐
+    cathodic  ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
+                                          │ OUT
+    IREF ──► stim_bias ──► 5k·ILSB ──► MR1..MR4 ◄─ Ab1..Ab4 + line buffers ─► VB1..VB4 ──► stim_switches
+                 │ VREF                    (in stim_array)
+                 └──────────► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
+
+In the anodic phase the bridge connects ELA to AVDD and ELB to OUT. In the cathodic phase it connects ELB to AVDD and ELA to OUT. While the macro is enabled and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - avdd
+     - supply
+     - AVDD
+     - Analog supply of the sink, the bridge and the level shifters' outputs.
+   * - dvdd
+     - supply
+     - DVDD
+     - Logic supply of the input level shifters. enable_hv is held low while DVDD is below about 1 V.
+   * - avss
+     - ground
+     - both
+     - Common ground of both domains.
+   * - iref
+     - input, current
+     - AVDD
+     - LSB reference current, 2 µA sourced into the pin. In power-down it flows to AVSS inside the macro.
+   * - enable
+     - input
+     - DVDD
+     - High wakes the macro. Low is power-down, in which every bias line is held at AVSS and every bridge switch is open.
+   * - anodic
+     - input
+     - DVDD
+     - Anodic phase: ELA to AVDD, ELB to the sink.
+   * - cathodic
+     - input
+     - DVDD
+     - Cathodic phase: ELB to AVDD, ELA to the sink.
+   * - code0 to code8
+     - input
+     - DVDD
+     - Sink code, code0 the least significant bit. The sink current is code × IREF.
+   * - ela
+     - analog
+     - AVDD
+     - Electrode terminal A.
+   * - elb
+     - analog
+     - AVDD
+     - Electrode terminal B.
+
+The macro is the SPICE subcircuit stim_sink (spice/stim_sink.spice), with the pins in the order avdd, dvdd, avss, iref, enable, anodic, cathodic, code0 to code8, ela, elb.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 8 25
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - AVDD
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+     -
+   * - DVDD
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+     - logic inputs swing to DVDD
+   * - Temperature
+     - −10
+     - 25
+     - 85
+     - °C
+     -
+   * - IREF
+     -
+     - 2
+     -
+     - µA
+     - sets ILSB
+   * - Electrode access resistance
+     - 1
+     -
+     - 3
+     - kΩ
+     - in series with the capacitance
+   * - Electrode double-layer capacitance
+     -
+     - 1
+     -
+     - µF
+     -
+   * - Phase length
+     -
+     - 50
+     -
+     - µs
+     -
+   * - Sequencer clock
+     -
+     - 1
+     -
+     - MHz
+     -
+   * - OUT during a phase
+     - 0.6
+     -
+     - AVDD
+     - V
+     - compliance of the sink
+
+Every figure below is simulated at three corners of process, supply and temperature. The testbenches source IREF through 1 GΩ in parallel with 1 pF and drive every logic input through 1 kΩ with 5 ns edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - AVDD
+     - DVDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 5.0 V
+     - 1.8 V
+     - 25 °C
+     - typical
+   * - ss_cold
+     - ss
+     - 4.5 V
+     - 1.6 V
+     - −10 °C
+     - high
+   * - ff_hot
+     - ff
+     - 5.5 V
+     - 1.95 V
+     - 85 °C
+     - low
+
+At code 511 with 3 kΩ, at the end of a 50 µs phase the electrode takes about 3.1 V, so OUT stays above 1.2 V at ss_cold, clear of the 0.6 V compliance floor.
+
+Electrical characteristics
+--------------------------
+
+Every bench of the sink simulates the schematic netlists of the leaf cells with the drawn unit array (stim_array) extracted by Magic with its capacitance and wire resistance (RC). The rest of the macro is not drawn, so no figure comes from an extracted layout of the whole macro. The array alone is judged extracted in its own configuration (see Layout). The model rows come from the Python model of code errors, and the sequencer rows from its RTL and gate-level flow.
+
+.. include:: characteristics.rst
+
+Linearity
+~~~~~~~~~
+
+The DNL and endpoint INL are taken over all 512 codes with OUT held at 0.6 V and at AVDD. The LSB is the endpoint LSB, (I(511) − I(0)) / 511, so the INL is zero at codes 0 and 511. The model's curve is drawn where the run holds the model bench.
+
+.. image:: datasheet_linearity.png
+   :width: 100%
+
+Under mismatch the INL at the segment steps is set by the five-unit replicas and the IREF input mirror, not by the units, and it exceeds the specification's 2 LSB on a typical die (Matching table). This row is listed as unmet with its three recorded attempts.
+
+Output resistance
+~~~~~~~~~~~~~~~~~
+
+The output resistance is taken by an AC analysis at each DC point of OUT, at codes 64 and 511. It is lowest at full scale at ff_hot and with OUT at 0.6 V, where MA nears the edge of saturation.
+
+.. image:: datasheet_output_resistance.png
+   :width: 100%
+
+Biphasic pulse
+~~~~~~~~~~~~~~
+
+The pulse bench raises enable 14 µs before the anodic phase, then drives two 50 µs phases at code 511 with a 10 µs gap into 3 kΩ and 1 µF. A second case with the cathodic phase 20 ns after the anodic one is judged by the same rows but not plotted.
+
+.. image:: datasheet_pulse.png
+   :width: 100%
+
+Wake-up
+-------
+
+When enable rises, stim_bias starts the IREF mirror and the four replica loops, which charge their bias lines, and A1 brings VX to VREF. The wake-up time runs from the enable pin to the last time the load current is more than 1 LSB from its final value, at code 511 into 3 kΩ and 1 µF. The bias start-up time runs from enable until every bias level stays within 0.5 mV of its final value.
+
+.. image:: datasheet_wakeup.png
+   :width: 100%
+
+The wakeup bench asserts the anodic phase 1 µs before enable, so the load sees the whole start-up. The load current then overshoots its final value while the loops settle. Its peak and the charge delivered above the final current are given in the table of characteristics. With no phase asserted during the wake-up, the sink current flows through the dummy path of the bridge instead of the electrode, which is why the phases should start only after the wake-up time (see Operation).
+
+Operation
+---------
+
+Power-up
+~~~~~~~~
+
+AVDD and DVDD can come up in either order. While DVDD is below the level at which every level shifter can flip, stim_enable holds enable_hv low, so a shifter that settles high without DVDD cannot drive current into the electrode. enable, anodic and cathodic should be held low until both supplies are up.
+
+Pulse train
+~~~~~~~~~~~
+
+#. Set the code, then raise enable with both phase inputs low.
+#. Wait at least the wake-up time before the first phase. The sequencer enforces this with a minimum of 10 clock cycles.
+#. Assert the first phase for the phase length, then release it.
+#. After the interphase gap, assert the other phase for the same length. The gap can be zero, because the dummy path keeps the sink settled between the phases.
+#. Repeat from step 3 for every pulse of the train, then drop enable to return to power-down.
+
+anodic and cathodic must never be high together. The benches hold the code constant for the whole run, so a change of code during a phase has not been simulated.
+
+Loss of DVDD
+~~~~~~~~~~~~
+
+If DVDD falls below about 1 V while the macro is enabled, stim_enable clears enable_hv within a few microseconds, so the level shifters cannot hold the last code and phase on the electrode. The electrode current from 10 µs after DVDD crosses 1 V is in the table of characteristics.
+
+Phase sequencer
+---------------
+
+The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_sc_hd that drives enable, the phase inputs and the code of the macro from a 1 MHz clock. On a start request it raises enable, waits the wake-up time and runs a train of biphasic pulses, each with its own interphase gap and a rest before the next pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 64
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - Clock, 1 MHz.
+   * - rst_n
+     - input
+     - 1
+     - Asynchronous reset, active low.
+   * - start
+     - input
+     - 1
+     - Request for one pulse train.
+   * - cathodic_first
+     - input
+     - 1
+     - High starts every pulse with the cathodic phase.
+   * - train
+     - input
+     - 8
+     - Pulses in the train. 0 is taken as 1.
+   * - wake_cycles
+     - input
+     - 8
+     - Cycles from enable to the first phase, at least WAKE_MIN = 10.
+   * - phase_cycles
+     - input
+     - 8
+     - Cycles of each phase.
+   * - gap_cycles
+     - input
+     - 8
+     - Cycles between the two phases of a pulse, added to one dead cycle.
+   * - rest_cycles
+     - input
+     - 8
+     - Cycles between pulses.
+   * - code_in
+     - input
+     - 9
+     - Sink code for the train.
+   * - enable
+     - output
+     - 1
+     - To the enable pin of stim.
+   * - anodic
+     - output
+     - 1
+     - To the anodic pin of stim.
+   * - cathodic
+     - output
+     - 1
+     - To the cathodic pin of stim.
+   * - code
+     - output
+     - 9
+     - To code0 to code8 of stim.
+   * - busy
+     - output
+     - 1
+     - High while a train runs.
+
+The rows of its self-checking bench, reset test and flow are in the Sequencer table of the characteristics.
+
+Model of code errors
+--------------------
+
+The Python model predicts the sink current of every code from per-branch and per-segment simulations at each corner. Its DNL and endpoint INL at each corner, and its largest INL difference from a transistor sweep at tt, are in the Model table of the characteristics. The model's curves are drawn over the transistor sweeps in the linearity figure.
+
+Layout
+------
+
+Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known yet. The array passes DRC and LVS, and in its own configuration every branch and replica is within 0.13 % of its unit count times the mean unit at every corner (doc/stim_array_layout.rst).
+
+.. image:: stim_array_layout.png
+   :width: 100%
