@@ -49,7 +49,7 @@ DNL = [("dnl", "tt", -0.003, "LSB"), ("dnl", "tt", 0.001, "LSB"),
 @pytest.mark.parametrize("order", [1, -1])
 def test_dnl_extremes_by_corner_in_either_order(tmp_path, order):
     values_csv(tmp_path, DNL[::order])
-    tables = datasheet.characteristics(str(tmp_path), LIMITS)
+    tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
     assert table_line(tables, "DNL, most negative")[2:5] == [f"{MINUS}0.00400", f"{MINUS}0.00300", f"{MINUS}0.00200"]
     assert table_line(tables, "DNL, most positive")[2:5] == ["0.00100", "0.00100", "0.00200"]
 
@@ -60,29 +60,43 @@ def test_output_resistance_takes_the_lowest_point_of_each_corner(tmp_path, order
             ("output_resistance", "ss_cold", 6239.76, "Mohm"), ("output_resistance", "ss_cold", 100307, "Mohm"),
             ("output_resistance", "ff_hot", 707.138, "Mohm"), ("output_resistance", "ff_hot", 11130.9, "Mohm")]
     values_csv(tmp_path, rows[::order])
-    cells = table_line(datasheet.characteristics(str(tmp_path), LIMITS), "Output resistance")
+    cells = table_line(datasheet.characteristics(str(tmp_path), LIMITS, partial=True), "Output resistance")
     assert cells[2:6] == ["707.1", "3,125", "6,240", "MΩ"]
     assert cells[6] == "≥ 50"
     assert cells[7] == "output_resistance, schematic, stim_array extracted (RC)"
 
 
-def test_rows_the_run_did_not_make_are_not_measured(tmp_path):
+def test_rows_the_run_did_not_make_fail(tmp_path):
     values_csv(tmp_path, DNL)
-    tables = datasheet.characteristics(str(tmp_path), LIMITS)
-    assert table_line(tables, "Wake-up time")[2:5] == ["not measured"] * 3
-    assert table_line(tables, "Wake-up peak load current")[2:5] == ["not measured"] * 3
-    assert table_line(tables, "Model against transistor INL")[2:5] == ["not measured"] * 3
+    with pytest.raises(datasheet.DatasheetError, match="Endpoint INL, most negative: the run has no inl at tt, "
+                                                       "ss_cold, ff_hot, from bench linearity"):
+        datasheet.characteristics(str(tmp_path), LIMITS)
+
+
+def test_a_partial_table_marks_rows_the_run_did_not_make(tmp_path):
+    values_csv(tmp_path, DNL)
+    tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
+    assert table_line(tables, "Wake-up time")[2:5] == ["not run"] * 3
+    assert table_line(tables, "Wake-up peak load current")[2:5] == ["not run"] * 3
+    assert table_line(tables, "Model against transistor INL")[2:5] == ["not run"] * 3
+    assert table_line(tables, "Worst slack")[2:5] == ["not run"] * 3
+
+
+def test_a_corner_missing_from_a_row_fails(tmp_path):
+    values_csv(tmp_path, DNL[:4])
+    with pytest.raises(datasheet.DatasheetError, match="DNL, most negative: the run has no dnl at ff_hot"):
+        datasheet.characteristics(str(tmp_path), LIMITS)
 
 
 def test_a_run_at_tt_alone_gives_no_minimum_or_maximum(tmp_path):
     values_csv(tmp_path, [("wakeup", "tt", 7.41903, "us")])
-    cells = table_line(datasheet.characteristics(str(tmp_path), LIMITS), "Wake-up time")
-    assert cells[2:6] == ["not measured", "7.42", "not measured", "µs"]
+    cells = table_line(datasheet.characteristics(str(tmp_path), LIMITS, partial=True), "Wake-up time")
+    assert cells[2:6] == ["not run", "7.42", "not run", "µs"]
 
 
 def test_rows_at_one_corner_name_it(tmp_path):
     values_csv(tmp_path, [("quiescent", "tt", 282.576, "uA"), ("powerdown", "ff_hot", 0.0584585, "uA")])
-    tables = datasheet.characteristics(str(tmp_path), LIMITS)
+    tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
     assert table_line(tables, "Quiescent supply current")[1:5] == [
         "awake, less delivered and reference current, tt only", "282.6", "282.6", "282.6"]
     assert table_line(tables, "Power-down supply current")[2:5] == ["0.0585", "\u2014", "0.0585"]
@@ -92,7 +106,7 @@ def test_mismatch_rows_give_sample_extremes_and_deviation(tmp_path):
     errors = [0.5 if sample % 2 else -1.5 for sample in range(1, 21)]
     values_csv(tmp_path, [("full_scale_mismatch", f"tt sample {sample}", error, "%")
                           for sample, error in enumerate(errors, 1)])
-    tables = datasheet.characteristics(str(tmp_path), LIMITS)
+    tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
     assert table_line(tables, "Full-scale error")[2:5] == [f"{MINUS}1.50", "\u2014", "0.500"]
     assert table_line(tables, "Full-scale error, standard deviation")[2:5] == ["\u2014", "1.00", "\u2014"]
 
@@ -100,13 +114,13 @@ def test_mismatch_rows_give_sample_extremes_and_deviation(tmp_path):
 def test_missing_samples_fail(tmp_path):
     values_csv(tmp_path, [("full_scale_mismatch", f"tt sample {sample}", 0.1, "%") for sample in range(1, 20)])
     with pytest.raises(datasheet.DatasheetError, match="19 samples, expected 20"):
-        datasheet.characteristics(str(tmp_path), LIMITS)
+        datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
 
 
 def test_row_with_no_line_fails(tmp_path):
     values_csv(tmp_path, DNL + [("gain_error", "tt", 0.1, "%")])
     with pytest.raises(datasheet.DatasheetError, match="row gain_error"):
-        datasheet.characteristics(str(tmp_path), LIMITS)
+        datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
 
 
 def test_missing_values_fail(tmp_path):
@@ -133,7 +147,7 @@ def test_log_figures_are_read_by_corner(tmp_path):
     for corner, peak, charge in (("tt", 1373.9, 1.21), ("ss_cold", 1180.0, 0.95), ("ff_hot", 1402.5, 1.4)):
         write(os.path.join(tmp_path, "wakeup", corner, "run.log"),
               f"release of enable at 2e-06 s\npeak_ua = {peak}\nexcess_charge_nc = {charge}\nsettle_us = 7.4\n")
-    tables = datasheet.characteristics(str(tmp_path), LIMITS)
+    tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
     assert table_line(tables, "Wake-up peak load current")[2:6] == ["1,180", "1,374", "1,402", "µA"]
     assert table_line(tables, "Wake-up charge above the final current")[2:5] == ["0.950", "1.21", "1.40"]
 
@@ -148,7 +162,7 @@ def test_bench_folder_without_a_log_fails(tmp_path):
     values_csv(tmp_path, DNL)
     os.makedirs(os.path.join(tmp_path, "wakeup", "tt"))
     with pytest.raises(datasheet.DatasheetError, match="no run.log or command.log"):
-        datasheet.characteristics(str(tmp_path), LIMITS)
+        datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
 
 
 @pytest.mark.parametrize("value, text", [
@@ -244,9 +258,47 @@ def test_short_model_transfer_fails(tmp_path, columns, codes, message):
         datasheet.read_model_transfer(path)
 
 
+def test_final_current_is_the_time_weighted_mean_from_40_to_60_us():
+    # dense at 1 mA for the first half of the window, two points at 1.5 mA for the second
+    time = np.concatenate([[0, 41.9e-6], np.linspace(42e-6, 52e-6, 101), [52.001e-6, 62e-6]])
+    current = np.concatenate([[2e-3, 2e-3], np.full(101, 1e-3), [1.5e-3, 1.5e-3]])
+    assert datasheet.final_current(time, current, 2e-6) == pytest.approx(1.25e-3, rel=2e-3)
+
+
+def test_final_current_needs_the_whole_window():
+    time = np.linspace(0, 55e-6, 551)
+    with pytest.raises(datasheet.DatasheetError, match="ends 53.0 µs after release"):
+        datasheet.final_current(time, np.ones_like(time), 2e-6)
+
+
 # whole script
 
+def tiny_gds(path):
+    """A cell of two boxes on met1, written by the same klayout that draws the plot."""
+    script = str(path) + ".py"
+    write(script, "try:\n    import klayout.db as db\nexcept ImportError:\n    import pya as db\n"
+                  "layout = db.Layout()\nlayout.dbu = 0.001\ncell = layout.create_cell('stim_array')\n"
+                  "shapes = cell.shapes(layout.layer(68, 20))\n"
+                  "shapes.insert(db.Box(0, 0, 20000, 40000))\nshapes.insert(db.Box(30000, 0, 50000, 40000))\n"
+                  f"layout.write({str(path)!r})\n")
+    subprocess.run(datasheet.layout_command(script), check=True, capture_output=True)
+    assert os.path.getsize(path) > 0
+
+
+def test_layout_plot_of_a_small_cell(tmp_path):
+    tiny_gds(tmp_path / "cell.gds")
+    width, height = datasheet.render_layout(str(tmp_path / "cell.gds"), str(tmp_path / "raw.png"))
+    assert (width, height) == pytest.approx((50.0, 40.0))
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="run make layout first"):
+        datasheet.render_layout(str(tmp_path / "stim_array.gds"), str(tmp_path / "raw.png"))
+
+
 def small_run(folder):
+    os.makedirs(os.path.join(folder, "cells", "stim_array", "rc"))
+    tiny_gds(os.path.join(folder, "stim_array.gds"))
     spec_folder = os.path.join(folder, "spec")
     values_csv(spec_folder, DNL + [("wakeup", "tt", 7.41903, "us")])
     bench = os.path.join(spec_folder, "{}", "tt")
@@ -257,7 +309,7 @@ def small_run(folder):
     with open(os.path.join(FIXTURES, "output_resistance_command.log")) as handle:
         log = handle.read()
     write(os.path.join(bench.format("output_resistance"), "command.log"), log + log.replace("code 64", "code 511"))
-    time = np.linspace(0, 60e-6, 601)
+    time = np.linspace(0, 62e-6, 621)
     current = 1.022e-3 * (1 - np.exp(-np.maximum(time - 2e-6, 0) / 2e-6))
     enable = 1.8 * (time >= 2e-6)
     write(os.path.join(bench.format("wakeup"), "run.log"), "settle_us = 7.4\n")
@@ -267,20 +319,22 @@ def small_run(folder):
         f" {step:.9e} {1.022e-3 * np.sign(np.sin(step * 2e4)):.9e} {1.5:.9e}\n" for step in time))
 
 
-def run(folder, out):
-    return subprocess.run([sys.executable, SCRIPT, str(folder), "--label", "test run", "--out", str(out)],
-                          capture_output=True, text=True, cwd=ROOT)
+def run(folder, out, *options):
+    command = [sys.executable, SCRIPT, str(folder), "--label", "test run", "--out", str(out),
+               "--gds", os.path.join(folder, "stim_array.gds"), *options]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
 def test_script_writes_the_table_and_small_plots(tmp_path):
     small_run(tmp_path / "run")
-    result = run(tmp_path / "run", tmp_path)
+    result = run(tmp_path / "run", tmp_path, "--partial")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "characteristics.rst").read_text()
     assert text.startswith(".. Generated by doc/datasheet.py")
-    assert "--label 'test run'" in text
+    assert "--label 'test run' --partial" in text
     assert "The figures come from the test run." in text
-    for name in ("linearity", "output_resistance", "wakeup", "pulse"):
+    assert "This table is partial." in text
+    for name in ("linearity", "output_resistance", "wakeup", "pulse", "layout"):
         size = os.path.getsize(tmp_path / f"datasheet_{name}.png")
         assert 1000 < size < 100_000
 
@@ -288,7 +342,24 @@ def test_script_writes_the_table_and_small_plots(tmp_path):
 def test_script_fails_on_a_missing_wave(tmp_path):
     small_run(tmp_path / "run")
     os.remove(tmp_path / "run" / "spec" / "pulse" / "tt" / "pulse_wave.txt")
-    result = run(tmp_path / "run", tmp_path)
+    result = run(tmp_path / "run", tmp_path, "--partial")
     assert result.returncode != 0
     assert "pulse_wave.txt: No such file" in result.stderr
     assert not (tmp_path / "characteristics.rst").exists()
+    assert not (tmp_path / "datasheet_linearity.png").exists()
+
+
+def test_script_fails_on_a_run_at_one_corner(tmp_path):
+    small_run(tmp_path / "run")
+    result = run(tmp_path / "run", tmp_path)
+    assert result.returncode == 1
+    assert "the run has no inl at tt, ss_cold, ff_hot" in result.stderr
+    assert not (tmp_path / "characteristics.rst").exists()
+
+
+def test_script_fails_on_a_run_without_the_extracted_array(tmp_path):
+    small_run(tmp_path / "run")
+    os.rmdir(tmp_path / "run" / "cells" / "stim_array" / "rc")
+    result = run(tmp_path / "run", tmp_path, "--partial")
+    assert result.returncode == 1
+    assert "no extraction of stim_array with RC" in result.stderr
