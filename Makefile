@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all netlist layout pulse test rout-body-avss crossings replica10 mirror-stack clean
+.PHONY: all netlist layout pulse test datasheet rout-body-avss crossings replica10 mirror-stack clean
 
 
 all: pulse
@@ -21,6 +21,14 @@ test: netlist layout
 	signoff run signoff/stim.toml
 
 netlist: $(NETLISTS)
+
+# table of characteristics and plots of doc/datasheet.rst from a whole run of signoff/stim.toml
+RUN ?= build/signoff/stim
+PARTIAL ?=
+
+datasheet: layout
+	@test -n "$(LABEL)" || { echo 'name the run in words: make datasheet RUN=folder LABEL="..."'; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN) --label "$(LABEL)" $(if $(PARTIAL),--partial)
 
 # the array is redrawn on every call, so a patched script always reaches the GDS
 layout:

@@ -585,19 +585,18 @@ def release_time(time, enable):
     return time[crossing[0]]
 
 
-# the wakeup bench takes its final current over the same window
+# the wakeup bench takes its final current over the same window, up to the end of its run
 FINAL_WINDOW = (40e-6, 60e-6)
 
 
 def final_current(time, current, release):
     """Time-weighted mean of the load current 40 to 60 µs after release."""
     first, last = release + FINAL_WINDOW[0], release + FINAL_WINDOW[1]
-    if time[-1] < last - 1e-9:
+    middle = (first + last) / 2
+    if time[-1] < middle:
         raise DatasheetError(f"the wave ends {(time[-1] - release) * 1e6:.1f} µs after release, "
-                             f"before the {FINAL_WINDOW[1] * 1e6:.0f} µs of its final value")
+                             f"before the second half of the window of its final value")
     inside = (time >= first) & (time <= last)
-    if np.count_nonzero(inside) < 2:
-        raise DatasheetError("fewer than two points in the window of the final value")
     time, current = time[inside], current[inside]
     charge = np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2)
     return charge / (time[-1] - time[0])

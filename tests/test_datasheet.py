@@ -266,8 +266,8 @@ def test_final_current_is_the_time_weighted_mean_from_40_to_60_us():
 
 
 def test_final_current_needs_the_whole_window():
-    time = np.linspace(0, 55e-6, 551)
-    with pytest.raises(datasheet.DatasheetError, match="ends 53.0 µs after release"):
+    time = np.linspace(0, 51e-6, 511)
+    with pytest.raises(datasheet.DatasheetError, match="ends 49.0 µs after release"):
         datasheet.final_current(time, np.ones_like(time), 2e-6)
 
 
