@@ -33,7 +33,7 @@ MODEL_AGAINST_SINK = "Python model against the schematic, stim_array extracted (
 LOGIC = "RTL in Icarus"
 FLOW = "gate level, stock OpenROAD flow"
 
-UNITS = {"us": "µs", "uA": "µA", "Mohm": "MΩ", "deg": "°", "nC": "nC", "LSB": "LSB", "%": "%", "ns": "ns", "": ""}
+UNITS = {"V": "V", "us": "µs", "uA": "µA", "Mohm": "MΩ", "deg": "°", "nC": "nC", "LSB": "LSB", "%": "%", "ns": "ns", "": ""}
 MINUS = "\u2212"
 DASH = "\u2014"
 NOT_RUN = "not run"
@@ -115,6 +115,19 @@ def bench_log(folder):
         if os.path.exists(path):
             return path
     raise DatasheetError(f"{folder}: no run.log or command.log")
+
+
+PHASE_END = re.compile(r"^case (\d+): out at the end of each phase (\S+) V, (\S+) V,")
+
+
+def read_phase_end_out(path):
+    """OUT in the last microsecond of each phase of every case in the pulse log, in V."""
+    values = []
+    for number_, line in enumerate(read_text(path).splitlines(), 1):
+        match = PHASE_END.match(line)
+        if match:
+            values += [number(match.group(index), f"{path}:{number_}") for index in (2, 3)]
+    return values
 
 
 ROUT_POINT = re.compile(r"^code (\d+) at out (\S+) V:")
@@ -284,6 +297,8 @@ GROUPS = [
         Line("Output resistance", "codes 64 and 511, OUT from 0.6 V to AVDD", "output_resistance", "least",
              SINK_RC),
         Line("Phase current error", "biphasic pulse, code 511, 3 kΩ and 1 µF", "function", "greatest", SINK_RC),
+        Line("OUT at the end of a phase", "biphasic pulse, code 511, 3 kΩ and 1 µF, last µs of each phase",
+             "pulse.phase_end_out_v", "least", SINK_RC, "V"),
         Line("Anodic against cathodic charge", "biphasic pulse, code 511", "charge_balance", "greatest", SINK_RC),
         Line("Pulse INL against DC INL", "code 191, phase mean less settled current", "pulse_transfer", "single",
              SINK_RC),
@@ -359,11 +374,18 @@ def row_figures(line, values, limits):
     return Figures(by_corner, corners, spec.get("samples", 0), spec["figure"].split(".")[0])
 
 
+# figures that a bench prints in words, not as name = number
+LOG_READERS = {"pulse.phase_end_out_v": read_phase_end_out}
+
+
 def log_figures(line, spec_folder):
     bench, name = line.source.split(".")
     by_corner = {}
     for corner, folder in corner_folders(spec_folder, bench):
-        found = read_log_figure(bench_log(folder), name)
+        if line.source in LOG_READERS:
+            found = LOG_READERS[line.source](bench_log(folder))
+        else:
+            found = read_log_figure(bench_log(folder), name)
         if found:
             by_corner[corner] = found
     return Figures(by_corner, CORNERS, 0, bench)

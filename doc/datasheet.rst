@@ -1,7 +1,7 @@
 stim: 9-bit current-sink stimulator
 ====================================
 
-stim is the current sink of a cochlear-implant stimulator on SKY130. It sinks code × 2 µA (code 0 to 511, so 2 µA to 1022 µA in 2 µA steps) through a biphasic H-bridge into an electrode of 1 to 3 kΩ in series with a 1 µF double-layer capacitance. Between pulse trains it is held in a power-down state, from which it wakes up in less than 10 µs. All errors are untrimmed.
+stim is the current sink of a cochlear-implant stimulator on SKY130. It sinks code × 2 µA (code 0 to 511, so 2 µA to 1022 µA in 2 µA steps) through a biphasic H-bridge into an electrode of 1 to 3 kΩ in series with a 1 µF double-layer capacitance. Between pulse trains it is held in a power-down state, from which it wakes up within the specification's 10 µs. All errors are untrimmed.
 
 The sink is a switchable multi-bias active-cascode DAC. Seven binary-weighted nMOS branches of 1 to 64 unit devices share the drain node VX. The gate of each branch is switched to a low bias line VBL when its bit is 0 and to a high line VBH when it is 1. The two upper code bits move both lines over four levels VB1 to VB4, at which one unit carries 1, 2, 3 and 4 ILSB, and a compensation unit M7 on VBL makes segment s start at 128·s·ILSB. Each level is set by a replica of five units and its own amplifier loop. The output cascode MA, driven by amplifier A1, holds VX at VREF (about 0.3 V). MA sits in an isolated p-well with its body on VX, so its impact-ionization current stays inside the loop.
 
@@ -133,12 +133,6 @@ Operating conditions
      -
      - µs
      -
-   * - Sequencer clock
-     -
-     - 1
-     -
-     - MHz
-     -
    * - OUT during a phase
      - 0.6
      -
@@ -176,12 +170,14 @@ Every figure below is simulated at three corners of process, supply and temperat
      - 85 °C
      - low
 
-At code 511 with 3 kΩ, at the end of a 50 µs phase the electrode takes about 3.1 V, so OUT stays above 1.2 V at ss_cold, clear of the 0.6 V compliance floor.
+At code 511 the electrode takes about 3.1 V at the end of a 50 µs phase into 3 kΩ and 1 µF, which leaves OUT above the 0.6 V compliance floor at 4.5 V. The pulse figure shows OUT during both phases.
 
 Electrical characteristics
 --------------------------
 
-Every bench of the sink simulates the schematic netlists of the leaf cells with the drawn unit array (stim_array) extracted by Magic with its capacitance and wire resistance (RC). The rest of the macro is not drawn, so no figure comes from an extracted layout of the whole macro. The array alone is judged extracted in its own configuration (see Layout). The model rows come from the Python model of code errors, and the sequencer rows from its RTL and gate-level flow.
+Every bench of the sink simulates the schematic netlists of the leaf cells with the drawn unit array (stim_array) extracted by Magic with its capacitance and wire resistance (RC). The sign-off tables call these figures schematic, because every other block is. The rest of the macro is not drawn, so no figure comes from an extracted layout of the whole macro. The model rows come from the Python model of code errors, and the sequencer rows from its RTL in Icarus and its gate-level netlist after the stock OpenROAD flow.
+
+The limits are the specification's, and the rows marked as project rows are the project's own. A stretch row is printed and gates nothing.
 
 .. include:: characteristics.rst
 
@@ -193,12 +189,12 @@ The DNL and endpoint INL are taken over all 512 codes with OUT held at 0.6 V and
 .. image:: datasheet_linearity.png
    :width: 100%
 
-Under mismatch the INL at the segment steps is set by the five-unit replicas and the IREF input mirror, not by the units, and it exceeds the specification's 2 LSB on a typical die (Matching table). This row is listed as unmet with its three recorded attempts.
+Under mismatch the INL at the segment steps is set by the five-unit replicas and the IREF input mirror, not by the units. Over 20 samples at tt it goes beyond ±2 LSB (Matching table). That project row is not met, and its three recorded attempts are in the failure log.
 
 Output resistance
 ~~~~~~~~~~~~~~~~~
 
-The output resistance is taken by an AC analysis at each DC point of OUT, at codes 64 and 511. It is lowest at full scale at ff_hot and with OUT at 0.6 V, where MA nears the edge of saturation.
+The output resistance is taken by an AC analysis at each DC point of OUT, at codes 64 and 511. OUT = 0.6 V is the low end of the compliance, where MA has the least voltage across it. The table gives the lowest point of each corner.
 
 .. image:: datasheet_output_resistance.png
    :width: 100%
@@ -219,7 +215,7 @@ When enable rises, stim_bias starts the IREF mirror and the four replica loops, 
 .. image:: datasheet_wakeup.png
    :width: 100%
 
-The wakeup bench asserts the anodic phase 1 µs before enable, so the load sees the whole start-up. The load current then overshoots its final value while the loops settle. Its peak and the charge delivered above the final current are given in the table of characteristics. With no phase asserted during the wake-up, the sink current flows through the dummy path of the bridge instead of the electrode, which is why the phases should start only after the wake-up time (see Operation).
+The wakeup bench asserts the anodic phase 1 µs before enable, so the load sees the whole start-up. The load current overshoots its final value while the loops settle. Its peak and the charge delivered above the final current are in the table of characteristics. With no phase asserted during the wake-up, the sink current flows through the dummy path of the bridge instead of the electrode, so the first phase should start only after the wake-up time (see Operation).
 
 Operation
 ---------
@@ -233,9 +229,9 @@ Pulse train
 ~~~~~~~~~~~
 
 #. Set the code, then raise enable with both phase inputs low.
-#. Wait at least the wake-up time before the first phase. The sequencer enforces this with a minimum of 10 clock cycles.
+#. Wait at least the wake-up time before the first phase. The sequencer waits at least WAKE_MIN = 10 clock cycles, which is 10 µs at a 1 MHz clock.
 #. Assert the first phase for the phase length, then release it.
-#. After the interphase gap, assert the other phase for the same length. The gap can be zero, because the dummy path keeps the sink settled between the phases.
+#. After the interphase gap, assert the other phase for the same length. The dummy path keeps the sink settled between the phases, and the pulse bench also judges a pulse whose cathodic phase starts 20 ns after the anodic phase ends.
 #. Repeat from step 3 for every pulse of the train, then drop enable to return to power-down.
 
 anodic and cathodic must never be high together. The benches hold the code constant for the whole run, so a change of code during a phase has not been simulated.
@@ -243,12 +239,12 @@ anodic and cathodic must never be high together. The benches hold the code const
 Loss of DVDD
 ~~~~~~~~~~~~
 
-If DVDD falls below about 1 V while the macro is enabled, stim_enable clears enable_hv within a few microseconds, so the level shifters cannot hold the last code and phase on the electrode. The electrode current from 10 µs after DVDD crosses 1 V is in the table of characteristics.
+If DVDD falls below about 1 V while the macro is enabled, stim_enable drops enable_hv, so the level shifters cannot hold the last code and phase on the electrode. The electrode current from 10 µs after DVDD crosses 1 V is in the table of characteristics.
 
 Phase sequencer
 ---------------
 
-The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_sc_hd that drives enable, the phase inputs and the code of the macro from a 1 MHz clock. On a start request it raises enable, waits the wake-up time and runs a train of biphasic pulses, each with its own interphase gap and a rest before the next pulse.
+The phase sequencer is the SystemVerilog module stim_sequencer on sky130_fd_sc_hd. It runs from the system clock with an asynchronous active-low reset and drives enable, the phase inputs and the code of the macro. A rising edge on start begins a train of biphasic pulses. The module has two parameters, WAKE_MIN = 10 and DEAD = 1, both in clock cycles.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +257,7 @@ The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_
    * - clk
      - input
      - 1
-     - Clock, 1 MHz.
+     - System clock.
    * - rst_n
      - input
      - 1
@@ -269,7 +265,7 @@ The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_
    * - start
      - input
      - 1
-     - Request for one pulse train.
+     - A rising edge begins a train.
    * - cathodic_first
      - input
      - 1
@@ -277,11 +273,11 @@ The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_
    * - train
      - input
      - 8
-     - Pulses in the train. 0 is taken as 1.
+     - Pulses in the train.
    * - wake_cycles
      - input
      - 8
-     - Cycles from enable to the first phase, at least WAKE_MIN = 10.
+     - Cycles from enable to the first phase.
    * - phase_cycles
      - input
      - 8
@@ -289,7 +285,7 @@ The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_
    * - gap_cycles
      - input
      - 8
-     - Cycles between the two phases of a pulse, added to one dead cycle.
+     - Cycles between the two phases of a pulse, beyond DEAD.
    * - rest_cycles
      - input
      - 8
@@ -297,29 +293,44 @@ The phase sequencer (rtl/stim_sequencer.sv) is a synchronous block on sky130_fd_
    * - code_in
      - input
      - 9
-     - Sink code for the train.
+     - Sink code, loaded at the start of each pulse.
    * - enable
      - output
      - 1
-     - To the enable pin of stim.
+     - To the enable pin of the macro.
    * - anodic
      - output
      - 1
-     - To the anodic pin of stim.
+     - To the anodic pin.
    * - cathodic
      - output
      - 1
-     - To the cathodic pin of stim.
+     - To the cathodic pin.
    * - code
      - output
      - 9
-     - To code0 to code8 of stim.
+     - To code0 to code8.
    * - busy
      - output
      - 1
      - High while a train runs.
 
-The rows of its self-checking bench, reset test and flow are in the Sequencer table of the characteristics.
+.. list-table:: Sequencer timing, in clock cycles
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Interval
+     - Length
+   * - enable rises to the first phase
+     - exactly max(wake_cycles, WAKE_MIN)
+   * - between the two phases of a pulse
+     - DEAD + gap_cycles
+   * - between pulses
+     - max(rest_cycles, DEAD)
+   * - last phase ends to enable falls
+     - DEAD
+
+The code is loaded from code_in at the start of each pulse. The rows of its self-checking bench, its reset test in Icarus and its flow are in the Sequencer table of the characteristics. The sequencer has not been simulated together with the transistor-level macro.
 
 Model of code errors
 --------------------
@@ -329,7 +340,18 @@ The Python model predicts the sink current of every code from per-branch and per
 Layout
 ------
 
-Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known yet. The array passes DRC and LVS, and in its own configuration every branch and replica is within 0.13 % of its unit count times the mean unit at every corner (doc/stim_array_layout.rst).
+Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passes DRC and LVS in its own configuration (signoff/stim_array.toml), whose bench array_ratio and extracted figures are in the description of the array layout.
 
-.. image:: stim_array_layout.png
-   :width: 100%
+.. image:: datasheet_layout.png
+   :width: 70%
+
+Not covered
+-----------
+
+The following were not simulated, and no figure above stands for them:
+
+- an extracted layout of the whole macro, or of any block but the unit array;
+- a change of code during a phase;
+- mismatch at corners other than tt, or more than 20 samples;
+- the sequencer driving the transistor-level macro;
+- noise.
