@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import dataclasses
 import io
 import math
 import os
@@ -438,10 +439,21 @@ def conditions(line, figures):
     return line.conditions
 
 
+def judged(line, limits):
+    """A line whose figure has gained a row of its own is read from that row, so that it shows its limit."""
+    if "." not in line.source:
+        return line
+    rows = [name for name, spec in limits.items() if spec["figure"] == line.source and not spec.get("samples")]
+    if len(rows) > 1:
+        raise DatasheetError(f"{line.source} is the figure of rows {', '.join(sorted(rows))}")
+    return dataclasses.replace(line, source=rows[0]) if rows else line
+
+
 def characteristics(spec_folder, limits, partial=False):
     values, units = read_values(os.path.join(spec_folder, "values.csv"))
+    groups = [Group(group.title, [judged(line, limits) for line in group.lines]) for group in GROUPS]
 
-    shown = {line.source for group in GROUPS for line in group.lines}
+    shown = {line.source for group in groups for line in group.lines}
     for row in values:
         if row not in shown and row not in RESTATED:
             raise DatasheetError(f"row {row} of values.csv has no line in the table of characteristics")
@@ -450,7 +462,7 @@ def characteristics(spec_folder, limits, partial=False):
             raise DatasheetError(f"row {row} is not in the configuration")
 
     tables = []
-    for group in GROUPS:
+    for group in groups:
         lines = []
         for line in group.lines:
             if "." in line.source:

@@ -168,6 +168,18 @@ def test_garbled_phase_end_out_fails(tmp_path):
         datasheet.read_phase_end_out(os.path.join(tmp_path, "run.log"))
 
 
+def test_a_log_figure_with_a_row_of_its_own_is_read_from_the_row(tmp_path):
+    limits = {**LIMITS, "model_dnl": {"name": "model_dnl", "figure": "model.dnl_lsb", "min": -0.8, "max": 0.8,
+                                      "unit": "LSB", "own": True}}
+    values_csv(tmp_path, [("model_dnl", corner, value, "LSB") for corner, value in
+                          (("tt", -0.02), ("tt", 0.03), ("ss_cold", -0.05), ("ss_cold", 0.01),
+                           ("ff_hot", -0.01), ("ff_hot", 0.04))])
+    tables = datasheet.characteristics(str(tmp_path), limits, partial=True)
+    assert table_line(tables, "Model DNL, most negative")[2:7] == [
+        f"{MINUS}0.0500", f"{MINUS}0.0200", f"{MINUS}0.0100", "LSB", f"{MINUS}0.8 to 0.8 (project row)"]
+    assert table_line(tables, "Model DNL, most positive")[2:5] == ["0.0100", "0.0300", "0.0400"]
+
+
 def test_garbled_log_figure_fails(tmp_path):
     write(os.path.join(tmp_path, "run.log"), "peak_ua = 1.2 mA\n")
     with pytest.raises(datasheet.DatasheetError, match="run.log:1: not a number"):
