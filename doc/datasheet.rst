@@ -184,7 +184,7 @@ The limits are the specification's, and the rows marked as project rows are the 
 Linearity
 ~~~~~~~~~
 
-The DNL and endpoint INL are taken over all 512 codes with OUT held at 0.6 V and at AVDD. The LSB is the endpoint LSB, (I(511) − I(0)) / 511, so the INL is zero at codes 0 and 511. The model's curve is drawn where the run holds the model bench.
+The DNL and endpoint INL are taken over all 512 codes with OUT held at 0.6 V and at AVDD. The LSB is the endpoint LSB, (I(511) − I(0)) / 511, so the INL is zero at codes 0 and 511. The model's curve at each corner comes from the model bench at that corner.
 
 .. image:: datasheet_linearity.png
    :width: 100%
