@@ -557,16 +557,17 @@ def plot_linearity(pyplot, spec_folder, label, path, partial=False):
     figure, axes = pyplot.subplots(2, len(runs), figsize=(8.4, 4.8), sharex=True, squeeze=False)
     for column, (corner, folder) in enumerate(runs):
         curves = []
-        for name, text in (("linearity_low.txt", "OUT at 0.6 V"), ("linearity_high.txt", "OUT at AVDD")):
+        for name, text, style in (("linearity_low.txt", "OUT at 0.6 V", ("#1f4e9a", "-")),
+                                  ("linearity_high.txt", "OUT at AVDD", ("#e67e22", "--"))):
             current = linearity.read_transfer(os.path.join(folder, name))
-            curves.append((text, *linearity.dnl_inl(current), None))
+            curves.append((text, *linearity.dnl_inl(current), style))
         if corner in models:
             model, _ = read_model_transfer(os.path.join(models[corner], "model_transfer.txt"))
-            curves.append(("model", *linearity.dnl_inl(model), "#000000"))
+            curves.append(("model", *linearity.dnl_inl(model), ("#000000", "-")))
 
-        for text, dnl, inl, colour in curves:
-            axes[0][column].plot(np.arange(1, len(dnl) + 1), dnl, label=text, color=colour)
-            axes[1][column].plot(np.arange(len(inl)), inl, label=text, color=colour)
+        for text, dnl, inl, (colour, line) in curves:
+            axes[0][column].plot(np.arange(1, len(dnl) + 1), dnl, line, label=text, color=colour)
+            axes[1][column].plot(np.arange(len(inl)), inl, line, label=text, color=colour)
         axes[0][column].set_title(corner)
         axes[1][column].set_xlabel("code")
         axes[1][column].set_xticks([0, 128, 256, 384, 512])
@@ -819,9 +820,11 @@ def main(argv=None):
         with open(os.path.join(scratch, "characteristics.rst"), "w") as handle:
             handle.write(text + "\n")
         os.makedirs(arguments.out, exist_ok=True)
-        for name, size in made + [("characteristics.rst", None)]:
+        made.append(("characteristics.rst", None))
+        for name, _ in made:
             shutil.move(os.path.join(scratch, name), os.path.join(arguments.out, name))
-            print(f"wrote {os.path.join(arguments.out, name)}" + (f", {size} bytes" if size else ""))
+    for name, size in made:
+        print(f"wrote {os.path.join(arguments.out, name)}" + (f", {size} bytes" if size else ""))
 
 
 if __name__ == "__main__":
