@@ -210,7 +210,7 @@ The pulse bench raises enable 14 µs before the anodic phase, then drives two 50
 Wake-up
 -------
 
-When enable rises, stim_bias starts the IREF mirror and the four replica loops, which charge their bias lines, and A1 brings VX to VREF. The wake-up time runs from the enable pin to the last time the load current is more than 1 LSB from its final value, at code 511 into 3 kΩ and 1 µF. The bias start-up time runs from enable until every bias level stays within 0.5 mV of its final value.
+When enable rises, stim_bias starts the IREF mirror and the four replica loops, which charge their bias lines, and A1 brings VX to VREF. The wake-up time runs from the enable pin to the last time the load current is more than 1 LSB from its final value, which is its mean from 40 to 60 µs after enable, at code 511 into 3 kΩ and 1 µF. The bias start-up time runs from enable until every bias level stays within 0.5 mV of its final value.
 
 .. image:: datasheet_wakeup.png
    :width: 100%
@@ -340,7 +340,7 @@ The Python model predicts the sink current of every code from per-branch and per
 Layout
 ------
 
-Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passes DRC and LVS in its own configuration (signoff/stim_array.toml), whose bench array_ratio and extracted figures are in the description of the array layout.
+Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passed DRC and LVS in its own configuration (signoff/stim_array.toml) in the CI run of commit cc46ab9 that the README records, and the layout script has not changed since. Its bench array_ratio and its extracted figures are in the description of the array layout.
 
 .. image:: datasheet_layout.png
    :width: 70%
