@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all netlist layout pulse test sequencer rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
+.PHONY: all netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
 
 
 all: pulse
@@ -25,6 +25,14 @@ netlist: $(NETLISTS)
 # the sequencer's Icarus benches and its stock OpenROAD flow, about three minutes
 sequencer:
 	signoff sim signoff/stim.toml sequencer sequencer_flow --corner tt -j 2 --out build/signoff/sequencer
+
+# table of characteristics and plots of doc/datasheet.rst from a whole run of signoff/stim.toml
+RUN ?= build/signoff/stim
+PARTIAL ?=
+
+datasheet: layout
+	@test -n "$(LABEL)" || { echo 'name the run in words: make datasheet RUN=folder LABEL="..."'; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN) --label "$(LABEL)" $(if $(PARTIAL),--partial)
 
 # the array is redrawn on every call, so a patched script always reaches the GDS
 layout:
