@@ -40,8 +40,17 @@ let leave = vecmax((deviation gt 2u) * time)
 let run = (time[last] - release) * 1e6
 let valid = (drift lt 0.5u) * (final gt 500u)
 let settle = valid * (leave - release) * 1e6 + (1 - valid) * run
+* overshoot: peak load current, and charge above the final current until it settles
+let window = (time ge release) * (time le leave)
+let peak = vecmax(i(vsense) * window) * 1e6
+let above = (i(vsense) gt final) * window
+let excess = integ((i(vsense) - final) * above)
+let excess_nc = excess[last] * 1e9
+
 echo "release of enable at $&release s"
 echo "load current 40 to 50 us after release $&mean_early A, 50 to 60 us $&mean_late A"
 echo "settle_us = $&settle"
+echo "peak_ua = $&peak"
+echo "excess_charge_nc = $&excess_nc"
 .endc
 .end

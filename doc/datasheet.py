@@ -118,11 +118,11 @@ def bench_log(folder):
     raise DatasheetError(f"{folder}: no run.log or command.log")
 
 
-PHASE_END = re.compile(r"^case (\d+): out at the end of each phase (\S+) V, (\S+) V,")
+PHASE_END = re.compile(r"^pulse (\d+): out at the end of each phase (\S+) V, (\S+) V,")
 
 
 def read_phase_end_out(path):
-    """OUT in the last microsecond of each phase of every case in the pulse log, in V."""
+    """OUT in the last microsecond of each phase of every pulse of every case in the pulse log, in V."""
     values = []
     for number_, line in enumerate(read_text(path).splitlines(), 1):
         match = PHASE_END.match(line)

@@ -202,7 +202,7 @@ The output resistance is taken by an AC analysis at each DC point of OUT, at cod
 Biphasic pulse
 ~~~~~~~~~~~~~~
 
-The pulse bench raises enable 14 µs before the anodic phase, then drives two 50 µs phases at code 511 with a 10 µs gap into 3 kΩ and 1 µF. A second case with the cathodic phase 20 ns after the anodic one is judged by the same rows but not plotted.
+The pulse bench drives the macro from the sequencer, co-simulated in Icarus on a 1 MHz clock, whose outputs reach the pins through bridges with 5 ns edges and 1 kΩ. In the first case a start request wakes the sink, and 14 cycles after enable the sequencer drives two 50 µs phases at code 511, anodic first, with 11 µs between them, into 3 kΩ and 1 µF. The second case runs a train of two cathodic-first pulses of 20 µs phases with only the dead time of one cycle between the phases and 4 cycles between the pulses. Both are judged by the same rows, and only the first is plotted.
 
 .. image:: datasheet_pulse.png
    :width: 100%
@@ -246,91 +246,107 @@ Phase sequencer
 
 The phase sequencer is the SystemVerilog module stim_sequencer on sky130_fd_sc_hd. It runs from the system clock with an asynchronous active-low reset and drives enable, the phase inputs and the code of the macro. A rising edge on start begins a train of biphasic pulses. The module has two parameters, WAKE_MIN = 10 and DEAD = 1, both in clock cycles.
 
-.. list-table::
+.. list-table:: Ports
    :header-rows: 1
-   :widths: 18 10 8 64
 
-   * - Port
-     - Direction
-     - Width
-     - Function
+   * - port
+     - direction
+     - width
+     - meaning
    * - clk
      - input
      - 1
-     - System clock.
+     - clock, 1 MHz from the bench
    * - rst_n
      - input
      - 1
-     - Asynchronous reset, active low.
+     - asynchronous reset, active low
    * - start
      - input
      - 1
-     - A rising edge begins a train.
+     - a rising edge starts a train while busy is low
    * - cathodic_first
      - input
      - 1
-     - High starts every pulse with the cathodic phase.
+     - the cathodic phase leads every pulse of the train when high
    * - train
      - input
      - 8
-     - Pulses in the train.
+     - pulses in the train (0 gives one pulse)
    * - wake_cycles
      - input
      - 8
-     - Cycles from enable to the first phase.
+     - cycles from enable to the first phase, raised to WAKE_MIN
    * - phase_cycles
      - input
      - 8
-     - Cycles of each phase.
+     - length of each phase (0 gives one cycle)
    * - gap_cycles
      - input
      - 8
-     - Cycles between the two phases of a pulse, beyond DEAD.
+     - cycles added to DEAD between the two phases of a pulse
    * - rest_cycles
      - input
      - 8
-     - Cycles between pulses.
+     - cycles between pulses, raised to DEAD
    * - code_in
      - input
      - 9
-     - Sink code, loaded at the start of each pulse.
+     - code of the next pulse
    * - enable
      - output
      - 1
-     - To the enable pin of the macro.
+     - powers the sink up, high for the whole train
    * - anodic
      - output
      - 1
-     - To the anodic pin.
+     - anodic phase
    * - cathodic
      - output
      - 1
-     - To the cathodic pin.
+     - cathodic phase
    * - code
      - output
      - 9
-     - To code0 to code8.
+     - code to the DAC, steady through every pulse and 0 while idle
    * - busy
      - output
      - 1
-     - High while a train runs.
+     - a train is running, equal to enable
 
-.. list-table:: Sequencer timing, in clock cycles
+The clock edge that accepts start also samples train, wake_cycles, phase_cycles, gap_cycles, rest_cycles and cathodic_first, which are then held for the whole train. A rising edge of start while busy is high is ignored, and so is a start that is already high when reset is released.
+
+.. list-table:: Timing, in clock cycles
    :header-rows: 1
-   :widths: 50 50
 
-   * - Interval
-     - Length
-   * - enable rises to the first phase
-     - exactly max(wake_cycles, WAKE_MIN)
-   * - between the two phases of a pulse
+   * - from
+     - to
+     - cycles
+   * - first clock edge with start high after it was low, while idle
+     - enable and busy asserted, code loaded from code_in
+     - 0 (same edge)
+   * - enable asserted
+     - first phase asserted
+     - max(wake_cycles, WAKE_MIN)
+   * - phase asserted
+     - phase released
+     - max(phase_cycles, 1)
+   * - first phase released
+     - second phase asserted
      - DEAD + gap_cycles
-   * - between pulses
+   * - second phase released
+     - code loaded from code_in for the next pulse
+     - 0 (same edge)
+   * - second phase released
+     - first phase of the next pulse asserted
      - max(rest_cycles, DEAD)
-   * - last phase ends to enable falls
+   * - second phase of the last pulse released
+     - enable and busy released, code cleared to 0
      - DEAD
 
-The code is loaded from code_in at the start of each pulse. The rows of its self-checking bench, its reset test in Icarus and its flow are in the Sequencer table of the characteristics. The sequencer has not been simulated together with the transistor-level macro.
+A train of N pulses therefore keeps enable high for max(wake_cycles, WAKE_MIN) + N·(2·max(phase_cycles, 1) + DEAD + gap_cycles) + (N − 1)·max(rest_cycles, DEAD) + DEAD cycles. Because the code of every pulse after the first is loaded at the start of the rest before it, the sink has max(rest_cycles, DEAD) cycles to settle on a new code before the next phase. With the defaults and the 1 MHz clock the first phase comes at least 10 µs after enable, which is the wake-up time that the specification allows the sink.
+
+DEAD must be at least 1, because the counter loads subtract one from it. The rows of the self-checking bench, the reset test in Icarus and the flow are in the Sequencer table of the characteristics. The pulse bench runs the sequencer in Icarus through ngspice's d_cosim together with the transistor-level macro, so the function rows at every corner are judged with the logic in the loop.
 
 Model of code errors
 --------------------
@@ -353,5 +369,4 @@ The following were not simulated, and no figure above stands for them:
 - an extracted layout of the whole macro, or of any block but the unit array;
 - a change of code during a phase;
 - mismatch at corners other than tt, or more than 20 samples;
-- the sequencer driving the transistor-level macro;
 - noise.

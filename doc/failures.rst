@@ -222,3 +222,56 @@ Linearity sweep beyond its time limit
 At 2.2 s a point with the array extracted with its capacitance, and 4.6 s a point with its wire resistance (KLU, eleven codes from 0 to 511, tt), the 1024 points of the linearity bench take about 38 and 80 minutes a corner on one process, against the bench's limit of 30 minutes. Fix: no circuit change made a cold operating point converge directly (see the entry on gmin stepping), so the bench runs its deck in four code ranges on four ngspice processes at once and joins the two sweeps before DNL and INL are taken. Every point is a cold operating point in either case, so the figures do not depend on the split. The signoff configuration of the sink simulates the array with its extracted capacitance, and output_resistance with the wire resistance as well runs as a make target (3125 MOhm at tt, 6240 MOhm at ss_cold and 707 MOhm at ff_hot, ``make rc-runs``). The linearity sweep with the wire resistance was not run until the nodesets of the entry on gmin stepping made a point about seven times cheaper. The split stays, every bench of the sink now simulates the array with its wire resistance, and the make target rc-runs is gone.
 
 The first run of the split bench in a clean clone failed the code ranges 128 to 255 and 384 to 511 at tt and ff_hot with "sweep did not run", while their sweeps had 128 rows. The check compared the sweep's length with a vector of the constant plot, which ngspice evaluates against the sweep's scale and which then held for some ranges only (a resistor deck reproduced it for 128 to 255 and not for 0 to 127). Fix: the expected length enters the check as text.
+
+Load current overshoot at wake-up
+---------------------------------
+
+With the anodic phase asserted 1 µs before enable, the wakeup bench drove a load current of 1374 µA at tt, 4.2 µs after enable, against 1020.7 µA final, and delivered 0.55 nC above the final current (1352 µA at ss_cold, 1370 µA at ff_hot). Every bias line rose 27 to 32 mV above its final level between 2 and 5 µs. While VBk is still below threshold, the amplifier output climbs and the Miller capacitor lifts drainK with it, to 0.70 V on drain1 and 0.87 V on drain4 against a VREF of 0.3 V. The loop then holds VBk high until the replica has discharged the drainK capacitor, and every unit on that level carries the excess.
+
+Scratch copies of the signoff runs of wakeup (tt, ss_cold, ff_hot), bias_startup (ss_cold) and replica_loop (ff_hot), with the capacitors edited in the netlist and the array RC, gave at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drainK capacitor, Miller capacitor
+     - peak
+     - charge above final
+     - wake-up
+     - result
+   * - 20 to 60 pF, 12.8 and 10 pF (committed)
+     - 1374 µA
+     - 0.55 nC
+     - 7.42 µs
+     - replica_loop 55.2 degrees at ff_hot
+   * - half, unchanged
+     - 1223 µA
+     - 0.40 nC
+     - 8.01 µs
+     - not kept, slower
+   * - 35 %, unchanged
+     - 1174 µA
+     - 0.31 nC
+     - 8.09 µs
+     - replica_loop 33.5 degrees at ff_hot, against 45
+   * - unchanged, half the area
+     - 1511 µA
+     - 1.40 nC
+     - 21.2 µs
+     - fails the wake-up
+   * - unchanged, 1.4 times the area
+     - 1287 µA
+     - 0.66 nC
+     - 7.69 µs
+     - more charge
+   * - 60 %, 1.4 times the area
+     - 1200 µA
+     - 0.50 nC
+     - 7.85 µs
+     - bias_startup 8.90 µs at ss_cold, wake-up 8.70 µs at ss_cold
+   * - 60 %, 1.2 times the area
+     - 1222 µA
+     - 0.48 nC
+     - 7.58 µs
+     - kept
+
+Fix: each drainK capacitor is 60 % of its former area (12, 18, 27 and 36 pF) and each Miller capacitor 1.2 times (15.5 pF for loop 1, 11.9 pF for loops 2 to 4). In the same scratch runs the peak falls to 1214 µA at ss_cold and 1222 µA at ff_hot, the wake-up is 8.00 µs at ss_cold and 7.75 µs at ff_hot (8.17 and 7.95 µs before), replica_loop gives at least 81.7 degrees at ff_hot, and bias_startup at ss_cold grows from 6.64 to 7.88 µs. About a fifth of the overshoot remains, because drainK must still be lifted by the Miller capacitor while VBk is below threshold. The sequencer waits at least ten clock cycles after enable before the first phase, so the overshoot flows through the dummy path of stim_bridge and never reaches the electrode.

@@ -156,14 +156,14 @@ def test_phase_end_out_is_the_lowest_of_each_corner(tmp_path):
     values_csv(tmp_path, DNL)
     for corner, first, second in (("tt", "1.94", "1.52"), ("ss_cold", "1.21", "1.35"), ("ff_hot", "2.4", "2.2")):
         write(os.path.join(tmp_path, "pulse", corner, "run.log"),
-              f"case 1: out at the end of each phase {first} V, {second} V, peak electrode current 0.00105 A\n"
-              f"case 2: out at the end of each phase {second} V, {first} V, peak electrode current 0.00105 A\n")
+              f"pulse 1: out at the end of each phase {first} V, {second} V, peak electrode current 0.00105 A\n"
+              f"pulse 2: out at the end of each phase {second} V, {first} V, peak electrode current 0.00105 A\n")
     cells = table_line(datasheet.characteristics(str(tmp_path), LIMITS, partial=True), "OUT at the end of a phase")
     assert cells[2:6] == ["1.21", "1.52", "2.20", "V"]
 
 
 def test_garbled_phase_end_out_fails(tmp_path):
-    write(os.path.join(tmp_path, "run.log"), "case 1: out at the end of each phase 1.9x V, 1.5 V, peak 1 A\n")
+    write(os.path.join(tmp_path, "run.log"), "pulse 1: out at the end of each phase 1.9x V, 1.5 V, peak 1 A\n")
     with pytest.raises(datasheet.DatasheetError, match="run.log:1: not a number"):
         datasheet.read_phase_end_out(os.path.join(tmp_path, "run.log"))
 
@@ -344,7 +344,7 @@ def small_run(folder):
     write(os.path.join(bench.format("wakeup"), "wakeup_wave.txt"), " time i(vsense) v(enable)\n" + "".join(
         f" {row[0]:.9e} {row[1]:.9e} {row[2]:.9e}\n" for row in zip(time, current, enable)))
     write(os.path.join(bench.format("pulse"), "run.log"),
-          "case 1: out at the end of each phase 1.9 V, 1.5 V, peak electrode current 0.00105 A\n")
+          "pulse 1: out at the end of each phase 1.9 V, 1.5 V, peak electrode current 0.00105 A\n")
     write(os.path.join(bench.format("pulse"), "pulse_wave.txt"), " time i(vsense) v(xdut.out)\n" + "".join(
         f" {step:.9e} {1.022e-3 * np.sign(np.sin(step * 2e4)):.9e} {1.5:.9e}\n" for step in time))
 

@@ -1,0 +1,45 @@
+`timescale 1ns/1ps
+
+// the phase sequencer with the settings of one pulse bench case, so that d_cosim sees single-bit ports
+module pulse_sequencer #(
+    parameter int CATHODIC_FIRST = 0,
+    parameter int TRAIN = 1,
+    parameter int WAKE = 14,
+    parameter int PHASE = 50,
+    parameter int GAP = 10,
+    parameter int REST = 4,
+    parameter int CODE = 511
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic start,
+    output logic enable,
+    output logic anodic,
+    output logic cathodic,
+    output logic code8, code7, code6, code5, code4, code3, code2, code1, code0,
+    output logic busy
+);
+
+    logic [8:0] code;
+
+    stim_sequencer sequencer (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(start),
+        .cathodic_first(1'(CATHODIC_FIRST)),
+        .train(8'(TRAIN)),
+        .wake_cycles(8'(WAKE)),
+        .phase_cycles(8'(PHASE)),
+        .gap_cycles(8'(GAP)),
+        .rest_cycles(8'(REST)),
+        .code_in(9'(CODE)),
+        .enable(enable),
+        .anodic(anodic),
+        .cathodic(cathodic),
+        .code(code),
+        .busy(busy)
+    );
+
+    assign {code8, code7, code6, code5, code4, code3, code2, code1, code0} = code;
+
+endmodule
