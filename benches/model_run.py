@@ -25,11 +25,13 @@ SWEEP_DECK = os.path.join(BENCHES, "model_sweep.sp")
 DAC = os.path.join(dac_state.ROOT, "spice", "stim_dac.spice")
 HARNESS = os.path.join(BENCHES, "dac_harness.inc")
 TRANSFER_FILE = "model_transfer.txt"
-WORKERS = 4
+WORKERS = 8
 
 SWITCH_INPUTS = "+ code7_hv code8_hv vb1 vb2 vb3 vb4 gate0"
 A1_INPUT = "xa1 avdd avss enable_hv bias0 vref vx gate_ma stim_ota"
 DAC_INCLUDE = ".include $ROOT/spice/stim_dac.spice"
+# eight ranges of 64 codes, so that a fault's rerun at tt, which has the machine nearly to itself, is short
+SWEEP_RANGES = [(first, first + 63) for first in range(0, 512, 64)]
 RANGE_LINE = ".param first_code = 0 last_code = 511"
 
 
@@ -90,7 +92,7 @@ def main(record):
         jobs.append((os.path.join(folder, f"level{level}"), "model_levels.sp",
                      dac_state.with_cells(LEVELS_DECK, header, netlist), files,
                      f"branches alone at {code_errors.LEVELS[level]}"))
-    ranges = linearity_run.RANGES if sweep else []
+    ranges = SWEEP_RANGES if sweep else []
     for first, last in ranges:
         text = dac_state.with_cells(SWEEP_DECK, header, netlist, RANGE_LINE,
                                     f".param first_code = {first} last_code = {last}")

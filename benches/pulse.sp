@@ -1,8 +1,8 @@
-stim pulse: biphasic pulses at code 511 timed by the phase sequencer, 3 kohm and 1 uF
-.param code = 511 rload = 3k
+stim pulse: biphasic pulses timed by the phase sequencer, 3 kohm and 1 uF
+.param rload = 3k
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
 .param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 2 dvdd_fall = 1u
-.csparam train = 1 phase = 50 gap = 10 rest = 4 stop = 135u
+.csparam train = 1 phase = 50 gap = 10 rest = 4 stop = 135u whole = 1
 .include $ROOT/benches/sink_core.inc
 .options reltol=1e-4
 
@@ -43,9 +43,24 @@ let spacing = (2 * phase + 1 + gap + max(rest, 1)) * period
 let overlap = vecmax(anodic_on * cathodic_on)
 echo "first phase at $&first s, both phases asserted at once: $&overlap"
 
-* each pulse from the middle of the rest before it to the middle of the rest after it, each phase's charge by the sign of the electrode current
+* the first phase's mean over the phase and 10 us after it, edges included, and its settled current
+* over the last 10 us before it ends, which is the dc transfer at the phase's electrode voltage
+let phase_window = (time ge first) * (time lt first + phase_time + 10u)
+let settled_window = (time ge first + phase_time - 11u) * (time lt first + phase_time - 1u)
+let charge_phase = integ(i(vsense) * phase_window)
+let charge_settled = integ(i(vsense) * settled_window)
+let span_settled = integ(settled_window)
+let first_mean = charge_phase[last] / phase_time
+let first_settled = charge_settled[last] / span_settled[last]
+echo "first phase: mean $&first_mean A, settled $&first_settled A"
+
+* each pulse from the middle of the rest before it to the middle of the rest after it, each phase's charge
+* by the sign of the electrode current; a case run for its first phase alone judges no pulse
 let positive = i(vsense) gt 0
 let pulse = 1
+if whole eq 0
+  let pulse = train + 1
+end
 while pulse le train
   let begin = first + (pulse - 1) * spacing - 0.5 * max(rest, 1) * period
   let end = first + pulse * spacing - 0.5 * max(rest, 1) * period

@@ -81,7 +81,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - A pulse at code 127 (tt, 3 kohm and 1 uF) delivered 256.6 and 257.2 uA, 1.3 to 1.6 LSB above the DC transfer. The settled phase current was 253.77 uA, within 0.12 LSB of 127 x 2 uA, so the DC transfer was right and the excess was a charge of about 170 pC at the start of each phase, when OUT and VX came up from 0 V.
      - serious
      - The dummy path of R17 keeps OUT and the sink settled between phases.
-     - Project row pulse_transfer at every corner: endpoint INL at code 191 of the phase mean against that of the settled phase current, within 0.25 LSB (0.345 LSB before the dummy path, 0.0053 LSB after it, tt).
+     - Project row pulse_transfer at every corner, from the first phase of three cases of the pulse bench at codes 0, 191 and 511: endpoint INL at code 191 of the phase mean against that of the settled phase current, within 0.25 LSB (0.345 LSB before the dummy path, 0.0053 LSB after it, tt).
    * - R13
      - With a phase asserted when enable rises (wakeup bench, code 511 into 3 kohm and 1 uF), the load current overshoots to 1374 uA against 1021 uA final at tt, and 0.55 nC flows above the final current. While VBk is still below threshold the Miller capacitor lifts drainK, and the loop then holds VBk about 30 mV high until the replica has discharged drainK.
      - serious

@@ -70,4 +70,6 @@ deck = "benches/powerdown.sp"
 
 [[bench]]
 name = "pulse"
-deck = "benches/pulse.sp"
+command = "python3 benches/pulse_run.py"
+cell = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output", "stim_bridge",
+        "stim_level_shifter", "stim_enable"]

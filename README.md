@@ -201,11 +201,13 @@ Two commands set up and check the project on a new machine:
 | `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
 | `make sequencer` | the sequencer's Icarus benches and its flow, as in CI but on their own |
 | `make mismatch-inl` | the model's endpoint INL over 20 mismatch samples at tt |
+| `make datasheet RUN=folder LABEL="words"` | the table of characteristics and the plots of the datasheet from a whole run of signoff/stim.toml |
 
 The project needs the sign-off command `signoff` and Magic, which are installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its generated table (doc/characteristics.rst) and plots.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/stim_array_layout.rst: floor plan, wiring and extracted figures of the unit array.
