@@ -14,6 +14,10 @@ import linearity  # noqa: E402
 
 DECK = os.path.join(dac_state.ROOT, "benches", "linearity.sp")
 RANGES = [(0, 127), (128, 255), (256, 383), (384, 511)]
+
+# two processes a corner, because signoff runs the three corners and other benches beside them and
+# ngspice loses about a third of its speed once the machine runs twice as many processes as it has cores
+PROCESSES = 2
 RANGE_LINE = ".param first_code = 0 last_code = 511"
 
 
@@ -56,7 +60,7 @@ def main():
     nodesets = os.path.join(folder, dac_state.NODESET_FILE)
 
     folders = [os.path.join(folder, f"codes_{first}_{last}") for first, last in RANGES]
-    with ThreadPoolExecutor(len(RANGES)) as pool:
+    with ThreadPoolExecutor(PROCESSES) as pool:
         jobs = [pool.submit(run_range, path, first, last, header, netlist, nodesets)
                 for path, (first, last) in zip(folders, RANGES)]
         for job in jobs:

@@ -25,12 +25,12 @@ SWEEP_DECK = os.path.join(BENCHES, "model_sweep.sp")
 DAC = os.path.join(dac_state.ROOT, "spice", "stim_dac.spice")
 HARNESS = os.path.join(BENCHES, "dac_harness.inc")
 TRANSFER_FILE = "model_transfer.txt"
-WORKERS = 8
+WORKERS = 4
 
 SWITCH_INPUTS = "+ code7_hv code8_hv vb1 vb2 vb3 vb4 gate0"
 A1_INPUT = "xa1 avdd avss enable_hv bias0 vref vx gate_ma stim_ota"
 DAC_INCLUDE = ".include $ROOT/spice/stim_dac.spice"
-# eight ranges of 64 codes, so that a fault's rerun at tt, which has the machine nearly to itself, is short
+# eight ranges of 64 codes on four processes, so that the ranges balance
 SWEEP_RANGES = [(first, first + 63) for first in range(0, 512, 64)]
 RANGE_LINE = ".param first_code = 0 last_code = 511"
 

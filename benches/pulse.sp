@@ -43,9 +43,10 @@ let spacing = (2 * phase + 1 + gap + max(rest, 1)) * period
 let overlap = vecmax(anodic_on * cathodic_on)
 echo "first phase at $&first s, both phases asserted at once: $&overlap"
 
-* the first phase's mean over the phase and 10 us after it, edges included, and its settled current
-* over the last 10 us before it ends, which is the dc transfer at the phase's electrode voltage
-let phase_window = (time ge first) * (time lt first + phase_time + 10u)
+* the first phase's mean over the phase and 4 us after it, edges included, and its settled current
+* over the last 10 us before it ends, which is the dc transfer at the phase's electrode voltage; the
+* cases that the transfer reads leave 5 us before the second phase
+let phase_window = (time ge first) * (time lt first + phase_time + 4u)
 let settled_window = (time ge first + phase_time - 11u) * (time lt first + phase_time - 1u)
 let charge_phase = integ(i(vsense) * phase_window)
 let charge_settled = integ(i(vsense) * settled_window)

@@ -20,13 +20,13 @@ CASE_LINE = ".csparam train = 1 phase = 50 gap = 10 rest = 4 stop = 135u whole =
 
 # phase order, gap and train length each get a case judged pulse by pulse; codes 0 and 191 run their
 # first phase alone, for the transfer at code 191 against codes 0 and 511 of the first case
-SINGLE = {"CATHODIC_FIRST": 0, "TRAIN": 1, "WAKE": 14, "PHASE": 50, "GAP": 10, "REST": 4, "CODE": 511}
-TRAIN = {"CATHODIC_FIRST": 1, "TRAIN": 2, "WAKE": 14, "PHASE": 20, "GAP": 0, "REST": 4, "CODE": 511}
+SINGLE = {"CATHODIC_FIRST": 0, "TRAIN": 1, "WAKE": 10, "PHASE": 50, "GAP": 4, "REST": 4, "CODE": 511}
+TRAIN = {"CATHODIC_FIRST": 1, "TRAIN": 2, "WAKE": 10, "PHASE": 20, "GAP": 0, "REST": 4, "CODE": 511}
 CASES = [
-    ("anodic_first", SINGLE, "135u", True),
-    ("cathodic_first_train", TRAIN, "106u", True),
-    ("code_0", {**SINGLE, "CODE": 0}, "76u", False),
-    ("code_191", {**SINGLE, "CODE": 191}, "76u", False),
+    ("anodic_first", SINGLE, "119u", True),
+    ("cathodic_first_train", TRAIN, "100u", True),
+    ("code_0", {**SINGLE, "CODE": 0}, "67u", False),
+    ("code_191", {**SINGLE, "CODE": 191}, "67u", False),
 ]
 TRANSFER = {0: "code_0", 191: "code_191", 511: "anodic_first"}
 

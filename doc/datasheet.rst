@@ -202,7 +202,7 @@ The output resistance is taken by an AC analysis at each DC point of OUT, at cod
 Biphasic pulse
 ~~~~~~~~~~~~~~
 
-The pulse bench drives the macro from the sequencer, co-simulated in Icarus on a 1 MHz clock, whose outputs reach the pins through bridges with 5 ns edges and 1 kΩ. In the first case a start request wakes the sink, and 14 cycles after enable the sequencer drives two 50 µs phases at code 511, anodic first, with 11 µs between them, into 3 kΩ and 1 µF. The second case runs a train of two cathodic-first pulses of 20 µs phases with only the dead time of one cycle between the phases and 4 cycles between the pulses. Both are judged by the same rows, and only the first is plotted.
+The pulse bench drives the macro from the sequencer, co-simulated in Icarus on a 1 MHz clock, whose outputs reach the pins through bridges with 5 ns edges and 1 kΩ. In the first case a start request wakes the sink, and 10 cycles after enable, the sequencer's least wake-up wait, it drives two 50 µs phases at code 511, anodic first, with 5 µs between them, into 3 kΩ and 1 µF. The second case runs a train of two cathodic-first pulses of 20 µs phases with only the dead time of one cycle between the phases and 4 cycles between the pulses, which keeps the bench short and weighs the phase edges more than 50 µs phases would. Both are judged by the same rows, and only the first is plotted. Two more cases run the first phase of the first case alone at codes 0 and 191, and with the first case they give the pulse INL against the DC INL.
 
 .. image:: datasheet_pulse.png
    :width: 100%

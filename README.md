@@ -154,7 +154,7 @@ The code of every pulse after the first is loaded at the start of the rest befor
 
 The testbench (benches/sequencer/tb_stim_sequencer.sv) compares every output at every cycle with a reference model and checks the phase order, the dead time and the lengths of each interval from the outputs alone. It runs 13 directed trains and 300 fixed-seed random trains, with the inputs changed while a train runs and resets placed inside trains, once with the default parameters and once with WAKE_MIN = 4 and DEAD = 3. The reset test (tb_stim_sequencer_reset.sv) starts with every input unknown and counts every output bit that is X or Z, under reset and after its release. benches/sequencer_run.py runs both in Icarus and prints the sum of their failures and the unknown outputs. The planted fault tests/faults/no_dead_time.patch removes the dead time between the phases.
 
-The pulse bench (benches/pulse_run.py) runs the sequencer together with the transistor-level macro. Icarus simulates it inside ngspice through d_cosim (benches/pulse_sequencer.sv sets its inputs for each case), the bench supplies the 1 MHz clock, the reset and the start request, and dac_bridge outputs with 5 ns edges drive the macro's pins through 1 kΩ, as in every other bench of the macro (benches/sink_core.inc). Its first case is one anodic-first pulse of 50 µs phases with a gap of 10 cycles, the second a train of two cathodic-first pulses of 20 µs phases with no gap, each on its own ngspice process. Rows function, function_typical and charge_balance judge every pulse of both cases at every corner.
+The pulse bench (benches/pulse_run.py) runs the sequencer together with the transistor-level macro. Icarus simulates it inside ngspice through d_cosim (benches/pulse_sequencer.sv sets its inputs for each case), the bench supplies the 1 MHz clock, the reset and the start request, and dac_bridge outputs with 5 ns edges drive the macro's pins through 1 kΩ, as in every other bench of the macro (benches/sink_core.inc). Its first case is one anodic-first pulse of 50 µs phases with a gap of 4 cycles, 10 cycles after enable, the second a train of two cathodic-first pulses of 20 µs phases with no gap, and two more run the first phase of the first case alone at codes 0 and 191, each case on its own ngspice process. Rows function, function_typical and charge_balance judge every pulse of the first two cases at every corner, and the project row pulse_transfer compares the phase mean with the settled current of the first phase at codes 0, 191 and 511.
 
 flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd (configuration flow/sequencer.mk, constraints flow/sequencer.sdc) in the run folder, with the slow (ss, −40 °C, 1.60 V) and fast (ff, 100 °C, 1.95 V) Liberty corners, a 1000 ns clock, a fixed router seed and at most 20 detailed routing iterations. The slow library is the slowest one at the 1.60 V logic supply of the ss_cold corner, because these cells are slower cold than hot at that supply, and the fast one is the fastest at 1.95 V. OpenSTA then times the routed netlist with the parasitics that OpenRCX extracted at the flow's single RC corner, one Liberty corner at a time, with delays derated by 0.95 early and 1.05 late. The script counts the detailed router's DRC violations on the final database, the nets that break the antenna rule and the unrouted signal nets.
 
@@ -183,7 +183,7 @@ These figures come from `make sequencer` at commit 68e5d1b, the benches on the R
 | stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
 | stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
-The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges at once.
+The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
 
 ## Use
 
