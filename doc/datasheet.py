@@ -683,7 +683,7 @@ def plot_pulse(pyplot, spec_folder, label, path, partial=False):
     bottom.set_xlabel("time (µs)")
 
     footnote(figure, label, "Bench pulse, first case, schematic with stim_array extracted (RC): code 511, "
-                            "50 µs phases, 10 µs gap, 3 kΩ and 1 µF.")
+                            "50 µs phases 5 µs apart, from the sequencer, 3 kΩ and 1 µF.")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     return save(figure, path)
 

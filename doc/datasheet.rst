@@ -231,7 +231,7 @@ Pulse train
 #. Set the code, then raise enable with both phase inputs low.
 #. Wait at least the wake-up time before the first phase. The sequencer waits at least WAKE_MIN = 10 clock cycles, which is 10 µs at a 1 MHz clock.
 #. Assert the first phase for the phase length, then release it.
-#. After the interphase gap, assert the other phase for the same length. The dummy path keeps the sink settled between the phases, and the pulse bench also judges a pulse whose cathodic phase starts 20 ns after the anodic phase ends.
+#. After the interphase gap, assert the other phase for the same length. The dummy path keeps the sink settled between the phases, and the pulse bench also judges a train whose second phase starts one clock cycle after the first ends.
 #. Repeat from step 3 for every pulse of the train, then drop enable to return to power-down.
 
 anodic and cathodic must never be high together. The benches hold the code constant for the whole run, so a change of code during a phase has not been simulated.
@@ -356,7 +356,7 @@ The Python model predicts the sink current of every code from per-branch and per
 Layout
 ------
 
-Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passed DRC and LVS in its own configuration (signoff/stim_array.toml) in the CI run of commit cc46ab9 that the README records, and the layout script has not changed since. Its bench array_ratio and its extracted figures are in the description of the array layout.
+Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passed DRC and LVS in its own configuration (signoff/stim_array.toml, SIGNOFF PASS) in the CI run of commit 6431e0b that the README records. Its bench array_ratio and its extracted figures are in the description of the array layout.
 
 .. image:: datasheet_layout.png
    :width: 70%

@@ -20,38 +20,54 @@ stim_enable holds enable_hv low until DVDD is high enough for every level shifte
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit cc46ab9 with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml` (SIGNOFF OPEN, every failing item on the pending list). An earlier whole run of signoff/stim.toml on the same circuits and benches gave the same figures. Every block is the schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked.
+The figures below come from `.ci/run` in a clean clone of commit 6431e0b with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml` (SIGNOFF OPEN, every failing item on the pending list), with all four planted faults caught, one in signoff/stim_array.toml and three in signoff/stim.toml. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
 
-| row | bench | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| dnl | linearity | within ±0.8 LSB | −0.0030 to +0.0009 LSB | −0.0033 to +0.0009 LSB | −0.0026 to +0.0013 LSB |
-| inl | linearity | within ±2 LSB | 0 to +0.026 LSB | 0 to +0.024 LSB | −0.0090 to +0.0040 LSB |
-| dnl_carry_mismatch, 20 samples | carry_mismatch | at least −0.9 LSB | −0.213 LSB | | |
-| dnl_segment_mismatch (stretch), 20 samples | segment_mismatch | at least −0.9 LSB | −0.042 LSB | | |
-| output_resistance | output_resistance | at least 50 MΩ | 3125 MΩ | 6240 MΩ | 707 MΩ |
-| wakeup | wakeup | at most 10 µs | 7.42 µs | 8.17 µs | 7.95 µs |
-| quiescent | quiescent | at most 300 µA | 282.6 µA | | |
-| powerdown | powerdown | at most 1 µA | | | 0.058 µA |
-| function_typical, function | pulse | error at most 5 % | 0.131 % | 0.474 % | 0.082 % |
-| charge_balance (stretch) | pulse | at most 0.1 % | 0.0018 % | 0.0020 % | 0.0030 % |
-| cascode_stability | cascode_loop | at least 45° | 56.5° | 58.5° | 54.5° |
-| replica_stability | replica_loop | at least 45° | 63.4° | 69.4° | 55.2° |
-| bias_startup | bias_startup | at most 10 µs | 6.53 µs | 6.64 µs | 6.47 µs |
-| power_sequence_electrode (own) | power_sequence | at most 1 µA | 3.1e-5 µA | 1.4e-4 µA | 7.6e-5 µA |
-| power_sequence_supply (own) | power_sequence | at most 1 µA | 0.0017 µA | 0.0011 µA | 0.036 µA |
-| pulse_transfer (own) | pulse_transfer | within ±0.25 LSB | 0.0054 LSB | 0.0029 LSB | 0.0126 LSB |
-| dvdd_loss_electrode (own) | dvdd_loss | at most 1 µA | 0.0013 µA | 0.00014 µA | 0.00016 µA |
-| full_scale_mismatch (own), 20 samples | level_mismatch | within ±5 % | −1.43 to +1.55 % | | |
-| inl_level_mismatch (own), 20 samples | level_mismatch | within ±2 LSB | −5.2 to +5.8 LSB (missed) | | |
-| array_ratio (own, stim_array.toml) | array_ratio | within ±0.5 % | −0.067 to +0.020 % | −0.041 to +0.009 % | −0.125 to +0.057 % |
+| parameter (row) | bench | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| **Transfer** | | | | | | |
+| DNL (dnl) | linearity | within ±0.8 LSB | −0.00303 to 0.000885 | −0.00330 to 0.000916 | −0.00260 to 0.00133 | LSB |
+| Endpoint INL (inl) | linearity | within ±2 LSB | 0 to 0.0256 | −0.0000113 to 0.0239 | −0.00899 to 0.00401 | LSB |
+| Output resistance, least (output_resistance) | output_resistance | at least 50 MΩ | 3125 | 6240 | 707 | MΩ |
+| Phase current error (function, function_typical) | pulse | at most 5 % | 0.136 | 0.475 | 0.0979 | % |
+| OUT at the end of a phase, least | pulse |  | 1.79 | 1.30 | 2.29 | V |
+| Anodic against cathodic charge (charge_balance, stretch) | pulse | at most 0.1 % | 0.00767 | 0.00383 | 0.00564 | % |
+| Pulse INL against DC INL (pulse_transfer, own) | pulse | within ±0.25 LSB | 0.00520 | 0.00298 | 0.0134 | LSB |
+| **Matching, 20 samples at tt** | | | | | | |
+| DNL at the carries (dnl_carry_mismatch) | carry_mismatch | at least −0.9 LSB | −0.213 to 0.387 |  |  | LSB |
+| DNL at the segment steps (dnl_segment_mismatch, stretch) | segment_mismatch | at least −0.9 LSB | −0.0419 to 0.0382 |  |  | LSB |
+| Endpoint INL at the segment steps (inl_level_mismatch, own) | level_mismatch | within ±2 LSB | −5.16 to 5.78 |  |  | LSB |
+| Full-scale error (full_scale_mismatch, own) | level_mismatch | within ±5 % | −1.43 to 1.55 |  |  | % |
+| **Wake-up and supply** | | | | | | |
+| Wake-up time (wakeup) | wakeup | at most 10 µs | 7.58 | 8.03 | 7.77 | µs |
+| Wake-up peak load current | wakeup |  | 1222 | 1214 | 1222 | µA |
+| Wake-up charge above the final current | wakeup |  | 0.475 | 0.514 | 0.389 | nC |
+| Bias start-up (bias_startup) | bias_startup | at most 10 µs | 6.67 | 7.88 | 5.90 | µs |
+| Quiescent supply current (quiescent) | quiescent | at most 300 µA | 283 |  |  | µA |
+| Power-down supply current (powerdown) | powerdown | at most 1 µA |  |  | 0.0583 | µA |
+| Electrode current at power-up (power_sequence_electrode, own) | power_sequence | at most 1 µA | 0.0000301 | 0.0000694 | 0.000236 | µA |
+| Supply current at power-up (power_sequence_supply, own) | power_sequence | at most 1 µA | 0.00173 | 0.00107 | 0.0361 | µA |
+| Electrode current after DVDD loss (dvdd_loss_electrode, own) | dvdd_loss | at most 1 µA | 0.000489 | 0.000192 | 0.00286 | µA |
+| **Stability** | | | | | | |
+| Active-cascode loop phase margin (cascode_stability) | cascode_loop | at least 45° | 56.5 | 58.5 | 54.5 | ° |
+| Replica loop phase margin (replica_stability) | replica_loop | at least 45° | 86.6 | 73.8 | 81.7 | ° |
+| **Model** | | | | | | |
+| Model DNL (model_dnl, own) | model | within ±0.8 LSB | −0.0150 to 0.000427 | −0.0142 to 0.00306 | −0.0182 to 0.000720 | LSB |
+| Model against transistor INL (model_agreement) | model | at most 0.25 LSB | 0.0341 |  |  | LSB |
+| **Sequencer** | | | | | | |
+| Bench failures (sequencer_bench) | sequencer | at most 0 | 0 |  |  |  |
+| Unknown outputs after reset (sequencer_reset) | sequencer | at most 0 | 0 |  |  |  |
+| Worst slack, slow and fast corners (sequencer_slack) | sequencer_flow | at least 0 ns | 0.0808 |  |  | ns |
+| Routing and DRC violations (sequencer_routing) | sequencer_flow | at most 0 | 0 |  |  |  |
 
-Over the 20 samples the full-scale error has a standard deviation of 0.76 %, and the endpoint INL at codes 127, 128, 255, 256, 383 and 384 one of 1.98 LSB. Both are set by the IREF input mirror and the five-unit replicas (doc/failures.rst).
+Each figure is the worst at its corner, or the range where a row has both bounds. Over the 20 samples the full-scale error has a standard deviation of 0.76 %, and the endpoint INL at codes 127, 128, 255, 256, 383 and 384 one of 1.98 LSB, with 29 of 120 values outside 2 LSB. Both are set by the IREF input mirror and the five-unit replicas (doc/failures.rst).
 
-Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (scratch sweep of codes 192 to 255 at both OUT levels on the netlists of a whole run of signoff/stim.toml, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. That `.ci/run` of commit cc46ab9 took 24 minutes on 8 cores, 23 of them in signoff/stim.toml, whose longest runs are pulse and pulse_transfer at 8 to 11 minutes a corner. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
+That run took 29.3 minutes on 8 cores (212 CPU-minutes), 25.6 of them in the rows of signoff/stim.toml and 2.8 in its planted faults. Its longest runs are the pulse bench, 15 to 16 minutes a corner with its four cases on four processes, and linearity, 11 to 17 minutes a corner on two.
+
+Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (scratch sweep of codes 192 to 255 at both OUT levels on the netlists of a whole run of signoff/stim.toml, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
 
 With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
-Not built yet, and open in signoff/pending: the co-simulation of the sequencer with the sink, and the datasheet. MA's p-well junction is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and that deviation is listed there too.
+Open in signoff/pending: the endpoint INL of the level mismatch row and the full-scale spread target, both set by the five-unit replicas, the cost of a linearity point, MA's p-well junction, which is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and the headroom of the input cascode at ss_cold.
 
 ## Model of code errors
 
