@@ -281,4 +281,4 @@ CI beyond its 30 minutes
 
 With the model bench, the sequencer's flow and the co-simulated pulse bench added, `.ci/run` in a clean clone took 36.7 minutes on 8 cores (223 CPU-minutes, commit 5291d47). signoff starts the benches in the order of the rows, the locked rows first, so the bench pulse_transfer of a project row started 19 minutes in and ran alone for its last 8 minutes. The pulse bench then took codes 0 and 191 as two more sequencer cases and code 511 from its first case, so that pulse_transfer's own bench was dropped, and the model's sweep ran in eight ranges on eight processes. The next run took 36.1 minutes and 269 CPU-minutes (commit 575fa21), because the pulse bench now started only 9 minutes in, behind the linearity and mismatch samples, and up to 20 processes shared the 8 cores.
 
-The cold operating point of one mismatch sample, run by itself, took 15.9 CPU-seconds, against 20.5 s with four copies at once, 22.2 s with eight and 27.0 s with sixteen, so ngspice loses more than a third of its speed when the machine is loaded twice over. Fix: linearity runs its four code ranges on two processes a corner and the model its sweep on four, which keeps the load near the core count, and the pulse bench waits only WAKE_MIN = 10 cycles before the first phase, with a gap of 4 cycles in its first case, so its longest run is 119 µs instead of 135 µs. The run of commit 6431e0b then took 29.3 minutes and 212 CPU-minutes, with the pulse bench starting 5 minutes in.
+The cold operating point of one mismatch sample, run by itself, took 15.9 CPU-seconds, against 20.5 s with four copies at once, 22.2 s with eight and 27.0 s with sixteen, so ngspice loses more than a third of its speed when the machine is loaded twice over. Fix: linearity runs its four code ranges on two processes a corner and the model its sweep on four, which keeps the load near the core count, and the pulse bench waits only WAKE_MIN = 10 cycles before the first phase, with a gap of 4 cycles in its first case, so its longest run is 119 µs instead of 135 µs. The run of commit 6431e0b then took 29.3 minutes and 212 CPU-minutes, with the pulse bench starting 6 minutes in.
