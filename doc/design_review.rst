@@ -83,9 +83,9 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - The dummy path of R17 keeps OUT and the sink settled between phases.
      - Project row pulse_transfer at every corner, from the first phase of three cases of the pulse bench at codes 0, 191 and 511: endpoint INL at code 191 of the phase mean against that of the settled phase current, within 0.25 LSB (0.345 LSB before the dummy path, 0.0053 LSB after it, tt).
    * - R13
-     - With a phase asserted when enable rises (wakeup bench, code 511 into 3 kohm and 1 uF), the load current overshoots to 1374 uA against 1021 uA final at tt, and 0.55 nC flows above the final current. While VBk is still below threshold the Miller capacitor lifts drainK, and the loop then holds VBk about 30 mV high until the replica has discharged drainK.
+     - With a phase asserted when enable rises (wakeup bench, code 511 into 3 kohm and 1 uF, schematic with the array RC, signoff sim at tt on commit b63bda6 with the peak printed), the load current overshoots to 1374 uA against 1021 uA final, and 0.55 nC flows above the final current. While VBk is still below threshold the Miller capacitor lifts drainK, and the loop then holds VBk about 30 mV high until the replica has discharged drainK.
      - serious
-     - Each drainK capacitor at 60 % and each Miller capacitor at 1.2 times its former area, which brings the peak to 1222 uA at tt and the wake-up to 7.58 us, with the phase margin and the wake-up at ss_cold improved (failure log). The rest flows through the dummy path of R17, because the sequencer asserts no phase before max(wake_cycles, WAKE_MIN) cycles after enable rises, and WAKE_MIN is 10 cycles of the 1 MHz clock.
+     - Each drainK capacitor at 60 % and each Miller capacitor at 1.2 times its former area, which brings the peak to 1222 uA at tt and the wake-up to 7.58 us, with the phase margin and the wake-up at ss_cold improved (schematic with the array RC, CI run of commit 6431e0b, and the failure log). The rest flows through the dummy path of R17, because the sequencer asserts no phase before max(wake_cycles, WAKE_MIN) cycles after enable rises, and WAKE_MIN is 10 cycles of the 1 MHz clock.
      - The wakeup bench prints the peak load current and the charge above the final current at every corner, which the datasheet lists. Rows wakeup, replica_stability and bias_startup at every corner. The sequencer bench checks the cycles from enable to the first phase against its reference model, and the pulse bench runs the sequencer in the loop at every corner.
    * - R14
      - 20 fixed-seed mismatch samples at tt (schematic, OUT at 0.6 V): endpoint INL at codes 128, 256 and 384 from -4.3 to +4.7 LSB, standard deviation 1.77 LSB, 14 of 60 values outside 2 LSB. A replica's error is a gain error of every unit on its level, and the binding INL row runs without mismatch.
@@ -118,9 +118,9 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - None yet. MNCP's gate bias must come down, or the drop across MPR and MPRC must shrink, so that MNCP keeps its saturation voltage at every corner.
      - Rows function at ss_cold (0.47 %, against 0.13 % at tt) and bias_startup, wakeup and replica_loop at ss_cold, which are met. Listed in signoff/pending as input_cascode_headroom.
    * - R20
-     - The model of code errors lies above stim_dac at the segment end points by 0.020, 0.040 and 0.089 LSB at codes 255, 383 and 511 at tt (0.149 LSB at ff_hot). Each branch is simulated alone, so a loss that grows with the total current, such as a source resistance shared by the units, is not in its parameters.
+     - The model of code errors lies above stim_dac at the segment end points by 0.020, 0.040 and 0.089 LSB at codes 255, 383 and 511 at tt (0.149 LSB at ff_hot; model against the schematic with the array RC, signoff sim of the model bench at commit 5a15e86). Each branch is simulated alone, so a loss that grows with the total current, such as a source resistance shared by the units, is not in its parameters.
      - minor
-     - None. The endpoint INL removes most of it, and the model's INL stays within 0.034 LSB of the transistor sweep at tt.
+     - None. The endpoint INL removes most of it, and the model's INL stays within 0.034 LSB of the transistor sweep at tt (CI run of commit 6431e0b).
      - Row model_agreement at tt (bench model, largest difference between model and transistor INL over 512 codes).
    * - R21
      - The architecture buffers the sequencer's outputs into the level shifters with transistor-level sky130_fd_sc_hd cells. The pulse bench drives the macro's logic pins from the co-simulated sequencer through bridges with 5 ns edges and the same 1 kohm source as every other bench, and no standard cell is simulated at transistor level.

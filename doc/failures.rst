@@ -228,7 +228,7 @@ Load current overshoot at wake-up
 
 With the anodic phase asserted 1 µs before enable, the wakeup bench drove a load current of 1374 µA at tt, 4.2 µs after enable, against 1020.7 µA final, and delivered 0.55 nC above the final current (1352 µA at ss_cold, 1370 µA at ff_hot). Every bias line rose 27 to 32 mV above its final level between 2 and 5 µs. While VBk is still below threshold, the amplifier output climbs and the Miller capacitor lifts drainK with it, to 0.70 V on drain1 and 0.87 V on drain4 against a VREF of 0.3 V. The loop then holds VBk high until the replica has discharged the drainK capacitor, and every unit on that level carries the excess.
 
-Scratch copies of the signoff runs of wakeup (tt, ss_cold, ff_hot), bias_startup (ss_cold) and replica_loop (ff_hot), with the capacitors edited in the netlist and the array RC, gave at tt:
+Scratch copies of the signoff runs of wakeup (tt, ss_cold, ff_hot), bias_startup (ss_cold) and replica_loop (ff_hot) on commit b63bda6, schematic with the capacitors edited in the netlist and the array RC, gave at tt:
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ CI beyond its 30 minutes
 With the model bench, the sequencer's flow and the co-simulated pulse bench added, `.ci/run` in a clean clone took 36.7 minutes on 8 cores (223 CPU-minutes, commit 5291d47). signoff starts the benches in the order of the rows, the locked rows first, so the bench pulse_transfer of a project row started 19 minutes in and ran alone for its last 8 minutes. The pulse bench then took codes 0 and 191 as two more sequencer cases and code 511 from its first case, so that pulse_transfer's own bench was dropped, and the model's sweep ran in eight ranges on eight processes. The next run took 36.1 minutes and 269 CPU-minutes (commit 575fa21), because the pulse bench now started only 9 minutes in, behind the linearity and mismatch samples, and up to 20 processes shared the 8 cores.
 
 The cold operating point of one mismatch sample, run by itself, took 15.9 CPU-seconds, against 20.5 s with four copies at once, 22.2 s with eight and 27.0 s with sixteen, so ngspice loses more than a third of its speed when the machine is loaded twice over. Fix: linearity runs its four code ranges on two processes a corner and the model its sweep on four, which keeps the load near the core count, and the pulse bench waits only WAKE_MIN = 10 cycles before the first phase, with a gap of 4 cycles in its first case, so its longest run is 119 µs instead of 135 µs. The run of commit 6431e0b then took 29.3 minutes and 212 CPU-minutes, with the pulse bench starting 6 minutes in.
+
+Pulse windows of a train
+------------------------
+
+The first run of the pulse bench with the sequencer in the loop (signoff sim at tt, schematic with the array RC) printed an anodic mean of 76 uA in the first pulse of the two-pulse train and 1965 uA in the second, and failed rows function and charge_balance. Each pulse's window was centred on the pulse instead of reaching from the middle of the rest before it to the middle of the rest after it, so the second pulse took part of the first one's charge. Fix: the windows start and end half a rest away from the pulses, and both pulses then give 1020.7 uA in each phase.
