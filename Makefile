@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
+.PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
 
 
 all: pulse
@@ -15,10 +15,19 @@ all: pulse
 pulse: netlist layout
 	signoff sim signoff/stim.toml pulse --corner tt
 
-test: netlist layout
+# signoff runs at most SIGNOFF_JOBS benches at once, and the bench commands start at most STIM_NGSPICE_SLOTS
+# ngspice processes beyond one each, shared through one folder with the planted faults' copies
+SIGNOFF_JOBS ?= 5
+export STIM_NGSPICE_SLOTS ?= 3
+export STIM_SLOT_FOLDER := $(CURDIR)/build/ngspice_slots
+
+test: requirements netlist layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/stim_array.toml
-	signoff run signoff/stim.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/stim_array.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/stim.toml
+
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlist: $(NETLISTS)
 

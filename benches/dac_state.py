@@ -8,10 +8,14 @@ converge directly. The code moves the bias nodes by less than a millivolt; MA's 
 volt, and Newton still converges from there.
 """
 
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
+import threading
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STATE_DECK = os.path.join(ROOT, "benches", "dac_state.sp")
@@ -21,6 +25,12 @@ NODESET_FILE = "nodesets.spice"
 BIAS_BLOCKS = ("xbias", "xab1", "xab2", "xab3", "xab4", "xa1")
 BIAS_NETS = ("vref", "drain1", "drain2", "drain3", "drain4", "amp1", "amp2", "amp3", "amp4",
              "vb1", "vb2", "vb3", "vb4", "bias0", "bias1", "bias2", "bias3", "bias4", "vx", "gate_ma")
+# A bench command runs its first ngspice process in the core that signoff gave it, and every further process
+# at once in one of the slots of a folder shared by every bench and planted fault of the run, so the
+# processes of a whole sign-off are at most signoff's -j plus the slots
+SLOTS = int(os.environ.get("STIM_NGSPICE_SLOTS", "3"))
+SLOT_FOLDER = os.environ.get("STIM_SLOT_FOLDER", os.path.join(ROOT, "build", "ngspice_slots"))
+OWN_CORE = threading.Semaphore(1)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|did not run|no such vector", re.I | re.M)
 
 
@@ -40,11 +50,40 @@ def with_cells(path, header, netlist, line=None, replacement=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
 
 
+@contextlib.contextmanager
+def ngspice_slot(folder=None, slots=None, own=OWN_CORE):
+    """Holds this command's own core or one of the shared slots while an ngspice process runs."""
+    folder = folder or SLOT_FOLDER
+    slots = SLOTS if slots is None else slots
+    os.makedirs(folder, exist_ok=True)
+    while True:
+        if own.acquire(blocking=False):
+            try:
+                yield "own"
+            finally:
+                own.release()
+            return
+        for index in range(slots):
+            handle = open(os.path.join(folder, f"slot{index}"), "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.2)
+
+
 def run_deck(folder, name, text, what):
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, os.path.splitext(name)[0] + ".log")
-    with open(log_path, "w") as log:
+    with open(log_path, "w") as log, ngspice_slot():
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env={**os.environ, "ROOT": ROOT})
     text = open(log_path).read()

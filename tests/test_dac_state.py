@@ -92,3 +92,48 @@ def test_a_failed_simulation_is_reported(tmp_path):
     deck = "failing deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"sweep at out 0.6 V did not run\"\n.endc\n.end\n"
     with pytest.raises(dac_state.SimulationError, match="did not run"):
         dac_state.run_deck(str(tmp_path), "failing.sp", deck, "failing deck")
+
+
+def test_a_command_runs_one_process_in_its_own_core_and_the_rest_in_the_slots(tmp_path):
+    import threading
+    import time
+
+    own = threading.Semaphore(1)
+    order = []
+    held = threading.Event()
+
+    def run(name, hold):
+        with dac_state.ngspice_slot(str(tmp_path), 1, own) as slot:
+            order.append((name, "in", slot))
+            held.set()
+            time.sleep(hold)
+            order.append((name, "out", slot))
+
+    first = threading.Thread(target=run, args=("first", 0.6))
+    first.start()
+    held.wait()
+    second = threading.Thread(target=run, args=("second", 0.6))
+    second.start()
+    time.sleep(0.2)
+    third = threading.Thread(target=run, args=("third", 0))
+    third.start()
+    for thread in (first, second, third):
+        thread.join(5)
+
+    assert order[:2] == [("first", "in", "own"), ("second", "in", 0)]
+    # the third waits until the own core or the slot is free
+    third_in = next(index for index, event in enumerate(order) if event[:2] == ("third", "in"))
+    first_out = order.index(("first", "out", "own"))
+    second_out = order.index(("second", "out", 0))
+    assert third_in > min(first_out, second_out)
+    assert len(order) == 6
+
+
+def test_no_slots_runs_one_process_at_a_time(tmp_path):
+    import threading
+
+    own = threading.Semaphore(1)
+    with dac_state.ngspice_slot(str(tmp_path), 0, own) as slot:
+        assert slot == "own"
+        assert not own.acquire(blocking=False)
+    assert own.acquire(blocking=False)

@@ -206,7 +206,7 @@ The leaf schematics are under design/ and are netlisted into build/ by the Makef
 Two commands set up and check the project on a new machine:
 
     make          # netlists the leaves, draws the array and runs the pulse bench at the typical corner
-    make test     # the measurement tests, then signoff run on signoff/stim_array.toml and signoff/stim.toml
+    make test     # the Python packages of requirements.txt, the measurement tests, then signoff run on signoff/stim_array.toml and signoff/stim.toml
 
 `.ci/run` installs what they need and runs `make test`. Runs too long for CI are make targets whose results are recorded above:
 
