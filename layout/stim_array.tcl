@@ -30,7 +30,7 @@ set band(drain3) {7.9 8.5}
 set band(drain4) {8.9 9.5}
 set source_x -2.145
 set drain_x 2.145
-set track_y0 11.6
+set track_y0 10.7
 set track_pitch 0.5
 set track_w 0.3
 
@@ -67,13 +67,11 @@ proc column_to_row {x y} {
     centred via4 $x $y 1.18 1.18
 }
 
-# Each tap is an island of its own and reaches the others only through the
-# substrate, which Magic extracts without resistance. Strips of tap diffusion
-# or li would put chains and loops of resistors on avss.
 proc tap {x y} {
     centred mvpsd $x $y 0.50 0.50
     centred mvpsc $x $y 0.17 0.17
     centred li $x $y 0.33 0.33
+    centred mcon $x $y 0.17 0.17
 }
 
 # unit cell from the kit's generator
@@ -283,22 +281,29 @@ for {set r 0} {$r < $rows_all} {incr r} {
 }
 rect m5 [expr {$centre_x - 3.0}] [expr {$tie_y - 0.8}] [expr {$centre_x + 3.0}] [expr {($rows_all - 1) * $pitch_y + $y1}]
 
-# taps within reach of LU.2 from every unit, below, between and above the rows
+# Taps lie within reach of LU.2 from every unit, in one row below the array
+# and one above each row of units, clear of the gate stubs. Each tap row is a
+# metal1 strip, the strips hang off one metal1 trunk at the right edge, and
+# the tree meets the avss spine only at the centre of the bottom row, so no
+# source current flows in it and it closes no loop.
+set tap_y [expr {$track_y0 + [llength $gate_nets] * $track_pitch + 0.125}]
 set tap_x0 [expr {-2.29 - 1.0 - 0.25}]
 set tap_x1 [expr {($cols_all - 1) * $pitch_x + 2.29 + 1.0}]
-set tap_rows [list $tie_y [expr {($rows_all - 1) * $pitch_y - $tie_y}]]
-for {set r 0} {$r < $rows_all - 1} {incr r} {
-    lappend tap_rows [expr {$r * $pitch_y + $pitch_y / 2.0}]
+set tap_rows [list $tie_y]
+for {set r 0} {$r < $rows_all} {incr r} {
+    lappend tap_rows [expr {$r * $pitch_y + $tap_y}]
 }
 foreach y $tap_rows {
     for {set x $tap_x0} {$x < $tap_x1} {set x [expr {$x + 5.0}]} {
         tap $x $y
+        set trunk_x $x
     }
+    rect m1 [expr {$tap_x0 - 0.2}] [expr {$y - 0.175}] [expr {$trunk_x + 0.2}] [expr {$y + 0.175}]
 }
+rect m1 [expr {$trunk_x - 0.2}] [expr {$tie_y - 0.175}] [expr {$trunk_x + 0.2}] [expr {[lindex $tap_rows end] + 0.175}]
 
 tap $centre_x $tie_y
 centred li $centre_x $tie_y 0.60 0.60
-centred mcon $centre_x $tie_y 0.23 0.23
 column_to_row $centre_x $tie_y
 
 box values [expr {$centre_x - 2.0}]um [expr {$centre_y - 2.0}]um [expr {$centre_x + 2.0}]um [expr {$centre_y + 2.0}]um
