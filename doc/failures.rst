@@ -287,3 +287,8 @@ Pulse windows of a train
 ------------------------
 
 The first run of the pulse bench with the sequencer in the loop (signoff sim at tt, schematic with the array RC) printed an anodic mean of 76 uA in the first pulse of the two-pulse train and 1965 uA in the second, and failed rows function and charge_balance. Each pulse's window was centred on the pulse instead of reaching from the middle of the rest before it to the middle of the rest after it, so the second pulse took part of the first one's charge. Fix: the windows start and end half a rest away from the pulses, and both pulses then give 1020.7 uA in each phase.
+
+Floating substrate taps
+-----------------------
+
+In the first drawn array every substrate tap but the one below the centre column was an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites was tied to avss through one contact. The taps had been left as islands to keep loops of li and tap diffusion out of the resistance extraction (Size of the extracted array, above). Neither check could see it, because LU.2 in both DRC decks measures only the distance from diffusion to tap diffusion, and netgen finds one substrate node however weakly it is tied. In the extraction the units' substrate terminals lay 1,191 to 2,627 Ω from the avss port (``layout/avss_resistance.py`` on the netlist of ``signoff run signoff/stim_array.toml`` at commit 1c5b6c5). Fix: every tap has its mcon to a metal1 strip, one strip for each of the nine tap rows, the strips hang off one metal1 trunk at the right edge, and the tree joins the avss spine only at the centre tie. The gate tracks moved 0.9 µm down the channel to make room for the strips above the gate stubs. With the tree (commit e6e2f59) the substrate terminals lie 86.5 to 107.0 Ω from the port, the source resistances are unchanged (207.2 Ω from a unit's source to a replica's source), and the extraction grows from 1,799 to 2,400 resistors. ``tests/test_array_taps.py`` finds 288 of the 289 taps without a contact in the old layout.

@@ -9,7 +9,7 @@ The unit array stim_array is drawn in Magic by ``layout/stim_array.tcl``, which 
 Floor plan
 ----------
 
-The 148 active units (M0 to M7 and four replicas of five units) fill 6 rows of 25 sites, and a ring of dummies surrounds them, so every active unit has a unit on each side. Two more dummies fill the outermost inner sites. The array is 8 rows by 27 units at a pitch of 5.71 µm by 28.2 µm, and 176.6 µm by 227.5 µm overall.
+The 148 active units (M0 to M7 and four replicas of five units) fill 6 rows of 25 sites, and a ring of dummies surrounds them, so every active unit has a unit on each side. Two more dummies fill the outermost inner sites. The array is 8 rows by 27 units at a pitch of 5.71 µm by 28.2 µm, and 176.6 µm by 227.0 µm overall.
 
 Every site is paired with its mirror through the array centre. M0 and M7 take the central pair, the fifth units of the replicas take the next two pairs, and the remaining pairs are dealt nearest first to the group with the largest remaining share, which interleaves the branches and spreads each one evenly from the centre outwards.
 
@@ -53,12 +53,14 @@ Wiring
      - via stack from every source to a 7.6 µm metal5 row, rows joined by a 6 µm metal5 spine through the centre column
      - metal5, centre of the spine
 
-Avss and vx are trees with no loop, because Magic's resistance extraction turns every loop of metal, li or tap diffusion into dense links between device terminals, and every dc point of the sink solves that network. The taps are islands of 0.5 µm at a pitch of 5 µm below the bottom row, in every channel and above the top row, within the 15 µm of LU.2 from every unit. They reach one another through the substrate only, and one of them, below the centre column, is tied to the avss spine. The substrate is therefore tied weakly, which is harmless in an array of nMOS devices that carries no substrate current.
+Avss and vx are trees with no loop, because Magic's resistance extraction turns every loop of metal, li or tap diffusion into dense links between device terminals, and every dc point of the sink solves that network.
+
+The substrate taps are squares of 0.5 µm at a pitch of 5 µm in one row below the array and one above every row of units, within the 15 µm of LU.2 from every unit. Every tap has its licon, li and mcon, and the taps of a row share a metal1 strip. The strip runs above the gate stubs, so the gate tracks start 10.7 µm above the unit centre to leave it room. The nine strips hang off one metal1 trunk at the right edge, and this tap tree meets avss only at the foot of the spine, through the via stack of one more tap below the centre column. No source current flows in the tap tree, and it closes no loop with the source metal.
 
 Results
 -------
 
-``signoff run signoff/stim_array.toml`` passes DRC in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen and catches the planted fault (one M6 unit on gate5). The extracted netlist holds 216 devices, 1,799 resistors and 602 capacitors on 850 nodes.
+``signoff run signoff/stim_array.toml`` passes DRC in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen and catches the planted fault (one M6 unit on gate5). The extracted netlist holds 216 devices, 2,400 resistors and 602 capacitors on 865 nodes, against 1,799 resistors on 850 nodes while every tap but the centre one was an island of its own (``signoff run signoff/stim_array.toml``, the netlist that pex writes, at commit 1c5b6c5 and at commit e6e2f59). The tap tree and the units' substrate terminals form 42 of the nodes and 601 of the resistors, which Magic links almost all to one another, and they meet the rest of avss in one node.
 
 Bench array_ratio holds every gate at 0.95 V and every drain at 0.3 V (VREF). A branch current is the drop in the vx current when that branch alone is released, so it includes the change in the shared avss drop, and a replica current is read on its own drain. Each is compared with its unit count times the mean unit (the vx current over 128).
 
@@ -84,7 +86,9 @@ Bench array_ratio holds every gate at 0.95 V and every drain at 0.3 V (VREF). A 
 
 With the extracted array in place of the schematic, output_resistance gives 3,121 MΩ at its worst point at tt (3,179 MΩ on the schematic) and bias_startup 4.83 µs (4.74 µs). Every dc point costs about four times as long as on the schematic, so output_resistance takes 9.1 minutes at tt against 2.5.
 
-``layout/avss_resistance.py`` reads the extracted netlist and gives the avss resistance between sources (``python3 layout/avss_resistance.py build/extracted/stim_array.spice`` after ``signoff extract signoff/stim_array.toml stim_array``). About 103 Ω of it lies between each source terminal and its via stack, where Magic puts the terminal at one point of the 20 µm source strip, and it is the same in every unit. The metal beyond differs by less than 0.6 Ω from source to source.
+The tap tree leaves the sink's figures as they were. At tt, with the other blocks as schematics, linearity gives a DNL of -0.00303 to +0.00089 LSB and an endpoint INL of 0 to 0.0256 LSB, within 0.00001 LSB of the same bench on the layout of commit 1c5b6c5, and output_resistance gives 3,125 MΩ at its worst point, as in the CI run of commit 6431e0b (``signoff sim signoff/stim.toml linearity --corner tt`` and ``output_resistance``, commit e6e2f59). A point of the linearity sweep cost 0.62 to 0.76 s with the tree and 0.54 to 0.72 s with the islands, on two ngspice processes of a shared machine.
+
+``layout/avss_resistance.py`` reads the extracted netlist and gives the avss resistance between sources (``python3 layout/avss_resistance.py build/extracted/stim_array.spice`` after ``signoff extract signoff/stim_array.toml stim_array``). About 103 Ω of it lies between each source terminal and its via stack, where Magic puts the terminal at one point of the 20 µm source strip, and it is the same in every unit. The metal beyond differs by less than 0.6 Ω from source to source. The figures come from the extraction of commit e6e2f59, and all but the last are the same with the taps as islands, where the substrate terminals lay 1,191 to 2,627 Ω from the port.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +105,5 @@ With the extracted array in place of the schematic, output_resistance gives 3,12
      - 108 µV
    * - mean unit minus mean replica source potential
      - 2.8 µV
+   * - substrate terminals to the avss port
+     - 86.5 Ω to 107.0 Ω

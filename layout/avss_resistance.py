@@ -4,7 +4,8 @@ Reads the flat netlist that `signoff extract` writes and prints, as
 "name = number", the largest resistance between the source of an array unit
 (drain on vx) and the source of a replica unit (drain on drain1..drain4), the
 spread of each group's resistance to the avss port, and the spread of source
-potentials when every unit and replica unit sinks UNIT_CURRENT into avss.
+potentials when every unit and replica unit sinks UNIT_CURRENT into avss, and
+the resistance from each device's substrate terminal to the port.
 
     python3 layout/avss_resistance.py build/extracted/stim_array.spice
 """
@@ -21,7 +22,7 @@ def base(node):
 
 
 def read(path):
-    resistors, sources = [], {"unit": [], "replica": []}
+    resistors, sources, bodies = [], {"unit": [], "replica": []}, set()
     with open(path) as handle:
         lines = handle.read().replace("\n+", " ").splitlines()
     for line in lines:
@@ -38,7 +39,9 @@ def read(path):
                 raise ValueError(f"resistor of {ohms} ohm: {line}")
             resistors.append((words[1], words[2], ohms))
         elif kind == "X" and len(words) >= 6 and "nfet" in words[5].lower():
-            drain, source = base(words[1]), words[3]
+            drain, source, body = base(words[1]), words[3], words[4]
+            if base(body) == NET:
+                bodies.add(body)
             if base(source) != NET:
                 continue
             if drain == "vx":
@@ -47,11 +50,13 @@ def read(path):
                 sources["replica"].append(source)
     if not sources["unit"] or not sources["replica"]:
         raise ValueError(f"{path} holds no unit or no replica with its source on {NET}")
-    return resistors, sources
+    if not bodies:
+        raise ValueError(f"{path} holds no device with its substrate on {NET}")
+    return resistors, sources, sorted(bodies)
 
 
-def solve(resistors, sources):
-    """Resistance of every source to the port, and between every unit and replica source."""
+def solve(resistors, sources, bodies):
+    """Resistance of every source and substrate terminal to the port, and between every unit and replica source."""
     wires = [(a, b, ohms) for a, b, ohms in resistors if base(a) == NET and base(b) == NET and a != b]
     nodes = sorted({node for a, b, _ in wires for node in (a, b)} - {NET})
     if NET not in {node for a, b, _ in wires for node in (a, b)}:
@@ -66,10 +71,10 @@ def solve(resistors, sources):
                     matrix[index[one], index[other]] -= 1 / ohms
 
     # the port is the reference, so a source that sits on the port node has no row
-    picked = sorted({node for group in sources.values() for node in group if node != NET})
+    picked = sorted({node for group in [*sources.values(), bodies] for node in group if node != NET})
     missing = [node for node in picked if node not in index]
     if missing:
-        raise ValueError(f"sources with no resistor to the rest of {NET}: {', '.join(missing[:3])}")
+        raise ValueError(f"terminals with no resistor to the rest of {NET}: {', '.join(missing[:3])}")
     columns = np.zeros((len(nodes), len(picked)))
     for n, node in enumerate(picked):
         columns[index[node], n] = 1
@@ -90,6 +95,7 @@ def solve(resistors, sources):
 
     to_port = {group: [between(node, NET) for node in members] for group, members in sources.items()}
     across = max(between(a, b) for a in sources["unit"] for b in sources["replica"])
+    substrate = [between(node, NET) for node in bodies]
 
     # a source on the port node counts once for each device that it serves
     feeds = {node: 0 for node in picked}
@@ -99,14 +105,14 @@ def solve(resistors, sources):
                 feeds[node] += UNIT_CURRENT
     potential = {a: sum(inverse[a][b] * amps for b, amps in feeds.items()) for a in picked}
     levels = {group: [potential.get(node, 0.0) for node in members] for group, members in sources.items()}
-    return to_port, across, levels
+    return to_port, across, levels, substrate
 
 
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: avss_resistance.py EXTRACTED_NETLIST")
     try:
-        to_port, across, levels = solve(*read(argv[1]))
+        to_port, across, levels, substrate = solve(*read(argv[1]))
     except (OSError, ValueError) as error:
         sys.exit(f"avss_resistance: {error}")
     print(f"unit_to_replica_max_ohm = {across:.6g}")
@@ -117,6 +123,8 @@ def main(argv):
     means = {group: sum(values) / len(values) for group, values in levels.items()}
     print(f"source_spread_uv = {(max(every) - min(every)) * 1e6:.6g}")
     print(f"unit_minus_replica_uv = {(means['unit'] - means['replica']) * 1e6:.6g}")
+    print(f"body_to_port_min_ohm = {min(substrate):.6g}")
+    print(f"body_to_port_max_ohm = {max(substrate):.6g}")
 
 
 if __name__ == "__main__":

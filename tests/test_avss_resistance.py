@@ -81,3 +81,41 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path, lines):
     code, _ = run(tmp_path, lines)
     assert code != 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_substrate_through_the_tap_tree(tmp_path, order):
+    devices = [f"X0 vx gate0 avss__s1 avss__b1 {MODEL}", f"X1 drain1 vb1 avss__s2 avss__b2 {MODEL}"][::order]
+    code, figures = run(tmp_path, [
+        *devices,
+        "Rw0 avss__s1 avss 2",
+        "Rw1 avss__s2 avss 3",
+        "Rt0 avss__b1 avss__t 50",
+        "Rt1 avss__b2 avss__t 20",
+        "Rt2 avss__t avss 10",
+    ])
+    assert code == 0
+    assert figures["body_to_port_min_ohm"] == pytest.approx(30)
+    assert figures["body_to_port_max_ohm"] == pytest.approx(60)
+    # the tap tree carries no source current
+    assert figures["unit_to_replica_max_ohm"] == pytest.approx(5)
+
+
+def test_substrate_with_no_resistor_fails(tmp_path):
+    code, _ = run(tmp_path, [
+        f"X0 vx gate0 avss__s1 avss__b1 {MODEL}",
+        f"X1 drain1 vb1 avss__s2 avss {MODEL}",
+        "Rw0 avss__s1 avss 2",
+        "Rw1 avss__s2 avss 3",
+    ])
+    assert code != 0
+
+
+def test_substrate_off_avss_fails(tmp_path):
+    code, _ = run(tmp_path, [
+        f"X0 vx gate0 avss__s1 sub {MODEL}",
+        f"X1 drain1 vb1 avss__s2 sub {MODEL}",
+        "Rw0 avss__s1 avss 2",
+        "Rw1 avss__s2 avss 3",
+    ])
+    assert code != 0
