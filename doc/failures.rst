@@ -291,4 +291,4 @@ The first run of the pulse bench with the sequencer in the loop (signoff sim at 
 Floating substrate taps
 -----------------------
 
-In the first drawn array every substrate tap but the one below the centre column was an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites was tied to avss through one contact. The taps had been left as islands to keep loops of li and tap diffusion out of the resistance extraction (Size of the extracted array, above). Neither check could see it, because LU.2 in both DRC decks measures only the distance from diffusion to tap diffusion, and netgen finds one substrate node however weakly it is tied. In the extraction the units' substrate terminals lay 1,191 to 2,627 Ω from the avss port (``layout/avss_resistance.py`` on the netlist of ``signoff run signoff/stim_array.toml`` at commit 1c5b6c5). Fix: every tap has its mcon to a metal1 strip, one strip for each of the nine tap rows, the strips hang off one metal1 trunk at the right edge, and the tree joins the avss spine only at the centre tie. The gate tracks moved 0.9 µm down the channel to make room for the strips above the gate stubs. With the tree (commit e6e2f59) the substrate terminals lie 86.5 to 107.0 Ω from the port, the source resistances are unchanged (207.2 Ω from a unit's source to a replica's source), and the extraction grows from 1,799 to 2,400 resistors. ``tests/test_array_taps.py`` finds 288 of the 289 taps without a contact in the old layout.
+In the first drawn array every substrate tap but the one below the centre column was an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites was tied to avss through one contact. The taps had been left as islands to keep loops of li and tap diffusion out of the resistance extraction (Size of the extracted array, above). Neither check could see it, because LU.2 in both DRC decks measures only the distance from diffusion to tap diffusion, and netgen finds one substrate node however weakly it is tied. In the extraction the units' substrate terminals lay 1,191 to 2,627 Ω from the avss port (``layout/avss_resistance.py`` on the netlist of ``signoff run signoff/stim_array.toml`` at commit 1c5b6c5). Fix: every tap has its mcon to a metal1 strip, one strip for each of the nine tap rows, the strips hang off one metal1 trunk at the right edge, and the tree joins the avss spine only at the centre tie. The gate tracks moved 0.9 µm down the channel to make room for the strips above the gate stubs. With the tree (commit e6e2f59) the substrate terminals lie 86.5 to 107.0 Ω from the port, the source resistances are unchanged (207.2 Ω from a unit's source to a replica's source), and the extraction grows from 1,799 to 2,400 resistors, almost all of the new ones links that Magic draws between the substrate terminals and the tree, so a point of the linearity sweep costs about 13 % more (codes 128 to 255 at tt, both layouts side by side). ``tests/test_array_taps.py`` finds 288 of the 289 taps without a contact in the old layout.
