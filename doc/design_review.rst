@@ -132,3 +132,8 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - minor
      - DEAD is a parameter of at least 1, and the datasheet and README give both rules.
      - The sequencer bench runs DEAD = 1 and DEAD = 3, and checks every train length it draws against its reference model.
+   * - R26
+     - Every substrate tap of the drawn array but the one below the centre column is an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites is tied to avss through one contact. DRC's tap distance rule is geometric and LVS sees one substrate node, so both pass. In the RC extraction the units' substrate terminals lie 1,191 to 2,627 ohm from the avss port.
+     - serious for the drawn block
+     - Every tap has its mcon to a metal1 strip along its tap row, the nine strips hang off one metal1 trunk at the right edge, and the tree joins the avss spine at exactly one point below the centre column, so no source current flows in it and it closes no loop with the source metal. The gate tracks moved 0.9 µm down the channel to make room.
+     - drc and lvs of stim_array (``signoff run signoff/stim_array.toml``, SIGNOFF PASS at commit aa16b72). The RC extraction holds 2,400 resistors against 1,799 before, with every source resistance unchanged (207.2 ohm worst from a unit's source to a replica's source) and the substrate terminals 86.5 to 107.0 ohm from the port (layout/avss_resistance.py). The test of the tap tree on the drawn GDS (tests/test_array_taps.py) fails on the old layout, where 288 of 289 taps have no contact.
