@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable
+LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable stim_and
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 

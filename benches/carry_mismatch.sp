@@ -7,7 +7,7 @@ stim carry_mismatch: dnl at the major carries of each segment
 * gmin stepping, whose steps can need up to itl2 iterations there.
 .include nodesets.spice
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=200
-.save i(vout) v(code) v(avdd) v(xdut.vx) v(xdut.vref)
+.save i(vout) v(code) v(avdd) v(xdut.xcore.vx) v(xdut.vref)
 
 .control
 set num_threads=1
@@ -16,7 +16,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 op
 set avdd_level = $&v(avdd)
-echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"
+echo "state: vx = $&v(xdut.xcore.vx) V, vref = $&v(xdut.vref) V at code 511, out 0.6 V"
 
 foreach level 0.6 $avdd_level
   alter vout dc = $level

@@ -22,9 +22,9 @@ STATE_DECK = os.path.join(ROOT, "benches", "dac_state.sp")
 STATE_FILE = "state.txt"
 NODESET_FILE = "nodesets.spice"
 
-BIAS_BLOCKS = ("xbias", "xab1", "xab2", "xab3", "xab4", "xa1")
+BIAS_BLOCKS = ("xbias", "xab1", "xab2", "xab3", "xab4", "xcore.xa1")
 BIAS_NETS = ("vref", "drain1", "drain2", "drain3", "drain4", "amp1", "amp2", "amp3", "amp4",
-             "vb1", "vb2", "vb3", "vb4", "bias0", "bias1", "bias2", "bias3", "bias4", "vx", "gate_ma")
+             "vb1", "vb2", "vb3", "vb4", "bias0", "bias1", "bias2", "bias3", "bias4", "xcore.vx", "xcore.gate_ma")
 # A bench command runs its first ngspice process in the core that signoff gave it, and every further process
 # at once in one of the slots of a folder shared by every bench and planted fault of the run, so the
 # processes of a whole sign-off are at most signoff's -j plus the slots
@@ -121,7 +121,7 @@ def nodesets(state):
         if "#" in name or not name.startswith("xdut."):
             continue
         path = name[len("xdut."):]
-        if path in BIAS_NETS or path.split(".")[0] in BIAS_BLOCKS:
+        if path in BIAS_NETS or any(path.startswith(block + ".") for block in BIAS_BLOCKS):
             chosen[name] = value
     return chosen
 

@@ -13,7 +13,7 @@ set wr_vecnames
 option numdgt=12
 
 op
-echo "state: vx = $&v(xdut.vx) V, vref = $&v(xdut.vref) V, gate_ma = $&v(xdut.gate_ma) V"
+echo "state: vx = $&v(xdut.xcore.vx) V, vref = $&v(xdut.vref) V, gate_ma = $&v(xdut.xcore.gate_ma) V"
 wrdata state.txt all
 .endc
 .end

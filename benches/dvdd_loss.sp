@@ -8,7 +8,7 @@ stim dvdd_loss: DVDD falls 15 us into an anodic phase at code 511, every input w
 
 .control
 set num_threads=1
-save i(vsense) v(dvdd) v(avdd) v(xdut.enable_hv) v(xdut.xenable.ready) v(xdut.anodic_hv) v(xdut.xenable.dvdd_lost)
+save i(vsense) v(dvdd) v(avdd) v(xdut.enable_hv) v(xdut.xenable.ready) v(xdut.xchannel.anodic_hv) v(xdut.xenable.dvdd_lost)
 
 * first case DVDD falls in 1 us, second case in 100 us, judged from 10 us after it crosses 1 V
 let case = 1

@@ -11,7 +11,7 @@ stim linearity: dc sweep of codes first_code to last_code at out = 0.6 V and at 
 .include nodesets.spice
 
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=25 gminfactor=3
-.save i(vout) v(out) v(avdd) v(xdut.vx) v(xdut.vref)
+.save i(vout) v(out) v(avdd) v(xdut.xcore.vx) v(xdut.vref)
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ stim model levels: each branch alone at one bias level, then M7 alone there, OUT
 .include nodesets.spice
 
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=25 gminfactor=3
-.save i(vout) v(code) v(xdut.vx) v(xdut.vref)
+.save i(vout) v(code) v(xdut.xcore.vx) v(xdut.vref)
 
 .control
 set num_threads=1
@@ -26,16 +26,16 @@ foreach point 1 2 4 8 16 32 64 255
   alter vcode dc = $point
   op
   let sink = -i(vout)
-  wrdata levels.txt v(code) sink v(xdut.vx) v(xdut.vref)
+  wrdata levels.txt v(code) sink v(xdut.xcore.vx) v(xdut.vref)
 end
 
 * branch 6 alone with VX moved both ways by the probe, for the units' drain conductance
 alter vcode dc = 64
 foreach shift -0.02 0.02
-  alter v.xdut.vprobe dc = $shift
+  alter v.xdut.xcore.vprobe dc = $shift
   op
   let sink = -i(vout)
-  wrdata levels.txt v(code) sink v(xdut.vx) v(xdut.vref)
+  wrdata levels.txt v(code) sink v(xdut.xcore.vx) v(xdut.vref)
 end
 .endc
 .end

@@ -22,14 +22,14 @@ from model import code_errors  # noqa: E402
 LEVELS_DECK = os.path.join(BENCHES, "model_levels.sp")
 SEGMENTS_DECK = os.path.join(BENCHES, "model_segments.sp")
 SWEEP_DECK = os.path.join(BENCHES, "model_sweep.sp")
-DAC = os.path.join(dac_state.ROOT, "spice", "stim_dac.spice")
+CORE = os.path.join(dac_state.ROOT, "spice", "stim_core.spice")
 HARNESS = os.path.join(BENCHES, "dac_harness.inc")
 TRANSFER_FILE = "model_transfer.txt"
 WORKERS = 4
 
 SWITCH_INPUTS = "+ code7_hv code8_hv vb1 vb2 vb3 vb4 gate0"
 A1_INPUT = "xa1 avdd avss enable_hv bias0 vref vx gate_ma stim_ota"
-DAC_INCLUDE = ".include $ROOT/spice/stim_dac.spice"
+CORE_INCLUDE = ".include $ROOT/spice/stim_core.spice"
 # eight ranges of 64 codes on four processes, so that the ranges balance
 SWEEP_RANGES = [(first, first + 63) for first in range(0, 512, 64)]
 RANGE_LINE = ".param first_code = 0 last_code = 511"
@@ -41,21 +41,21 @@ def replace_once(text, line, replacement, what):
     return text.replace(line, replacement)
 
 
-def rewired_dac(level):
-    text = open(DAC).read()
+def rewired_core(level):
+    text = open(CORE).read()
 
     # in segment 0 VBL is avss inside the switches and VBH is the vb1 input, and in segment 1 VBL is
     # the vb1 input and VBH the vb2 input, so these two inputs alone place one branch or M7
-    text = replace_once(text, SWITCH_INPUTS, f"+ code7_hv code8_hv vb{level} avss vb3 vb4 gate0", DAC)
+    text = replace_once(text, SWITCH_INPUTS, f"+ code7_hv code8_hv vb{level} avss vb3 vb4 gate0", CORE)
     text = replace_once(text, A1_INPUT, A1_INPUT.replace(" vref ", " vref_probe ")
-                        + "\nvprobe vref_probe vref 0", DAC)
-    return (f"* stim_dac with xswitches' vb1 input on vb{level}, its vb2 input on avss and a probe in "
+                        + "\nvprobe vref_probe vref 0", CORE)
+    return (f"* stim_core with xswitches' vb1 input on vb{level}, its vb2 input on avss and a probe in "
             f"A1's reference input, written by model_run.py\n" + text)
 
 
 def harness():
     text = open(HARNESS).read()
-    return replace_once(text, DAC_INCLUDE, ".include stim_dac_rewired.spice", HARNESS)
+    return replace_once(text, CORE_INCLUDE, ".include stim_core_rewired.spice", HARNESS)
 
 
 def run_job(folder, name, text, files, nodesets, what):
@@ -88,7 +88,7 @@ def main(record):
     jobs = [(os.path.join(folder, "segments"), "model_segments.sp",
              dac_state.with_cells(SEGMENTS_DECK, header, netlist), {}, "segment end points")]
     for level in range(1, len(code_errors.LEVELS)):
-        files = {"harness.inc": harness(), "stim_dac_rewired.spice": rewired_dac(level)}
+        files = {"harness.inc": harness(), "stim_core_rewired.spice": rewired_core(level)}
         jobs.append((os.path.join(folder, f"level{level}"), "model_levels.sp",
                      dac_state.with_cells(LEVELS_DECK, header, netlist), files,
                      f"branches alone at {code_errors.LEVELS[level]}"))

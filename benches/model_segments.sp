@@ -6,7 +6,7 @@ stim model segments: end points of the four segments with VX, OUT at 0.6 V
 .include nodesets.spice
 
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=25 gminfactor=3
-.save i(vout) v(code) v(xdut.vx) v(xdut.vref)
+.save i(vout) v(code) v(xdut.xcore.vx) v(xdut.vref)
 
 .control
 set num_threads=1
@@ -21,7 +21,7 @@ foreach point 0 127 128 255 256 383 384 511
   alter vcode dc = $point
   op
   let sink = -i(vout)
-  wrdata segments.txt v(code) sink v(xdut.vx) v(xdut.vref)
+  wrdata segments.txt v(code) sink v(xdut.xcore.vx) v(xdut.vref)
 end
 .endc
 .end

@@ -23,10 +23,10 @@ foreach code 64 511
     * the ac plot holds no dc voltages, so the cascode state is checked on an op of its own
     op
     set held = 0
-    if abs(v(xdut.vx) - v(xdut.vref)) < 0.01
+    if abs(v(xdut.xcore.vx) - v(xdut.vref)) < 0.01
       set held = 1
     end
-    echo "code $code at out $level V: vx $&v(xdut.vx) V, vref $&v(xdut.vref) V, sink $&i(vout) A"
+    echo "code $code at out $level V: vx $&v(xdut.xcore.vx) V, vref $&v(xdut.vref) V, sink $&i(vout) A"
 
     * a point whose cascode has let go prints 0, which fails the row
     ac lin 1 1 1

@@ -12,28 +12,29 @@ stim power_sequence: avdd up with dvdd absent and every shifter started wrong, t
 * AVDD = 0 without an operating point (uic), so nothing solves the preset away, and 0.4 V stays
 * below a junction drop until AVDD has risen.
 .ic v(xdut.xshift_enable.set) = 0.4 v(xdut.xshift_enable.set_b) = 0
-.ic v(xdut.xshift_anodic.set) = 0.4 v(xdut.xshift_anodic.set_b) = 0
-.ic v(xdut.xshift_cathodic.set) = 0.4 v(xdut.xshift_cathodic.set_b) = 0
-.ic v(xdut.xshift_code0.set) = 0.4 v(xdut.xshift_code0.set_b) = 0
-.ic v(xdut.xshift_code1.set) = 0.4 v(xdut.xshift_code1.set_b) = 0
-.ic v(xdut.xshift_code2.set) = 0.4 v(xdut.xshift_code2.set_b) = 0
-.ic v(xdut.xshift_code3.set) = 0.4 v(xdut.xshift_code3.set_b) = 0
-.ic v(xdut.xshift_code4.set) = 0.4 v(xdut.xshift_code4.set_b) = 0
-.ic v(xdut.xshift_code5.set) = 0.4 v(xdut.xshift_code5.set_b) = 0
-.ic v(xdut.xshift_code6.set) = 0.4 v(xdut.xshift_code6.set_b) = 0
-.ic v(xdut.xshift_code7.set) = 0.4 v(xdut.xshift_code7.set_b) = 0
-.ic v(xdut.xshift_code8.set) = 0.4 v(xdut.xshift_code8.set_b) = 0
+.ic v(xdut.xchannel.xshift_chan_enable.set) = 0.4 v(xdut.xchannel.xshift_chan_enable.set_b) = 0
+.ic v(xdut.xchannel.xshift_anodic.set) = 0.4 v(xdut.xchannel.xshift_anodic.set_b) = 0
+.ic v(xdut.xchannel.xshift_cathodic.set) = 0.4 v(xdut.xchannel.xshift_cathodic.set_b) = 0
+.ic v(xdut.xchannel.xshift_code0.set) = 0.4 v(xdut.xchannel.xshift_code0.set_b) = 0
+.ic v(xdut.xchannel.xshift_code1.set) = 0.4 v(xdut.xchannel.xshift_code1.set_b) = 0
+.ic v(xdut.xchannel.xshift_code2.set) = 0.4 v(xdut.xchannel.xshift_code2.set_b) = 0
+.ic v(xdut.xchannel.xshift_code3.set) = 0.4 v(xdut.xchannel.xshift_code3.set_b) = 0
+.ic v(xdut.xchannel.xshift_code4.set) = 0.4 v(xdut.xchannel.xshift_code4.set_b) = 0
+.ic v(xdut.xchannel.xshift_code5.set) = 0.4 v(xdut.xchannel.xshift_code5.set_b) = 0
+.ic v(xdut.xchannel.xshift_code6.set) = 0.4 v(xdut.xchannel.xshift_code6.set_b) = 0
+.ic v(xdut.xchannel.xshift_code7.set) = 0.4 v(xdut.xchannel.xshift_code7.set_b) = 0
+.ic v(xdut.xchannel.xshift_code8.set) = 0.4 v(xdut.xchannel.xshift_code8.set_b) = 0
 
 .control
 set num_threads=1
 save i(vsense) i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(xdut.enable_hv) v(xdut.xenable.ready)
-save v(xdut.enable_shifted)
-save v(xdut.xshift_enable.set) v(xdut.xshift_enable.set_b) v(xdut.xshift_anodic.set) v(xdut.xshift_anodic.set_b)
-save v(xdut.xshift_cathodic.set) v(xdut.xshift_cathodic.set_b) v(xdut.xshift_code0.set) v(xdut.xshift_code0.set_b)
-save v(xdut.xshift_code1.set) v(xdut.xshift_code1.set_b) v(xdut.xshift_code2.set) v(xdut.xshift_code2.set_b)
-save v(xdut.xshift_code3.set) v(xdut.xshift_code3.set_b) v(xdut.xshift_code4.set) v(xdut.xshift_code4.set_b)
-save v(xdut.xshift_code5.set) v(xdut.xshift_code5.set_b) v(xdut.xshift_code6.set) v(xdut.xshift_code6.set_b)
-save v(xdut.xshift_code7.set) v(xdut.xshift_code7.set_b) v(xdut.xshift_code8.set) v(xdut.xshift_code8.set_b)
+save v(xdut.enable_shifted) v(xdut.xchannel.xshift_chan_enable.set) v(xdut.xchannel.xshift_chan_enable.set_b)
+save v(xdut.xshift_enable.set) v(xdut.xshift_enable.set_b) v(xdut.xchannel.xshift_anodic.set) v(xdut.xchannel.xshift_anodic.set_b)
+save v(xdut.xchannel.xshift_cathodic.set) v(xdut.xchannel.xshift_cathodic.set_b) v(xdut.xchannel.xshift_code0.set) v(xdut.xchannel.xshift_code0.set_b)
+save v(xdut.xchannel.xshift_code1.set) v(xdut.xchannel.xshift_code1.set_b) v(xdut.xchannel.xshift_code2.set) v(xdut.xchannel.xshift_code2.set_b)
+save v(xdut.xchannel.xshift_code3.set) v(xdut.xchannel.xshift_code3.set_b) v(xdut.xchannel.xshift_code4.set) v(xdut.xchannel.xshift_code4.set_b)
+save v(xdut.xchannel.xshift_code5.set) v(xdut.xchannel.xshift_code5.set_b) v(xdut.xchannel.xshift_code6.set) v(xdut.xchannel.xshift_code6.set_b)
+save v(xdut.xchannel.xshift_code7.set) v(xdut.xchannel.xshift_code7.set_b) v(xdut.xchannel.xshift_code8.set) v(xdut.xchannel.xshift_code8.set_b)
 tran 1u 2.8m 0 2u uic
 
 * AVDD up and DVDD absent: each latch must still lean to its wrong state (set above set_b by 1 V)
@@ -41,18 +42,19 @@ let last = length(time) - 1
 let absent = (time ge 1.1m) * (time le 1.5m)
 let wrong = 0
 let wrong = wrong + (vecmin(v(xdut.xshift_enable.set) - v(xdut.xshift_enable.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_anodic.set) - v(xdut.xshift_anodic.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_cathodic.set) - v(xdut.xshift_cathodic.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code0.set) - v(xdut.xshift_code0.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code1.set) - v(xdut.xshift_code1.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code2.set) - v(xdut.xshift_code2.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code3.set) - v(xdut.xshift_code3.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code4.set) - v(xdut.xshift_code4.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code5.set) - v(xdut.xshift_code5.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code6.set) - v(xdut.xshift_code6.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code7.set) - v(xdut.xshift_code7.set_b) + 100 * (1 - absent)) gt 1)
-let wrong = wrong + (vecmin(v(xdut.xshift_code8.set) - v(xdut.xshift_code8.set_b) + 100 * (1 - absent)) gt 1)
-echo "shifters in their wrong state with DVDD absent: $&wrong of 12"
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_chan_enable.set) - v(xdut.xchannel.xshift_chan_enable.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_anodic.set) - v(xdut.xchannel.xshift_anodic.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_cathodic.set) - v(xdut.xchannel.xshift_cathodic.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code0.set) - v(xdut.xchannel.xshift_code0.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code1.set) - v(xdut.xchannel.xshift_code1.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code2.set) - v(xdut.xchannel.xshift_code2.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code3.set) - v(xdut.xchannel.xshift_code3.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code4.set) - v(xdut.xchannel.xshift_code4.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code5.set) - v(xdut.xchannel.xshift_code5.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code6.set) - v(xdut.xchannel.xshift_code6.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code7.set) - v(xdut.xchannel.xshift_code7.set_b) + 100 * (1 - absent)) gt 1)
+let wrong = wrong + (vecmin(v(xdut.xchannel.xshift_code8.set) - v(xdut.xchannel.xshift_code8.set_b) + 100 * (1 - absent)) gt 1)
+echo "shifters in their wrong state with DVDD absent: $&wrong of 13"
 
 * supply current with DVDD absent, for the record
 let span_absent = integ(absent)
@@ -85,7 +87,7 @@ let electrode_time = vecmax(time * (electrode_current ge electrode_peak))
 echo "electrode current peak $&electrode_peak A at $&electrode_time s"
 let electrode_peak_ua = electrode_peak * 1e6
 let supply_ua = (avdd_mean + dvdd_mean) * 1e6
-if wrong eq 12
+if wrong eq 13
   echo "electrode_peak_ua = $&electrode_peak_ua"
 else
   echo "a shifter lost its wrong state before DVDD rose, so electrode_peak_ua is not printed"

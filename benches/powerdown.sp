@@ -10,8 +10,8 @@ stim powerdown: supply current after enable falls, code 511 and the anodic phase
 
 .control
 set num_threads=1
-save i(vsense) i(vavdd) i(vdvdd) v(avdd) v(xdut.enable_hv) v(xdut.anodic_hv) v(xdut.code8_hv)
-+ v(xdut.code0_hv)
+save i(vsense) i(vavdd) i(vdvdd) v(avdd) v(xdut.enable_hv) v(xdut.xchannel.chan_enable_hv)
++ v(xdut.xchannel.anodic_hv) v(xdut.xchannel.code8_hv) v(xdut.xchannel.code0_hv)
 tran 10n 31u 0 100n
 
 * awake from 1 to 11 us, so every node has left its operating-point value before power-down
@@ -34,12 +34,13 @@ let load_peak = vecmax(abs(i(vsense)) * window)
 echo "supply current 21 to 26 us $&mean_first A, 26 to 31 us $&mean_second A"
 echo "load current peak in power-down $&load_peak A"
 
-* the state in the window: enable_hv low, the anodic phase and code 511 asserted
+* the state in the window: enable_hv and the channel's enable low, the anodic phase and code 511 asserted
 let outside = 100 * (1 - window)
 let enable_low = vecmax(v(xdut.enable_hv) - 0.5 * v(avdd) - outside) lt 0
-let anodic_high = vecmin(v(xdut.anodic_hv) - 0.5 * v(avdd) + outside) gt 0
-let code_high = (vecmin(v(xdut.code0_hv) - 0.5 * v(avdd) + outside) gt 0)
-let code_high = code_high * (vecmin(v(xdut.code8_hv) - 0.5 * v(avdd) + outside) gt 0)
+let enable_low = enable_low * (vecmax(v(xdut.xchannel.chan_enable_hv) - 0.5 * v(avdd) - outside) lt 0)
+let anodic_high = vecmin(v(xdut.xchannel.anodic_hv) - 0.5 * v(avdd) + outside) gt 0
+let code_high = (vecmin(v(xdut.xchannel.code0_hv) - 0.5 * v(avdd) + outside) gt 0)
+let code_high = code_high * (vecmin(v(xdut.xchannel.code8_hv) - 0.5 * v(avdd) + outside) gt 0)
 let woke = awake_peak gt 500u
 
 * the larger half, so a current still decaying counts against the row
@@ -47,7 +48,7 @@ let supply_ua = 1e6 * ((mean_first gt mean_second) * mean_first + (mean_first le
 if enable_low * anodic_high * code_high * woke
   echo "supply_ua = $&supply_ua"
 else
-  echo "the macro did not wake, or enable_hv is not low, or the inputs are not asserted"
+  echo "the macro did not wake, or an enable is not low, or the inputs are not asserted"
 end
 .endc
 .end

@@ -3,7 +3,8 @@
 * 0 and 1 V, and sets rload, avdd_start, avdd_on and avdd_rise for the analog supply and dvdd_start, dvdd_on,
 * dvdd_rise, dvdd_off and dvdd_fall for the logic supply
 
-.include $ROOT/spice/stim_dac.spice
+.include $ROOT/spice/stim_core.spice
+.include $ROOT/spice/stim_channel.spice
 .include $ROOT/spice/stim_sink.spice
 
 vavdd avdd 0 pwl(0 {avdd_start} {avdd_on} {avdd_start} {avdd_on + avdd_rise} {vdd})

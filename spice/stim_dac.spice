@@ -13,16 +13,8 @@ xab2 avdd avss enable_hv bias2 drain2 vref amp2 stim_ota
 xab3 avdd avss enable_hv bias3 drain3 vref amp3 stim_ota
 xab4 avdd avss enable_hv bias4 drain4 vref amp4 stim_ota
 
-* gate switches
-xswitches avdd avss enable_hv code0_hv code1_hv code2_hv code3_hv code4_hv code5_hv code6_hv
-+ code7_hv code8_hv vb1 vb2 vb3 vb4 gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate_low stim_switches
-
-* weighted units, compensation unit and replicas
-xarray vx gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate_low vb1 vb2 vb3 vb4
-+ drain1 drain2 drain3 drain4 avss stim_array
-
-* active cascode
-xa1 avdd avss enable_hv bias0 vref vx gate_ma stim_ota
-xoutput avdd avss enable_hv gate_ma out vx stim_output
+* gate switches, units and active cascode
+xcore avdd avss enable_hv code0_hv code1_hv code2_hv code3_hv code4_hv code5_hv code6_hv
++ code7_hv code8_hv vb1 vb2 vb3 vb4 drain1 drain2 drain3 drain4 vref bias0 out stim_core
 
 .ends stim_dac

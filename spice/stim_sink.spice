@@ -3,28 +3,22 @@
 .subckt stim_sink avdd dvdd avss iref enable anodic cathodic code0 code1 code2 code3 code4
 + code5 code6 code7 code8 ela elb
 
-* input level shifters
-xshift_enable dvdd avdd avss enable enable_shifted enable_shifted_b stim_level_shifter
-xshift_anodic dvdd avdd avss anodic anodic_hv anodic_hv_b stim_level_shifter
-xshift_cathodic dvdd avdd avss cathodic cathodic_hv cathodic_hv_b stim_level_shifter
-xshift_code0 dvdd avdd avss code0 code0_hv code0_hv_b stim_level_shifter
-xshift_code1 dvdd avdd avss code1 code1_hv code1_hv_b stim_level_shifter
-xshift_code2 dvdd avdd avss code2 code2_hv code2_hv_b stim_level_shifter
-xshift_code3 dvdd avdd avss code3 code3_hv code3_hv_b stim_level_shifter
-xshift_code4 dvdd avdd avss code4 code4_hv code4_hv_b stim_level_shifter
-xshift_code5 dvdd avdd avss code5 code5_hv code5_hv_b stim_level_shifter
-xshift_code6 dvdd avdd avss code6 code6_hv code6_hv_b stim_level_shifter
-xshift_code7 dvdd avdd avss code7 code7_hv code7_hv_b stim_level_shifter
-xshift_code8 dvdd avdd avss code8 code8_hv code8_hv_b stim_level_shifter
-
 * enable held low without DVDD
+xshift_enable dvdd avdd avss enable enable_shifted enable_shifted_b stim_level_shifter
 xenable avdd avss dvdd enable_shifted enable_hv stim_enable
 
-* sink core
-xdac avdd avss iref enable_hv code0_hv code1_hv code2_hv code3_hv code4_hv code5_hv code6_hv
-+ code7_hv code8_hv out stim_dac
+* reference, replica currents, line buffers and amplifier bias
+xbias avdd avss enable_hv iref vref drain1 drain2 drain3 drain4 amp1 amp2 amp3 amp4
++ vb1 vb2 vb3 vb4 bias0 bias1 bias2 bias3 bias4 stim_bias
 
-* electrode bridge
-xbridge avdd avss enable_hv anodic_hv cathodic_hv ela elb out stim_bridge
+* replica amplifiers
+xab1 avdd avss enable_hv bias1 drain1 vref amp1 stim_ota
+xab2 avdd avss enable_hv bias2 drain2 vref amp2 stim_ota
+xab3 avdd avss enable_hv bias3 drain3 vref amp3 stim_ota
+xab4 avdd avss enable_hv bias4 drain4 vref amp4 stim_ota
+
+* the one channel, always enabled
+xchannel avdd dvdd avss enable_hv dvdd anodic cathodic code0 code1 code2 code3 code4 code5 code6 code7
++ code8 vb1 vb2 vb3 vb4 drain1 drain2 drain3 drain4 vref bias0 ela elb stim_channel
 
 .ends stim_sink

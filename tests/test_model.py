@@ -216,27 +216,28 @@ def test_branches_that_are_not_finite_fail():
                              branches.cascode_vx)
 
 
-def test_rewired_dac_moves_only_the_switch_inputs_and_adds_the_probe():
-    text = model_run.rewired_dac(3)
-    original = open(model_run.DAC).read()
+def test_rewired_core_moves_only_the_switch_inputs_and_adds_the_probe():
+    text = model_run.rewired_core(3)
+    original = open(model_run.CORE).read()
     assert text.count("+ code7_hv code8_hv vb3 avss vb3 vb4 gate0") == 1
     assert "vprobe vref_probe vref 0" in text
     assert "xa1 avdd avss enable_hv bias0 vref_probe vx gate_ma stim_ota" in text
 
-    # instance order and names stay those of stim_dac, so its nodesets fit
+    # instance order and names stay those of stim_core, so the nodesets of stim_dac fit
     names = [line.split()[0] for line in original.split("\n") if line.startswith("x")]
     assert [line.split()[0] for line in text.split("\n") if line.startswith("x")] == names
 
 
-def test_harness_includes_the_rewired_dac():
+def test_harness_includes_the_rewired_core():
     text = model_run.harness()
-    assert ".include stim_dac_rewired.spice" in text
-    assert "spice/stim_dac.spice" not in text
+    assert ".include stim_core_rewired.spice" in text
+    assert "spice/stim_core.spice" not in text
+    assert "spice/stim_dac.spice" in text
 
 
-def test_a_dac_without_the_switch_line_fails(tmp_path, monkeypatch):
-    path = tmp_path / "stim_dac.spice"
-    path.write_text(open(model_run.DAC).read().replace("vb1 vb2 vb3 vb4 gate0", "vb1 vb2 vb3 vb4  gate0"))
-    monkeypatch.setattr(model_run, "DAC", str(path))
+def test_a_core_without_the_switch_line_fails(tmp_path, monkeypatch):
+    path = tmp_path / "stim_core.spice"
+    path.write_text(open(model_run.CORE).read().replace("vb1 vb2 vb3 vb4 gate0", "vb1 vb2 vb3 vb4  gate0"))
+    monkeypatch.setattr(model_run, "CORE", str(path))
     with pytest.raises(model_run.dac_state.SimulationError, match="no single line"):
-        model_run.rewired_dac(2)
+        model_run.rewired_core(2)

@@ -3,7 +3,7 @@ include = "signoff/stim.limits.toml"
 name = "stim-mirror-stack"
 
 [library]
-cells = ["stim_array", "stim_switches", "stim_ota", "stim_output", "stim_bridge", "stim_level_shifter", "stim_enable"]
+cells = ["stim_array", "stim_switches", "stim_ota", "stim_output", "stim_bridge", "stim_level_shifter", "stim_enable", "stim_and"]
 schematic = "build/{cell}.spice"
 
 [[cell]]

@@ -8,7 +8,7 @@ no_liberty = "an analog macro judged by transistor-level benches"
 
 [library]
 cells = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output", "stim_bridge",
-         "stim_level_shifter", "stim_enable"]
+         "stim_level_shifter", "stim_enable", "stim_and"]
 schematic = "build/{cell}.spice"
 
 [[cell]]

@@ -4,7 +4,7 @@ name = "stim-body-avss"
 
 [library]
 cells = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_bridge",
-         "stim_level_shifter", "stim_enable"]
+         "stim_level_shifter", "stim_enable", "stim_and"]
 schematic = "build/{cell}.spice"
 
 [[cell]]

@@ -5,16 +5,24 @@ stim is the current sink of a cochlear-implant stimulator on SKY130. It sinks co
 The sink is a switchable multi-bias active-cascode DAC, after the current source of Guo, Lee and Loizou (A 9-Bit Configurable Current Source with Enhanced Output Resistance for Cochlear Stimulators, section II.A). Seven binary-weighted nMOS branches of 1 to 64 unit devices share the drain node VX. A branch gate is switched to a low bias line VBL when its bit is 0 and to a high line VBH when it is 1, and the two upper code bits move both lines over four replica levels VB1 to VB4, at which one unit carries 1, 2, 3 and 4 ILSB. A compensation unit M7 on VBL makes segment s start at 128·s·ILSB. The output cascode MA, driven by amplifier A1, holds VX at VREF, and sits in an isolated p-well with its body on VX so that its impact-ionization current stays inside the loop.
 
 ```
- DVDD domain       AVDD domain
- code[8:0] ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
- enable    ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv (every block)
- anodic    ──► level shifter ──┐
- cathodic  ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
-                                       │ OUT
+ DVDD domain        AVDD domain
+ enable      ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv ──► stim_bias, Ab1..Ab4
+                                                                   │
+ stim_channel                                                      ▼
+ chan_enable ──► level shifter ───────────────────────────────► stim_and ──► chan_enable_hv (every block below)
+ code[8:0]   ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
+ anodic      ──► level shifter ──┐
+ cathodic    ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
+                                          │ OUT
+                 VREF ──► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
+
+ bias generator
  IREF ──► stim_bias ──► 5k·ILSB ──► MR1..MR4 ◄─ Ab1..Ab4 + line buffers ─► VB1..VB4 ──► stim_switches
-              │ VREF                    (in stim_array)
-              └──────────► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
+              │ VREF, bias0          (drain1..drain4, in stim_array)
+              └──────────► A1
 ```
+
+stim_sink is one stim_channel on the bias generator, with the channel's chan_enable tied to DVDD. The channel holds everything that a channel of the eight-channel macro will own: its level shifters, stim_switches, stim_array with the replicas MR1 to MR4, A1 with MA, and stim_bridge. stim_enable and the bias generator (stim_bias with Ab1 to Ab4) lie outside it and will be shared. The replica drains drain1 to drain4 are channel ports, because the replicas of the single channel sit in its own array and close the replica loops. stim_and wakes the channel's switches, A1, MA's gate clamp and bridge only while enable_hv and the shifted chan_enable are both high, so a channel ignores its phase and code inputs whenever either is low. The switches, the array, A1 and stim_output form stim_core, which stim_channel shares with stim_dac, the sink core of the dc benches with inputs on AVDD.
 
 stim_enable holds enable_hv low until DVDD is high enough for every level shifter to flip, and drops it within a microsecond once DVDD falls below about 1 V while the macro is enabled, because the shifters would otherwise hold their last code and phase. While enable is high and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled, with or without a gap before it.
 
@@ -78,11 +86,11 @@ The bench model (benches/model_run.py) simulates the parameters through the leav
 | run | netlist | what it gives |
 |---|---|---|
 | segment end points | stim_dac, codes 0, 127, 128, 255, 256, 383, 384 and 511 | sink current and VX, the leakage of every unit on AVSS at code 0 |
-| one run a level, VB1 to VB4 | stim_dac rebuilt with xswitches' vb1 input on VBk and its vb2 input on AVSS | each branch alone at VBk (codes 1 to 64), M7 alone at VBk (code 255), VX at each |
+| one run a level, VB1 to VB4 | stim_dac with stim_core rebuilt, xswitches' vb1 input on VBk and its vb2 input on AVSS | each branch alone at VBk (codes 1 to 64), M7 alone at VBk (code 255), VX at each |
 | drain conductance | the same run, code 64, with VX moved by ±20 mV through a probe in A1's reference input | relative conductance of the units at VBk |
 | transistor sweep, tt only | stim_dac, codes 0 to 511 in four ranges | the transistor INL that the model is compared with |
 
-The rebuilt stim_dac keeps the instances and names of spice/stim_dac.spice, so the nodesets of benches/dac_state.py fit and a mismatch sample draws the same devices in every run. In segment 0 the switches take VBL from AVSS and VBH from the vb1 input, and in segment 1 VBL from the vb1 input and VBH from the vb2 input, so a segment-0 code with one bit set leaves that branch alone on VBk and code 255 leaves M7 alone on it. Every OUT is 0.6 V. The bench prints the model's DNL and endpoint INL (codes 0 and 511 as endpoints) at every corner, and at tt the largest difference between model and transistor INL. It writes model_transfer.txt (code, model current and, at tt, transistor current) into its run folder.
+The rebuilt stim_core keeps the instances and names of spice/stim_core.spice, so the nodesets of benches/dac_state.py fit and a mismatch sample draws the same devices in every run. In segment 0 the switches take VBL from AVSS and VBH from the vb1 input, and in segment 1 VBL from the vb1 input and VBH from the vb2 input, so a segment-0 code with one bit set leaves that branch alone on VBk and code 255 leaves M7 alone on it. Every OUT is 0.6 V. The bench prints the model's DNL and endpoint INL (codes 0 and 511 as endpoints) at every corner, and at tt the largest difference between model and transistor INL. It writes model_transfer.txt (code, model current and, at tt, transistor current) into its run folder.
 
 Figures of `signoff sim signoff/stim.toml model` at each corner at commit 5a15e86, with the drawn array extracted with RC and the other blocks as schematics. The first two rows are figures of the model, the third compares it with the transistor sweep.
 
@@ -188,6 +196,8 @@ These figures come from `make sequencer` at commit 68e5d1b, the benches on the R
 | cell | view | ports |
 |---|---|---|
 | stim_sink | SPICE, spice/stim_sink.spice | avdd dvdd avss iref enable anodic cathodic code0..code8 ela elb |
+| stim_channel | SPICE, spice/stim_channel.spice | avdd dvdd avss enable_hv chan_enable anodic cathodic code0..code8 vb1..vb4 drain1..drain4 vref bias0 ela elb |
+| stim_core | SPICE, spice/stim_core.spice | avdd avss enable_hv code0_hv..code8_hv vb1..vb4 drain1..drain4 vref bias0 out |
 | stim_dac | SPICE, spice/stim_dac.spice | avdd avss iref enable_hv code0_hv..code8_hv out |
 | stim_array | xschem, Magic layout (layout/stim_array.tcl) | vx gate0..gate6 gate_low vb1..vb4 drain1..drain4 avss |
 | stim_switches | xschem | avdd avss enable_hv code0_hv..code8_hv vb1..vb4 gate0..gate6 gate_low |
@@ -197,9 +207,10 @@ These figures come from `make sequencer` at commit 68e5d1b, the benches on the R
 | stim_bridge | xschem | avdd avss enable_hv anodic_hv cathodic_hv ela elb out |
 | stim_level_shifter | xschem | dvdd avdd avss in out out_b |
 | stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
+| stim_and | xschem | avdd avss a b out |
 | stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
-The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
+stim_sink contains stim_enable, stim_bias, Ab1 to Ab4 and one stim_channel, and stim_dac contains stim_bias, Ab1 to Ab4 and stim_core. The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
 
 ## Use
 
