@@ -9,7 +9,7 @@ The sink is a switchable multi-bias active-cascode DAC, after the current source
  enable      ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv ──► stim_bias, Ab1..Ab4
                                                                    │
  stim_channel                                                      ▼
- chan_enable ──► level shifter ───────────────────────────────► stim_and ──► chan_enable_hv (every block below)
+ chan_enable ──► level shifter ───────────────────────────────► stim_and ──► chan_enable_hv (switches, A1, MA, bridge)
  code[8:0]   ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
  anodic      ──► level shifter ──┐
  cathodic    ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
@@ -210,7 +210,7 @@ These figures come from `make sequencer` at commit 68e5d1b, the benches on the R
 | stim_and | xschem | avdd avss a b out |
 | stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
-stim_sink contains stim_enable, stim_bias, Ab1 to Ab4 and one stim_channel, and stim_dac contains stim_bias, Ab1 to Ab4 and stim_core. The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
+stim_sink contains stim_enable, stim_bias, Ab1 to Ab4 and one stim_channel, and stim_dac contains stim_bias, Ab1 to Ab4 and stim_core. ngspice draws each device's mismatch in netlist order, so stim_core keeps the order of the switches, the array, A1 and stim_output that stim_dac had before the channel was split off, and a mismatch sample of stim_dac draws the same values as before (all 134 DNL values of carry_mismatch over 20 samples at tt equal at commits 1c5b6c5 and 1087b86, schematic with the array RC). The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
 
 ## Use
 
