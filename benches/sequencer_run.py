@@ -13,7 +13,8 @@ RESET = os.path.join(ROOT, "benches", "sequencer", "tb_stim_sequencer_reset.sv")
 # the default build, and a second one with other parameters and another seed
 RUNS = [
     ("bench", BENCH, "tb_stim_sequencer", {"SEED": 1}),
-    ("bench_wake4_dead3", BENCH, "tb_stim_sequencer", {"WAKE_MIN": 4, "DEAD": 3, "SEED": 7}),
+    ("bench_wake4_dead3_settle3", BENCH, "tb_stim_sequencer",
+     {"WAKE_MIN": 4, "DEAD": 3, "SETTLE": 3, "SEED": 7}),
     ("reset", RESET, "tb_stim_sequencer_reset", {}),
 ]
 

@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 
 module stim_sequencer #(
-    parameter int WAKE_MIN = 10,
-    parameter int DEAD = 1
+    parameter int WAKE_MIN = 14,
+    parameter int DEAD = 1,
+    parameter int SETTLE = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,8 +31,8 @@ module stim_sequencer #(
     localparam logic [2:0] FIRST = 3'd2;
     localparam logic [2:0] GAP = 3'd3;
     localparam logic [2:0] SECOND = 3'd4;
-    localparam logic [2:0] REST = 3'd5;
-    localparam logic [2:0] TAIL = 3'd6;
+    localparam logic [2:0] DRAIN = 3'd5;
+    localparam logic [2:0] REST = 3'd6;
 
     logic [2:0] state, state_next;
     logic [COUNT_BITS-1:0] count, count_next;
@@ -45,14 +46,17 @@ module stim_sequencer #(
     logic [8:0] code_next;
 
     // interval lengths, less one
-    logic [COUNT_BITS-1:0] wake_load, phase_load, gap_load, rest_load, tail_load;
+    logic [COUNT_BITS-1:0] wake_load, phase_load, gap_load, rest_load, drain_load;
 
+    // the rest after the drain interval is at least SETTLE, so the code of the next pulse is
+    // always loaded while no phase is on
     always_comb begin
         wake_load = (wake_cycles > WAKE_MIN) ? COUNT_BITS'(wake_cycles) - 1'b1 : COUNT_BITS'(WAKE_MIN - 1);
         phase_load = (phase_length == 8'd0) ? '0 : COUNT_BITS'(phase_length) - 1'b1;
         gap_load = COUNT_BITS'(gap_length) + COUNT_BITS'(DEAD - 1);
-        rest_load = (rest_length > DEAD) ? COUNT_BITS'(rest_length) - 1'b1 : COUNT_BITS'(DEAD - 1);
-        tail_load = COUNT_BITS'(DEAD - 1);
+        rest_load = (rest_length > DEAD + SETTLE) ? COUNT_BITS'(rest_length) - COUNT_BITS'(DEAD + 1)
+                                                  : COUNT_BITS'(SETTLE - 1);
+        drain_load = COUNT_BITS'(DEAD - 1);
     end
 
     assign request = start && !start_last;
@@ -77,12 +81,14 @@ module stim_sequencer #(
                     pulses_left_next = (train == 8'd0) ? 8'd0 : train - 1'b1;
                     enable_next = 1'b1;
                     busy_next = 1'b1;
-                    code_next = code_in;
                     capture = 1'b1;
                 end
             end
 
+            // code loaded SETTLE cycles before the first phase of each pulse
             WAKE, REST: begin
+                if (count == COUNT_BITS'(SETTLE))
+                    code_next = code_in;
                 if (count == '0) begin
                     state_next = FIRST;
                     count_next = phase_load;
@@ -111,26 +117,28 @@ module stim_sequencer #(
 
             SECOND: begin
                 if (count == '0) begin
+                    state_next = DRAIN;
+                    count_next = drain_load;
                     anodic_next = 1'b0;
                     cathodic_next = 1'b0;
+                end
+            end
+
+            // code held DEAD cycles past the second phase, then 0 until the next load
+            DRAIN: begin
+                if (count == '0) begin
+                    code_next = '0;
                     if (pulses_left == 8'd0) begin
-                        state_next = TAIL;
-                        count_next = tail_load;
+                        state_next = IDLE;
+                        enable_next = 1'b0;
+                        busy_next = 1'b0;
                     end else begin
                         state_next = REST;
                         count_next = rest_load;
                         pulses_left_next = pulses_left - 1'b1;
-                        code_next = code_in;
+                        if (rest_load == COUNT_BITS'(SETTLE - 1))
+                            code_next = code_in;
                     end
-                end
-            end
-
-            TAIL: begin
-                if (count == '0) begin
-                    state_next = IDLE;
-                    enable_next = 1'b0;
-                    busy_next = 1'b0;
-                    code_next = '0;
                 end
             end
 

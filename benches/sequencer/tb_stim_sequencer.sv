@@ -2,8 +2,9 @@
 
 module tb_stim_sequencer;
 
-    parameter int WAKE_MIN = 10;
+    parameter int WAKE_MIN = 14;
     parameter int DEAD = 1;
+    parameter int SETTLE = 5;
     parameter int SEED = 1;
     parameter int RANDOM_TRAINS = 300;
 
@@ -23,7 +24,7 @@ module tb_stim_sequencer;
     logic enable, anodic, cathodic, busy;
     logic [8:0] code;
 
-    stim_sequencer #(.WAKE_MIN(WAKE_MIN), .DEAD(DEAD)) dut (
+    stim_sequencer #(.WAKE_MIN(WAKE_MIN), .DEAD(DEAD), .SETTLE(SETTLE)) dut (
         .clk(clk), .rst_n(rst_n), .start(start), .cathodic_first(cathodic_first),
         .train(train), .wake_cycles(wake_cycles), .phase_cycles(phase_cycles),
         .gap_cycles(gap_cycles), .rest_cycles(rest_cycles), .code_in(code_in),
@@ -71,10 +72,14 @@ module tb_stim_sequencer;
                 if (model_offset == model_end) begin
                     model_active = 0;
                     model_code = '0;
-                end else if (model_offset > model_wake
-                             && (model_offset - model_wake + model_rest) % model_period == 0
-                             && (model_offset - model_wake + model_rest) / model_period < model_pulses) begin
+                end else if (model_offset >= model_wake - SETTLE
+                             && (model_offset - model_wake + SETTLE) % model_period == 0
+                             && (model_offset - model_wake + SETTLE) / model_period < model_pulses) begin
                     model_code = code_in;
+                end else if (model_offset >= model_wake + 2 * model_phase + model_gap + DEAD
+                             && (model_offset - model_wake - 2 * model_phase - model_gap - DEAD)
+                                % model_period == 0) begin
+                    model_code = '0;
                 end
             end else if (start && !model_last_start) begin
                 model_active = 1;
@@ -82,12 +87,12 @@ module tb_stim_sequencer;
                 model_wake = maximum(wake_cycles, WAKE_MIN);
                 model_phase = maximum(phase_cycles, 1);
                 model_gap = DEAD + gap_cycles;
-                model_rest = maximum(rest_cycles, DEAD);
+                model_rest = maximum(rest_cycles, DEAD + SETTLE);
                 model_pulses = maximum(train, 1);
                 model_period = 2 * model_phase + model_gap + model_rest;
                 model_end = model_wake + (model_pulses - 1) * model_period + 2 * model_phase + model_gap + DEAD;
                 model_cathodic_first = cathodic_first;
-                model_code = code_in;
+                model_code = '0;
             end
             model_last_start = start;
         end
@@ -166,7 +171,9 @@ module tb_stim_sequencer;
             watch_wake = maximum(wake_cycles, WAKE_MIN);
             watch_phase = maximum(phase_cycles, 1);
             watch_gap = DEAD + gap_cycles;
-            watch_rest = maximum(rest_cycles, DEAD);
+            watch_rest = maximum(rest_cycles, DEAD + SETTLE);
+            if (code != 0)
+                property_failure("code not 0 when enable rises");
             watch_pulses = maximum(train, 1);
             watch_cathodic_first = cathodic_first;
             if (cathodic_first) cathodic_first_trains++; else anodic_first_trains++;
@@ -216,10 +223,21 @@ module tb_stim_sequencer;
 
             if (in_phase) run_length++; else idle_length++;
 
-            // code steady except between pulses
-            if (code != last_code) begin
-                if (phase_on || awaiting_second || phases_seen == 0)
-                    property_failure("code changed during a phase, a gap or the wake-up");
+            // code 0 outside pulses, loaded SETTLE cycles before a first phase, held to DEAD after the second
+            if (in_phase || awaiting_second) begin
+                if (code != last_code)
+                    property_failure("code changed during a phase or a gap");
+            end else begin
+                int position, load_at, clear_at;
+                position = (phases_seen == 0) ? since_enable : idle_length - 1;
+                load_at = ((phases_seen == 0) ? watch_wake : watch_rest) - SETTLE;
+                clear_at = (phases_seen == 0) ? 0 : DEAD;
+                if (position < clear_at || position > load_at) begin
+                    if (code != last_code)
+                        property_failure($sformatf("code changed %0d cycles into a wake-up or rest", position));
+                end else if (position < load_at && code != 0) begin
+                    property_failure($sformatf("code %0d outside a pulse", code));
+                end
             end
             if (phases_seen > 2 * watch_pulses)
                 property_failure("more pulses than the train holds");
@@ -288,7 +306,7 @@ module tb_stim_sequencer;
             property_failure("request while idle not taken");
 
         limit = maximum(wake, WAKE_MIN) + maximum(pulses, 1)
-              * (2 * maximum(phase, 1) + DEAD + gap + maximum(rest, DEAD)) + DEAD + 4;
+              * (2 * maximum(phase, 1) + DEAD + gap + maximum(rest, DEAD + SETTLE)) + DEAD + 4;
         elapsed = 0;
         while (model_active || busy) begin
             scramble(1);
