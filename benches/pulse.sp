@@ -2,7 +2,7 @@ stim pulse: biphasic pulses timed by the phase sequencer, 3 kohm and 1 uF
 .param rload = 3k
 .param avdd_start = {vdd} avdd_on = 1 avdd_rise = 1u
 .param dvdd_start = {vlogic} dvdd_on = 1 dvdd_rise = 1u dvdd_off = 2 dvdd_fall = 1u
-.csparam train = 1 phase = 50 gap = 10 rest = 4 stop = 135u whole = 1
+.csparam train = 1 phase = 50 gap = 10 stop = 135u whole = 1 code_first = 511 code_next = 511
 .include $ROOT/benches/sink_core.inc
 .options reltol=1e-4
 
@@ -26,34 +26,34 @@ aoutputs [enable_d anodic_d cathodic_d code8_d code7_d code6_d code5_d code4_d c
 
 .control
 set num_threads=1
-save i(vsense) v(xdut.out) v(enable_state) v(anodic_state) v(cathodic_state)
+save i(vsense) i(vavdd) v(xdut.out) v(enable_state) v(anodic_state) v(cathodic_state)
 tran 10n $&stop
 
-* waveform for the datasheet's plot
+* waveforms for the datasheet's plot and for the first phase's window
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_wave.txt i(vsense) v(xdut.out)
+wrdata phase_wave.txt i(vsense) v(anodic_state) v(cathodic_state)
 
 let last = length(time) - 1
 let phase_time = phase * period
 let anodic_on = v(anodic_state) gt 0.5
 let cathodic_on = v(cathodic_state) gt 0.5
-let first = vecmin(time + 1 * (1 - (anodic_on + cathodic_on)))
-let spacing = (2 * phase + 1 + gap + max(rest, 1)) * period
+let phase_on = anodic_on + cathodic_on
+let first = vecmin(time + 1 * (1 - phase_on))
 let overlap = vecmax(anodic_on * cathodic_on)
 echo "first phase at $&first s, both phases asserted at once: $&overlap"
 
-* the first phase's mean over the phase and 4 us after it, edges included, and its settled current
-* over the last 10 us before it ends, which is the dc transfer at the phase's electrode voltage; the
-* cases that the transfer reads leave 5 us before the second phase
-let phase_window = (time ge first) * (time lt first + phase_time + 4u)
-let settled_window = (time ge first + phase_time - 11u) * (time lt first + phase_time - 1u)
-let charge_phase = integ(i(vsense) * phase_window)
-let charge_settled = integ(i(vsense) * settled_window)
-let span_settled = integ(settled_window)
-let first_mean = charge_phase[last] / phase_time
-let first_settled = charge_settled[last] / span_settled[last]
-echo "first phase: mean $&first_mean A, settled $&first_settled A"
+* pulses spaced as the leading phase recurs, and the rest from the end of the first pulse to the next
+let lead_anodic = vecmax(anodic_on * (time lt first + 0.5 * phase_time))
+let lead_on = lead_anodic * anodic_on + (1 - lead_anodic) * cathodic_on
+let spacing = 0
+let rest_time = 0
+if train gt 1
+  let spacing = vecmin(time + 1 * (1 - lead_on * (time gt first + phase_time + 0.5 * period))) - first
+  let rest_time = first + spacing - vecmax(time * phase_on * (time lt first + spacing - 0.5 * period))
+  echo "pulse spacing $&spacing s, rest $&rest_time s"
+end
 
 * each pulse from the middle of the rest before it to the middle of the rest after it, each phase's charge
 * by the sign of the electrode current; a case run for its first phase alone judges no pulse
@@ -63,19 +63,26 @@ if whole eq 0
   let pulse = train + 1
 end
 while pulse le train
-  let begin = first + (pulse - 1) * spacing - 0.5 * max(rest, 1) * period
-  let end = first + pulse * spacing - 0.5 * max(rest, 1) * period
+  let begin = first + (pulse - 1) * spacing - 0.5 * rest_time
+  let end = first + pulse * spacing - 0.5 * rest_time
   if pulse eq 1
     let begin = 0
   end
   if pulse eq train
     let end = time[last]
   end
+  let code = code_next
+  if pulse eq 1
+    let code = code_first
+  end
   let window = (time ge begin) * (time lt end)
   let charge_anodic = integ(i(vsense) * positive * window)
   let charge_cathodic = integ(i(vsense) * (1 - positive) * window)
+  let charge_avdd = integ(i(vavdd) * window)
   let mean_anodic = charge_anodic[last] / phase_time
   let mean_cathodic = -charge_cathodic[last] / phase_time
+  let delivered = charge_anodic[last] - charge_cathodic[last]
+  let drawn = -charge_avdd[last]
 
   * out in the last microsecond of each phase, and the peak electrode current
   let stop_anodic = vecmax(time * anodic_on * window)
@@ -83,15 +90,21 @@ while pulse le train
   let out_anodic = vecmin(v(xdut.out) + 100 * ((time lt stop_anodic - 1u) + (time gt stop_anodic)))
   let out_cathodic = vecmin(v(xdut.out) + 100 * ((time lt stop_cathodic - 1u) + (time gt stop_cathodic)))
   let peak = vecmax(abs(i(vsense)) * window)
-  echo "pulse $&pulse: out at the end of each phase $&out_anodic V, $&out_cathodic V, peak electrode current $&peak A"
+  echo "pulse $&pulse at code $&code: out at the end of each phase $&out_anodic V, $&out_cathodic V, peak electrode current $&peak A"
+  echo "pulse $&pulse: charge delivered $&delivered C, drawn from AVDD $&drawn C, from $&begin s to $&end s"
 
-  * a phase low by some percent fails like one high by as much
-  let error_anodic = 100 * abs(mean_anodic / 1022u - 1)
-  let error_cathodic = 100 * abs(mean_cathodic / 1022u - 1)
+  * a phase low by some percent fails like one high by as much; the function rows hold code 511 alone
+  let nominal = code * 2u
+  let error_anodic = 100 * abs(mean_anodic / nominal - 1)
+  let error_cathodic = 100 * abs(mean_cathodic / nominal - 1)
   let mismatch = 100 * abs(mean_anodic - mean_cathodic) / mean_anodic
   echo "pulse $&pulse: mean phase current anodic $&mean_anodic A, cathodic $&mean_cathodic A"
-  echo "error_pct = $&error_anodic"
-  echo "error_pct = $&error_cathodic"
+  if code eq 511
+    echo "error_pct = $&error_anodic"
+    echo "error_pct = $&error_cathodic"
+  else
+    echo "pulse $&pulse: error against code x 2 uA, anodic $&error_anodic %, cathodic $&error_cathodic %"
+  end
   echo "charge_mismatch_pct = $&mismatch"
   let pulse = pulse + 1
 end

@@ -4,11 +4,12 @@
 module pulse_sequencer #(
     parameter int CATHODIC_FIRST = 0,
     parameter int TRAIN = 1,
-    parameter int WAKE = 14,
+    parameter int WAKE = 0,
     parameter int PHASE = 50,
     parameter int GAP = 10,
     parameter int REST = 4,
-    parameter int CODE = 511
+    parameter int CODE = 511,
+    parameter int NEXT_CODE = 511
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -21,6 +22,15 @@ module pulse_sequencer #(
 );
 
     logic [8:0] code;
+    logic first_pulse_on;
+
+    // code_in moves to NEXT_CODE once the first pulse has begun, so later pulses load it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            first_pulse_on <= 1'b0;
+        else if (anodic || cathodic)
+            first_pulse_on <= 1'b1;
+    end
 
     stim_sequencer sequencer (
         .clk(clk),
@@ -32,7 +42,7 @@ module pulse_sequencer #(
         .phase_cycles(8'(PHASE)),
         .gap_cycles(8'(GAP)),
         .rest_cycles(8'(REST)),
-        .code_in(9'(CODE)),
+        .code_in(first_pulse_on ? 9'(NEXT_CODE) : 9'(CODE)),
         .enable(enable),
         .anodic(anodic),
         .cathodic(cathodic),

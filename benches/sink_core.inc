@@ -11,7 +11,9 @@ vdvdd dvdd 0 pwl(0 {dvdd_start} {dvdd_on} {dvdd_start} {dvdd_on + dvdd_rise} {vl
 + {dvdd_off + dvdd_fall} 0)
 vavss avss 0 0
 
-iref 0 iref 2u
+* reference current, which a row may move over the datasheet's range
+.param iref_current = 2u
+iref 0 iref {iref_current}
 riref iref 0 1g
 ciref iref 0 1p
 
