@@ -110,9 +110,9 @@ Operating conditions
      - °C
      -
    * - IREF
-     -
+     - 1.6
      - 2
-     -
+     - 2.4
      - µA
      - sets ILSB
    * - Electrode access resistance
@@ -202,7 +202,7 @@ The output resistance is taken by an AC analysis at each DC point of OUT, at cod
 Biphasic pulse
 ~~~~~~~~~~~~~~
 
-The pulse bench drives the macro from the sequencer, co-simulated in Icarus on a 1 MHz clock, whose outputs reach the pins through bridges with 5 ns edges and 1 kΩ. In the first case a start request wakes the sink, and 10 cycles after enable, the sequencer's least wake-up wait, it drives two 50 µs phases at code 511, anodic first, with 5 µs between them, into 3 kΩ and 1 µF. The second case runs a train of two cathodic-first pulses of 20 µs phases with only the dead time of one cycle between the phases and 4 cycles between the pulses, which keeps the bench short and weighs the phase edges more than 50 µs phases would. Both are judged by the same rows, and only the first is plotted. Two more cases run the first phase of the first case alone at codes 0 and 191, and with the first case they give the pulse INL against the DC INL.
+The pulse bench drives the macro from the sequencer, co-simulated in Icarus on a 1 MHz clock, whose outputs reach the pins through bridges with 5 ns edges and 1 kΩ. In the first case a start request wakes the sink, and 14 cycles after enable, the sequencer's least wake-up wait, it drives two 50 µs phases at code 511, anodic first, with 5 µs between them, into 3 kΩ and 1 µF. The second case runs a train of two cathodic-first pulses of 20 µs phases with only the dead time of one cycle between the phases and the least rest of 6 cycles between the pulses, which keeps the bench short and weighs the phase edges more than 50 µs phases would. Both are judged by the same rows, and only the first is plotted. A third case runs a train like the second, anodic first, at code 448 and then code 16, so the code moves from 448 to 16 on one edge, 5 cycles before the second pulse. Only charge_balance judges it, because the function rows hold code 511. Its second pulse misses the stretch limit, with 0.111 % between the phases at tt and 0.127 % at ss_cold, because the electrode floats between pulses at the common-mode voltage that the previous phase left, and the first phase charges the bridge's electrode nodes from there through the electrode (about 1 pC, see the failure log). Two more cases run the first phase of the first case alone at codes 0 and 191, and with the first case they give the pulse INL against the DC INL.
 
 .. image:: datasheet_pulse.png
    :width: 100%
@@ -215,7 +215,7 @@ When enable rises, stim_bias starts the IREF mirror and the four replica loops, 
 .. image:: datasheet_wakeup.png
    :width: 100%
 
-The wakeup bench asserts the anodic phase 1 µs before enable, so the load sees the whole start-up. The load current overshoots its final value while the loops settle. Its peak and the charge delivered above the final current are in the table of characteristics. With no phase asserted during the wake-up, the sink current flows through the dummy path of the bridge instead of the electrode, so the first phase should start only after the wake-up time (see Operation).
+The wakeup bench asserts the anodic phase 1 µs before enable, so the load sees the whole start-up. The load current overshoots its final value while the loops settle. Its peak and the charge delivered above the final current are in the table of characteristics. With no phase asserted during the wake-up, the sink current flows through the dummy path of the bridge instead of the electrode, so the first phase should start only after the wake-up time (see Operation). The sequencer keeps the code at 0 through most of its wake-up wait, so it wakes with less load on the bias lines than this bench.
 
 Operation
 ---------
@@ -228,13 +228,23 @@ AVDD and DVDD can come up in either order. While DVDD is below the level at whic
 Pulse train
 ~~~~~~~~~~~
 
-#. Set the code, then raise enable with both phase inputs low.
-#. Wait at least the wake-up time before the first phase. The sequencer waits at least WAKE_MIN = 10 clock cycles, which is 10 µs at a 1 MHz clock.
+#. Raise enable with code 0 and both phase inputs low.
+#. Set the code of the pulse at least the settle interval (5 µs) before its first phase, and no earlier than the wake-up time after enable.
 #. Assert the first phase for the phase length, then release it.
-#. After the interphase gap, assert the other phase for the same length. The dummy path keeps the sink settled between the phases, and the pulse bench also judges a train whose second phase starts one clock cycle after the first ends.
-#. Repeat from step 3 for every pulse of the train, then drop enable to return to power-down.
+#. After the interphase gap, assert the other phase for the same length, with the code unchanged.
+#. At least one clock cycle after the second phase is released, set the code back to 0.
+#. Repeat from step 2 for every pulse of the train, then drop enable to return to power-down.
 
-anodic and cathodic must never be high together. The benches hold the code constant for the whole run, so a change of code during a phase has not been simulated.
+The code must be 0 whenever the macro is awake outside a pulse. While no phase is on, the dummy path of stim_bridge carries the whole code current from AVDD into OUT, which keeps the sink settled for the next phase but is drawn from the supply without reaching the electrode. During the settle interval and the gap the macro therefore draws code × ILSB from AVDD on top of its quiescent current, for example 1022 µA more at code 511. At code 0 with no phase on it draws its quiescent current alone, 282.5 µA at tt (quiescent bench, schematic with the array RC). In the pulse bench at tt the second pulse of the two-pulse train at code 511 draws 58.7 nC from AVDD over its 47 µs window and delivers 40.8 nC to the electrode.
+
+The sequencer follows these rules. It keeps the code at 0 through the wake-up wait and every rest, loads each pulse's code SETTLE = 5 cycles before its first phase, holds it through the gap and clears it DEAD = 1 cycle after the second phase. Its first phase comes WAKE_MIN = 14 cycles after enable at the least, which is 14 µs at a 1 MHz clock. The settle interval was sized at ss_cold, where MA's gate and the bias lines come within 0.5 mV of their final values 3 µs after a change from code 0 to 511 and within 0.1 mV 2 µs after a change from 448 to 16 (transient with no phase on, schematic with the array RC). The wake-up wait was sized at the low end of IREF (next section).
+
+anodic and cathodic must never be high together. A change of code during a phase has not been simulated.
+
+IREF range
+~~~~~~~~~~
+
+ILSB follows IREF, and so does every bias current of the sink, so the wake-up is slowest at the low end of IREF. The project row wakeup_iref_low holds the wake-up at code 511 into 3 kΩ and 1 µF with IREF at 1.6 µA at ss_cold to the sequencer's least wait of 14 µs.
 
 Loss of DVDD
 ~~~~~~~~~~~~
@@ -244,7 +254,7 @@ If DVDD falls below about 1 V while the macro is enabled, stim_enable drops enab
 Phase sequencer
 ---------------
 
-The phase sequencer is the SystemVerilog module stim_sequencer on sky130_fd_sc_hd. It runs from the system clock with an asynchronous active-low reset and drives enable, the phase inputs and the code of the macro. A rising edge on start begins a train of biphasic pulses. The module has two parameters, WAKE_MIN = 10 and DEAD = 1, both in clock cycles.
+The phase sequencer is the SystemVerilog module stim_sequencer on sky130_fd_sc_hd. It runs from the system clock with an asynchronous active-low reset and drives enable, the phase inputs and the code of the macro. A rising edge on start begins a train of biphasic pulses. The module has three parameters, WAKE_MIN = 14, DEAD = 1 and SETTLE = 5, all in clock cycles.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -308,7 +318,7 @@ The phase sequencer is the SystemVerilog module stim_sequencer on sky130_fd_sc_h
    * - code
      - output
      - 9
-     - code to the DAC, steady through every pulse and 0 while idle
+     - code to the DAC, steady through every pulse and 0 outside pulses
    * - busy
      - output
      - 1
@@ -323,11 +333,14 @@ The clock edge that accepts start also samples train, wake_cycles, phase_cycles,
      - to
      - cycles
    * - first clock edge with start high after it was low, while idle
-     - enable and busy asserted, code loaded from code_in
+     - enable and busy asserted, code held at 0
      - 0 (same edge)
    * - enable asserted
      - first phase asserted
      - max(wake_cycles, WAKE_MIN)
+   * - code loaded from code_in
+     - first phase of the same pulse asserted
+     - SETTLE
    * - phase asserted
      - phase released
      - max(phase_cycles, 1)
@@ -335,18 +348,20 @@ The clock edge that accepts start also samples train, wake_cycles, phase_cycles,
      - second phase asserted
      - DEAD + gap_cycles
    * - second phase released
-     - code loaded from code_in for the next pulse
-     - 0 (same edge)
+     - code cleared to 0
+     - DEAD
    * - second phase released
      - first phase of the next pulse asserted
-     - max(rest_cycles, DEAD)
+     - max(rest_cycles, DEAD + SETTLE)
    * - second phase of the last pulse released
-     - enable and busy released, code cleared to 0
+     - enable and busy released
      - DEAD
 
-A train of N pulses therefore keeps enable high for max(wake_cycles, WAKE_MIN) + N·(2·max(phase_cycles, 1) + DEAD + gap_cycles) + (N − 1)·max(rest_cycles, DEAD) + DEAD cycles. Because the code of every pulse after the first is loaded at the start of the rest before it, the sink has max(rest_cycles, DEAD) cycles to settle on a new code before the next phase. With the defaults and the 1 MHz clock the first phase comes at least 10 µs after enable, which is the wake-up time that the specification allows the sink.
+A train of N pulses therefore keeps enable high for max(wake_cycles, WAKE_MIN) + N·(2·max(phase_cycles, 1) + DEAD + gap_cycles) + (N − 1)·max(rest_cycles, DEAD + SETTLE) + DEAD cycles. The code is 0 whenever enable is high outside a pulse, and a pulse's code is held from SETTLE cycles before its first phase to DEAD cycles after its second. When the rest is exactly DEAD + SETTLE, the clear and the next load fall on the same edge, and the code moves straight from one pulse's code to the next. With the defaults and the 1 MHz clock the first phase comes at least 14 µs after enable and 5 µs after its code.
 
-DEAD must be at least 1, because the counter loads subtract one from it. The rows of the self-checking bench, the reset test in Icarus and the flow are in the Sequencer table of the characteristics. The pulse bench runs the sequencer in Icarus through ngspice's d_cosim together with the transistor-level macro, so the function rows at every corner are judged with the logic in the loop.
+WAKE_MIN must exceed SETTLE, and DEAD and SETTLE must be at least 1, because the counter loads subtract one from them.
+
+The rows of the self-checking bench, the reset test in Icarus and the flow are in the Sequencer table of the characteristics. The pulse bench runs the sequencer in Icarus through ngspice's d_cosim together with the transistor-level macro, so the function rows at every corner are judged with the logic in the loop.
 
 Model of code errors
 --------------------

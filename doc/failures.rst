@@ -287,3 +287,23 @@ Pulse windows of a train
 ------------------------
 
 The first run of the pulse bench with the sequencer in the loop (signoff sim at tt, schematic with the array RC) printed an anodic mean of 76 uA in the first pulse of the two-pulse train and 1965 uA in the second, and failed rows function and charge_balance. Each pulse's window was centred on the pulse instead of reaching from the middle of the rest before it to the middle of the rest after it, so the second pulse took part of the first one's charge. Fix: the windows start and end half a rest away from the pulses, and both pulses then give 1020.7 uA in each phase.
+
+Supply current between phases
+-----------------------------
+
+With enable high and no phase on, the dummy path of stim_bridge carries the whole code current from AVDD into OUT, and the sequencer held the pulse code from enable to the end of the train. At code 511 the macro therefore drew about 1.3 mA through every wake-up wait, gap and rest, against the specification's 300 µA quiescent limit, and the quiescent bench did not see it because it averaged only inside an anodic phase. Fix: the sequencer keeps the code at 0 outside pulses and loads each pulse's code SETTLE = 5 cycles before its first phase, holding it through the gap until DEAD cycles after the second phase. The settle interval comes from a transient at ss_cold with no phase on (schematic with the array RC, working copy of commit 1c5b6c5), in which MA's gate and VB4 were within 0.5 mV of their final values 3 µs after a change from code 0 to 511 and within 0.05 mV after 4 µs. The quiescent bench now also averages awake at code 0 with no phase on, and gives 282.52 µA there and 282.58 µA in the phase at code 511 (signoff sim at tt, files of commit 7f88c5c, schematic with the array RC). In the pulse bench at tt on the same files, the second pulse of the two-pulse train draws 58.7 nC from AVDD over its 47 µs window to deliver 40.8 nC.
+
+Wake-up wait against IREF
+-------------------------
+
+The sequencer asserted the first phase exactly WAKE_MIN = 10 cycles after enable. Every bias current of the sink scales with IREF, so with IREF 20 % low the wake-up at code 511 into 3 kΩ and 1 µF takes 10.23 µs at ss_cold, against 8.03 µs at 2 µA (wakeup bench, signoff sim at ss_cold, files of commit 7f88c5c, schematic with the array RC). Fix: WAKE_MIN is 14 cycles, the datasheet gives IREF as 1.6 to 2.4 µA, and the project row wakeup_iref_low holds the wake-up at 1.6 µA at ss_cold to 14 µs.
+
+First-phase window read into the next phase
+-------------------------------------------
+
+The pulse deck took the first phase's mean from its start to 4 µs after its nominal end. With no gap beyond the dead time of one cycle, that window took in 3 µs of the second phase, and the train case's first phase read 868 µA against 1021 µA settled at tt. No row read that case's first phase, so nothing failed. Fix: pulse_run.py takes the mean from the phase drives in the deck's waveform, from the start of the first phase to the start of the next one (or the end of the run). The train case's first phase now reads −1020.64 µA against −1020.71 µA settled at tt and −1017.17 µA against −1017.19 µA at ss_cold (signoff sim of the pulse bench, files of commit 7f88c5c, schematic with the array RC).
+
+Charge balance after a code change
+----------------------------------
+
+The settle interval did not restore the balance of a pulse that follows a code change. Two anodic-first pulses of 20 µs phases with no gap beyond the dead time and the least rest, the first at code 448 and the second at code 16, give 0.111 % between the second pulse's phases at tt, 0.127 % at ss_cold and 0.096 % at ff_hot, against the stretch limit of 0.1 % (pulse bench, signoff sim at tt and ss_cold on the files of commit 7f88c5c, and the same case alone at ff_hot, schematic with the array RC). A one-cycle rest without a settle interval had given 0.112 % at ss_cold, so the five cycles of settling changed nothing. In scratch cases at tt, a first pulse at code 16 after the wake-up differs by 0.135 % and a second pulse at the same code by 0.003 %. The excess is about 1 pC in the first 0.3 µs of the first phase. Its cause is the floating electrode. While no phase is on, ELA and ELB float at the common-mode voltage that the last phase left, 3.38 V after power-up, 3.65 V after a pulse at code 448 and 5.26 V after a pulse at code 16 (tt), and the first phase moves both terminals from there, so the parasitic capacitance of the bridge's electrode nodes is charged through the electrode by an amount that depends on the previous code. MA's gate was within 0.1 mV of its final value 2 µs after a change from 448 to 16 at ss_cold, so the sink had settled. Not fixed: the bridge has to hold the electrode's common mode between pulses. The case stays in the pulse bench, and row charge_balance is listed in signoff/pending.

@@ -1,7 +1,7 @@
 Sequencer ports and timing
 ==========================
 
-stim_sequencer (rtl/stim_sequencer.sv) has two parameters, WAKE_MIN (default 10) and DEAD (default 1), both in clock cycles. Every output is driven by a flip-flop that is cleared by the asynchronous reset.
+stim_sequencer (rtl/stim_sequencer.sv) has three parameters, WAKE_MIN (default 14), DEAD (default 1) and SETTLE (default 5), all in clock cycles. Every output is driven by a flip-flop that is cleared by the asynchronous reset.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -65,7 +65,7 @@ stim_sequencer (rtl/stim_sequencer.sv) has two parameters, WAKE_MIN (default 10)
    * - code
      - output
      - 9
-     - code to the DAC, steady through every pulse and 0 while idle
+     - code to the DAC, steady through every pulse and 0 outside pulses
    * - busy
      - output
      - 1
@@ -80,11 +80,14 @@ The clock edge that accepts start also samples train, wake_cycles, phase_cycles,
      - to
      - cycles
    * - first clock edge with start high after it was low, while idle
-     - enable and busy asserted, code loaded from code_in
+     - enable and busy asserted, code held at 0
      - 0 (same edge)
    * - enable asserted
      - first phase asserted
      - max(wake_cycles, WAKE_MIN)
+   * - code loaded from code_in
+     - first phase of the same pulse asserted
+     - SETTLE
    * - phase asserted
      - phase released
      - max(phase_cycles, 1)
@@ -92,13 +95,15 @@ The clock edge that accepts start also samples train, wake_cycles, phase_cycles,
      - second phase asserted
      - DEAD + gap_cycles
    * - second phase released
-     - code loaded from code_in for the next pulse
-     - 0 (same edge)
+     - code cleared to 0
+     - DEAD
    * - second phase released
      - first phase of the next pulse asserted
-     - max(rest_cycles, DEAD)
+     - max(rest_cycles, DEAD + SETTLE)
    * - second phase of the last pulse released
-     - enable and busy released, code cleared to 0
+     - enable and busy released
      - DEAD
 
-A train of N pulses therefore keeps enable high for max(wake_cycles, WAKE_MIN) + N·(2·max(phase_cycles, 1) + DEAD + gap_cycles) + (N − 1)·max(rest_cycles, DEAD) + DEAD cycles. Because the code of every pulse after the first is loaded at the start of the rest before it, the sink has max(rest_cycles, DEAD) cycles to settle on a new code before the next phase. With the defaults and the 1 MHz clock the first phase comes at least 10 µs after enable, which is the wake-up time that the specification allows the sink.
+A train of N pulses therefore keeps enable high for max(wake_cycles, WAKE_MIN) + N·(2·max(phase_cycles, 1) + DEAD + gap_cycles) + (N − 1)·max(rest_cycles, DEAD + SETTLE) + DEAD cycles. The code is 0 whenever enable is high outside a pulse, and a pulse's code is held from SETTLE cycles before its first phase to DEAD cycles after its second. When the rest is exactly DEAD + SETTLE, the clear and the next load fall on the same edge, and the code moves straight from one pulse's code to the next. With the defaults and the 1 MHz clock the first phase comes at least 14 µs after enable and 5 µs after its code.
+
+WAKE_MIN must exceed SETTLE, and DEAD and SETTLE must be at least 1, because the counter loads subtract one from them.

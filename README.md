@@ -134,7 +134,7 @@ Before the corners were closed, the shortest bench of each block was run once at
 
 ## Sequencer
 
-stim_sequencer is the logic that drives the macro's enable, phase and code inputs from a 1 MHz clock. A rising edge of start wakes the sink, waits for the bias to settle, runs a train of biphasic pulses and powers the sink down again. It has two parameters, WAKE_MIN (default 10) and DEAD (default 1), in clock cycles. Every output is driven by a flip-flop that the asynchronous reset clears.
+stim_sequencer is the logic that drives the macro's enable, phase and code inputs from a 1 MHz clock. A rising edge of start wakes the sink, waits for the bias to settle, runs a train of biphasic pulses and powers the sink down again. It has three parameters, WAKE_MIN (default 14), DEAD (default 1) and SETTLE (default 5), in clock cycles. Every output is driven by a flip-flop that the asynchronous reset clears.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -151,26 +151,27 @@ stim_sequencer is the logic that drives the macro's enable, phase and code input
 | enable | output | 1 | powers the sink up, high for the whole train |
 | anodic | output | 1 | anodic phase |
 | cathodic | output | 1 | cathodic phase |
-| code | output | 9 | code to the DAC, steady through every pulse and 0 while idle |
+| code | output | 9 | code to the DAC, steady through every pulse and 0 outside pulses |
 | busy | output | 1 | a train is running, equal to enable |
 
 The clock edge that accepts start also samples train, wake_cycles, phase_cycles, gap_cycles, rest_cycles and cathodic_first, which are then held for the whole train. A rising edge of start while busy is high is ignored, and so is a start that is already high when reset is released.
 
 | from | to | cycles |
 |---|---|---|
-| first clock edge with start high after it was low, while idle | enable and busy asserted, code loaded from code_in | 0 (same edge) |
+| first clock edge with start high after it was low, while idle | enable and busy asserted, code held at 0 | 0 (same edge) |
 | enable asserted | first phase asserted | max(wake_cycles, WAKE_MIN) |
+| code loaded from code_in | first phase of the same pulse asserted | SETTLE |
 | phase asserted | phase released | max(phase_cycles, 1) |
 | first phase released | second phase asserted | DEAD + gap_cycles |
-| second phase released | code loaded from code_in for the next pulse | 0 (same edge) |
-| second phase released | first phase of the next pulse asserted | max(rest_cycles, DEAD) |
-| second phase of the last pulse released | enable and busy released, code cleared to 0 | DEAD |
+| second phase released | code cleared to 0 | DEAD |
+| second phase released | first phase of the next pulse asserted | max(rest_cycles, DEAD + SETTLE) |
+| second phase of the last pulse released | enable and busy released | DEAD |
 
-The code of every pulse after the first is loaded at the start of the rest before it, so the sink has max(rest_cycles, DEAD) cycles to settle on a new code before the next phase.
+The code is 0 while enable is high outside a pulse, because the dummy path of stim_bridge carries the whole code current whenever no phase is on. Each pulse's code is loaded SETTLE cycles before its first phase and held through the gap until DEAD cycles after its second phase. When the rest is exactly DEAD + SETTLE, the clear and the next load fall on the same edge. WAKE_MIN must exceed SETTLE, and DEAD and SETTLE must be at least 1.
 
-The testbench (benches/sequencer/tb_stim_sequencer.sv) compares every output at every cycle with a reference model and checks the phase order, the dead time and the lengths of each interval from the outputs alone. It runs 13 directed trains and 300 fixed-seed random trains, with the inputs changed while a train runs and resets placed inside trains, once with the default parameters and once with WAKE_MIN = 4 and DEAD = 3. The reset test (tb_stim_sequencer_reset.sv) starts with every input unknown and counts every output bit that is X or Z, under reset and after its release. benches/sequencer_run.py runs both in Icarus and prints the sum of their failures and the unknown outputs. The planted fault tests/faults/no_dead_time.patch removes the dead time between the phases.
+The testbench (benches/sequencer/tb_stim_sequencer.sv) compares every output at every cycle with a reference model and checks the phase order, the dead time and the lengths of each interval from the outputs alone. It runs 13 directed trains and 300 fixed-seed random trains, with the inputs changed while a train runs and resets placed inside trains, once with the default parameters and once with WAKE_MIN = 4, DEAD = 3 and SETTLE = 3. The reset test (tb_stim_sequencer_reset.sv) starts with every input unknown and counts every output bit that is X or Z, under reset and after its release. benches/sequencer_run.py runs both in Icarus and prints the sum of their failures and the unknown outputs. The planted fault tests/faults/no_dead_time.patch removes the dead time between the phases.
 
-The pulse bench (benches/pulse_run.py) runs the sequencer together with the transistor-level macro. Icarus simulates it inside ngspice through d_cosim (benches/pulse_sequencer.sv sets its inputs for each case), the bench supplies the 1 MHz clock, the reset and the start request, and dac_bridge outputs with 5 ns edges drive the macro's pins through 1 kΩ, as in every other bench of the macro (benches/sink_core.inc). Its first case is one anodic-first pulse of 50 µs phases with a gap of 4 cycles, 10 cycles after enable, the second a train of two cathodic-first pulses of 20 µs phases with no gap, and two more run the first phase of the first case alone at codes 0 and 191, each case on its own ngspice process. Rows function, function_typical and charge_balance judge every pulse of the first two cases at every corner, and the project row pulse_transfer compares the phase mean with the settled current of the first phase at codes 0, 191 and 511.
+The pulse bench (benches/pulse_run.py) runs the sequencer together with the transistor-level macro. Icarus simulates it inside ngspice through d_cosim (benches/pulse_sequencer.sv sets its inputs for each case), the bench supplies the 1 MHz clock, the reset and the start request, and dac_bridge outputs with 5 ns edges drive the macro's pins through 1 kΩ, as in every other bench of the macro (benches/sink_core.inc). Its first case is one anodic-first pulse of 50 µs phases with a gap of 4 cycles, 14 cycles after enable, and the second a train of two cathodic-first pulses of 20 µs phases with no gap and the least rest. The third is a train of two anodic-first pulses like the second, the first at code 448 and the next at code 16, so the code moves straight from 448 to 16 five cycles before the second pulse. Two more run the first phase of the first case alone at codes 0 and 191. Each case runs on its own ngspice process. Rows function and function_typical judge every pulse at code 511, charge_balance every pulse of the first three cases, at every corner, and the project row pulse_transfer compares the phase mean with the settled current of the first phase at codes 0, 191 and 511. The mean of the first phase is taken from its start to the start of the next phase, and the settled current over the 10 µs that end 1 µs before the phase does (pulse_run.py, from the waveform that the deck writes). For every pulse the bench also prints the charge delivered to the electrode and the charge drawn from AVDD over the same window. The second pulse of the code-change case misses charge_balance (0.111 % at tt, 0.127 % at ss_cold), which stands in signoff/pending with its cause.
 
 flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd (configuration flow/sequencer.mk, constraints flow/sequencer.sdc) in the run folder, with the slow (ss, −40 °C, 1.60 V) and fast (ff, 100 °C, 1.95 V) Liberty corners, a 1000 ns clock, a fixed router seed and at most 20 detailed routing iterations. The slow library is the slowest one at the 1.60 V logic supply of the ss_cold corner, because these cells are slower cold than hot at that supply, and the fast one is the fastest at 1.95 V. OpenSTA then times the routed netlist with the parasitics that OpenRCX extracted at the flow's single RC corner, one Liberty corner at a time, with delays derated by 0.95 early and 1.05 late. The script counts the detailed router's DRC violations on the final database, the nets that break the antenna rule and the unrouted signal nets.
 
@@ -178,10 +179,10 @@ flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_f
 |---|---|---|---|
 | sequencer_bench | sequencer | at most 0 failures | 0 |
 | sequencer_reset | sequencer | at most 0 unknown outputs | 0 |
-| sequencer_slack | sequencer_flow | at least 0 ns | 0.081 ns (hold, fast corner) |
+| sequencer_slack | sequencer_flow | at least 0 ns | 0.083 ns (hold, fast corner) |
 | sequencer_routing | sequencer_flow | at most 0 violations | 0 |
 
-These figures come from `make sequencer` at commit 68e5d1b, the benches on the RTL and the flow on the routed layout with extracted parasitics. The worst setup slack is 795.7 ns at the slow corner, where the constraints give 200 ns of every input and output path to the logic outside. The layout is 110 by 110 µm with 62 flip-flops and 1261 instances, fill and taps included. The sequencer bench takes 6 s and the flow bench 2.5 minutes on two cores.
+These figures come from `signoff sim` of the sequencer and sequencer_flow benches on the RTL of commit a2546f5, the benches on the RTL and the flow on the routed layout with extracted parasitics. The worst setup slack is 795.7 ns at the slow corner, where the constraints give 200 ns of every input and output path to the logic outside. The layout is 110 by 110 µm with 62 flip-flops and 1260 instances, fill and taps included. The sequencer bench takes 6 s and the flow bench 2.5 minutes on two cores.
 
 ## Cells
 
