@@ -64,7 +64,8 @@ def number(text, where):
     return value
 
 
-WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample (\d+))?$")
+# a corner, then a mismatch sample or the bench parameters that a row sets (name=value), if any
+WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample (\d+))?((?: [a-z][a-z0-9_]*=[^\s=]+)*)$")
 
 
 @dataclass
@@ -72,6 +73,7 @@ class Value:
     corner: str
     sample: int | None
     value: float
+    settings: dict = dataclasses.field(default_factory=dict)
 
 
 def read_values(path):
@@ -95,7 +97,8 @@ def read_values(path):
         if units.setdefault(row, unit) != unit:
             raise DatasheetError(f"{where}: row {row} in {unit!r} and in {units[row]!r}")
         sample = int(match.group(2)) if match.group(2) else None
-        rows.setdefault(row, []).append(Value(match.group(1), sample, number(text, where)))
+        settings = dict(setting.split("=") for setting in match.group(3).split())
+        rows.setdefault(row, []).append(Value(match.group(1), sample, number(text, where), settings))
     return rows, units
 
 
@@ -118,16 +121,17 @@ def bench_log(folder):
     raise DatasheetError(f"{folder}: no run.log or command.log")
 
 
-PHASE_END = re.compile(r"^pulse (\d+): out at the end of each phase (\S+) V, (\S+) V,")
+PHASE_END = re.compile(r"^pulse (\d+) at code (\d+): out at the end of each phase (\S+) V, (\S+) V,")
+FULL_SCALE = 511
 
 
 def read_phase_end_out(path):
-    """OUT in the last microsecond of each phase of every pulse of every case in the pulse log, in V."""
+    """OUT in the last microsecond of each phase of every pulse at code 511 of every case in the pulse log, in V."""
     values = []
     for number_, line in enumerate(read_text(path).splitlines(), 1):
         match = PHASE_END.match(line)
-        if match:
-            values += [number(match.group(index), f"{path}:{number_}") for index in (2, 3)]
+        if match and int(match.group(2)) == FULL_SCALE:
+            values += [number(match.group(index), f"{path}:{number_}") for index in (3, 4)]
     return values
 
 
@@ -300,7 +304,8 @@ GROUPS = [
         Line("Phase current error", "biphasic pulse, code 511, 3 kΩ and 1 µF", "function", "greatest", SINK_RC),
         Line("OUT at the end of a phase", "biphasic pulse, code 511, 3 kΩ and 1 µF, last µs of each phase",
              "pulse.phase_end_out_v", "least", SINK_RC, "V"),
-        Line("Anodic against cathodic charge", "biphasic pulse, code 511", "charge_balance", "greatest", SINK_RC),
+        Line("Anodic against cathodic charge", "every pulse: code 511, and 448 then 16 with the least rest",
+             "charge_balance", "greatest", SINK_RC),
         Line("Pulse INL against DC INL", "code 191, phase mean less settled current", "pulse_transfer", "single",
              SINK_RC),
     ]),
@@ -321,8 +326,11 @@ GROUPS = [
              "greatest", SINK_RC, "uA"),
         Line("Wake-up charge above the final current", "code 511, anodic phase asserted before enable",
              "wakeup.excess_charge_nc", "greatest", SINK_RC, "nC"),
+        Line("Wake-up time, IREF 20 % low", "as the wake-up time, IREF 1.6 µA", "wakeup_iref_low", "single",
+             SINK_RC),
         Line("Bias start-up", "enable to every bias level within 0.5 mV", "bias_startup", "single", SINK_RC),
-        Line("Quiescent supply current", "awake, less delivered and reference current", "quiescent", "single",
+        Line("Quiescent supply current", "awake at code 0 with no phase on and in a phase at code 511, less "
+             "delivered and reference current", "quiescent", "greatest",
              SINK_RC),
         Line("Power-down supply current", "enable low", "powerdown", "single", SINK_RC),
         Line("Electrode current at power-up", "AVDD first, DVDD late, shifters started wrong",
@@ -371,6 +379,9 @@ def row_figures(line, values, limits):
     for value in values.get(line.source, []):
         if (value.sample is not None) != bool(spec.get("samples")):
             raise DatasheetError(f"row {line.source}: a value at {value.corner} does not match its sample count")
+        if value.settings != {name: str(setting) for name, setting in spec.get("at", {}).items()}:
+            raise DatasheetError(f"row {line.source}: a value at {value.corner} was run with {value.settings}, "
+                                 f"not with the row's {spec.get('at', {})}")
         by_corner.setdefault(value.corner, []).append(value.value)
     return Figures(by_corner, corners, spec.get("samples", 0), spec["figure"].split(".")[0])
 
@@ -673,7 +684,7 @@ def plot_pulse(pyplot, spec_folder, label, path, partial=False):
 
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(8.4, 4.4), sharex=True)
     for corner, folder in runs:
-        wave = read_wave(os.path.join(folder, "pulse_wave.txt"), ("time", "i(vsense)", "v(xdut.out)"))
+        wave = read_wave(os.path.join(folder, "pulse_wave.txt"), ("time", "i(vsense)", "v(xdut.xchannel.out)"))
         time, current, out = wave.T
         top.plot(time * 1e6, current * 1e3, color=COLOURS[corner], label=corner)
         bottom.plot(time * 1e6, out, color=COLOURS[corner])

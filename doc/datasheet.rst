@@ -13,16 +13,24 @@ Block diagram
 ::
 
     DVDD domain        AVDD domain
-    code[8:0] ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
-    enable    ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv (every block)
-    anodic    ──► level shifter ──┐
-    cathodic  ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
-                                          │ OUT
-    IREF ──► stim_bias ──► 5k·ILSB ──► MR1..MR4 ◄─ Ab1..Ab4 + line buffers ─► VB1..VB4 ──► stim_switches
-                 │ VREF                    (in stim_array)
-                 └──────────► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
+    enable      ──► level shifter ──► stim_enable (DVDD valid) ──► enable_hv ──► stim_bias, Ab1..Ab4
+                                                                     │
+    stim_channel                                                     ▼
+    chan_enable ──► level shifter ─────────────────────────────► stim_and ──► chan_enable_hv (switches, A1, MA, bridge)
+    code[8:0]   ──► 9 × level shifter ──► stim_switches ──► gate0..6, gate_low
+    anodic      ──► level shifter ──┐
+    cathodic    ──► level shifter ──┴──► stim_bridge: ELA, ELB ◄── electrode
+                                            │ OUT
+                   VREF ──► A1 ──► MA (stim_output): OUT ─► VX ─► M0..M7 (stim_array) ─► AVSS
 
-In the anodic phase the bridge connects ELA to AVDD and ELB to OUT. In the cathodic phase it connects ELB to AVDD and ELA to OUT. While the macro is enabled and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled.
+    bias generator
+    IREF ──► stim_bias ──► 5k·ILSB ──► MR1..MR4 ◄─ Ab1..Ab4 + line buffers ─► VB1..VB4 ──► stim_switches
+                 │ VREF, bias0           (drain1..drain4, in stim_array)
+                 └──────────► A1
+
+stim_sink is one channel (stim_channel) on the bias generator, with the channel's chan_enable tied to DVDD inside the macro. The bias generator and stim_enable will be shared by the channels of the eight-channel macro; each channel owns its level shifters, stim_switches, stim_array with the replicas, A1 with MA, and stim_bridge, and ignores its code and phase inputs while enable_hv or its chan_enable is low.
+
+In the anodic phase the bridge connects ELA to AVDD and ELB to OUT. In the cathodic phase it connects ELB to AVDD and ELA to OUT. While the macro is enabled and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled. That current is drawn from AVDD without reaching the electrode, so the code is held at 0 outside a pulse and set a settle interval before its first phase (see Operation).
 
 Pins
 ----
@@ -371,7 +379,7 @@ The Python model predicts the sink current of every code from per-branch and per
 Layout
 ------
 
-Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.5 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passed DRC and LVS in its own configuration (signoff/stim_array.toml, SIGNOFF PASS) in the CI run of commit 6431e0b that the README records. Its bench array_ratio and its extracted figures are in the description of the array layout.
+Only the unit array is drawn. It holds the 148 active units (M0 to M7 and four replicas of five units) common-centroid in 8 rows of 27 units with a ring of dummies, and it is 176.6 µm by 227.0 µm (0.040 mm²). The other blocks are schematics, so the area of the whole macro is not known. The array passed DRC and LVS in its own configuration (signoff/stim_array.toml, SIGNOFF PASS) in the CI run of commit 5427682 that the README records. Its bench array_ratio and its extracted figures are in the description of the array layout.
 
 .. image:: datasheet_layout.png
    :width: 70%

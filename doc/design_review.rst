@@ -85,7 +85,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R13
      - With a phase asserted when enable rises (wakeup bench, code 511 into 3 kohm and 1 uF, schematic with the array RC, signoff sim at tt on commit b63bda6 with the peak printed), the load current overshoots to 1374 uA against 1021 uA final, and 0.55 nC flows above the final current. While VBk is still below threshold the Miller capacitor lifts drainK, and the loop then holds VBk about 30 mV high until the replica has discharged drainK.
      - serious
-     - Each drainK capacitor at 60 % and each Miller capacitor at 1.2 times its former area, which brings the peak to 1222 uA at tt and the wake-up to 7.58 us, with the phase margin and the wake-up at ss_cold improved (schematic with the array RC, CI run of commit 6431e0b, and the failure log). The rest flows through the dummy path of R17, because the sequencer asserts no phase before max(wake_cycles, WAKE_MIN) cycles after enable rises, and WAKE_MIN is 10 cycles of the 1 MHz clock.
+     - Each drainK capacitor at 60 % and each Miller capacitor at 1.2 times its former area, which brings the peak to 1222 uA at tt and the wake-up to 7.58 us, with the phase margin and the wake-up at ss_cold improved (schematic with the array RC, CI run of commit 6431e0b, and the failure log). The rest does not reach the electrode, because the sequencer asserts no phase before max(wake_cycles, WAKE_MIN) cycles after enable rises, and holds the code at 0 until SETTLE cycles before the first phase (WAKE_MIN = 14 and SETTLE = 5 cycles of the 1 MHz clock since R23 and R24; WAKE_MIN was 10 cycles when this fix was made).
      - The wakeup bench prints the peak load current and the charge above the final current at every corner, which the datasheet lists. Rows wakeup, replica_stability and bias_startup at every corner. The sequencer bench checks the cycles from enable to the first phase against its reference model, and the pulse bench runs the sequencer in the loop at every corner.
    * - R14
      - 20 fixed-seed mismatch samples at tt (schematic, OUT at 0.6 V): endpoint INL at codes 128, 256 and 384 from -4.3 to +4.7 LSB, standard deviation 1.77 LSB, 14 of 60 values outside 2 LSB. A replica's error is a gain error of every unit on its level, and the binding INL row runs without mismatch.
@@ -132,8 +132,28 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - minor
      - DEAD is a parameter of at least 1, and the datasheet and README give both rules.
      - The sequencer bench runs DEAD = 1 and DEAD = 3, and checks every train length it draws against its reference model.
+   * - R23
+     - With enable high and no phase on, at code 511, the macro draws 1303 uA at tt and 1309 uA at ff_hot beyond the delivered and reference current (OUT at 4.4 to 4.9 V; a review case on the transistors with the sequencer's old code rule), against the specification's 300 uA quiescent limit, because the dummy path of stim_bridge carries the whole code current from AVDD through MA and the array whenever neither low-side switch is on. The quiescent bench averaged only inside an anodic phase, where the dummy path is off, and the sequencer held the pulse code through the wake-up wait, every gap and every rest, so a train of ten pulses at code 511 with 50 us phases and 100-cycle rests drew about 1.3 uC to deliver 1.02 uC (estimate from that current and the train's timing).
+     - serious
+     - The sequencer keeps the code at 0 whenever enable is high outside a pulse, loads each pulse's code SETTLE = 5 cycles before its first phase and clears it DEAD cycles after the second, and the least rest is DEAD + SETTLE. The datasheet's Operation gives the same rule, so every phase still starts settled (R12, R17). The settle interval comes from a transient at ss_cold with no phase on, in which MA's gate and the bias lines came within 0.5 mV of their final values 3 us after a change from code 0 to 511.
+     - Row quiescent at tt, now judged awake at code 0 with no phase on (282.52 uA) and in the phase at code 511 (282.58 uA), signoff sim of the quiescent bench at commit 7f88c5c, schematic with the array RC. The pulse bench prints each pulse's AVDD charge beside its delivered charge (58.7 nC drawn for 40.8 nC delivered by the second pulse of the train at tt). The sequencer bench checks the code against its reference model in every cycle, and row pulse_transfer (0.0055 LSB at tt, 0.0029 LSB at ss_cold) that the phases still start settled.
+   * - R24
+     - With IREF at 1.6 uA (20 % low) at ss_cold the wakeup bench settled in 10.27 us, against 8.03 us at 2 uA, because every bias current scales with IREF, while the sequencer asserted the first phase exactly WAKE_MIN = 10 cycles after enable.
+     - minor
+     - WAKE_MIN is 14 cycles, and the datasheet gives IREF as 1.6 to 2.4 uA.
+     - Project row wakeup_iref_low: the wakeup bench at IREF 1.6 uA at ss_cold, at most 14 us (10.23 us, signoff sim at ss_cold, commit 7f88c5c, schematic with the array RC). The sequencer bench checks the wait from enable to the first phase against its reference model.
+   * - R25
+     - Two anodic-first pulses of 20 us phases with gap and rest of the least length, the code changed on the edge that releases the first pulse: 448 to 16 at ss_cold left the second pulse's phases 0.112 % apart, and no bench changed the code.
+     - minor
+     - Not fixed. The pulse bench has a code-change case (448, then 16 five cycles before the second pulse). With R23's settle interval the second pulse's phases still differ by 0.111 % at tt and 0.127 % at ss_cold, while MA's gate is within 0.1 mV of its final value 2 us after the change. The cause is the electrode, which floats between pulses at the common-mode voltage that the last phase left (3.65 V after code 448, 5.26 V after code 16, tt), so about 1 pC enters through it at the start of the first phase; the bridge has to hold the electrode's common mode between pulses (failure log).
+     - The pulse bench's code_change case at every corner, judged by the stretch row charge_balance, which gates nothing; listed in signoff/pending with its figures.
    * - R26
      - Every substrate tap of the drawn array but the one below the centre column is an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites is tied to avss through one contact. DRC's tap distance rule is geometric and LVS sees one substrate node, so both pass. In the RC extraction the units' substrate terminals lie 1,191 to 2,627 ohm from the avss port.
      - serious for the drawn block
      - Every tap has its mcon to a metal1 strip along its tap row, the nine strips hang off one metal1 trunk at the right edge, and the tree joins the avss spine at exactly one point below the centre column, so no source current flows in it and it closes no loop with the source metal. The gate tracks moved 0.9 µm down the channel to make room.
      - drc and lvs of stim_array (``signoff run signoff/stim_array.toml``, SIGNOFF PASS at commit aa16b72). The RC extraction holds 2,400 resistors against 1,799 before, with every source resistance unchanged (207.2 ohm worst from a unit's source to a replica's source) and the substrate terminals 86.5 to 107.0 ohm from the port (layout/avss_resistance.py). The test of the tap tree on the drawn GDS (tests/test_array_taps.py) fails on the old layout, where 288 of 289 taps have no contact.
+   * - R27
+     - The train case's first-phase window in the pulse deck ended at the first phase plus 4 us, which took in 3 us of the next phase when the gap is zero (868 uA against 1021 uA settled at tt). No row read it.
+     - minor
+     - pulse_run.py takes each first-phase mean from the phase drives in the deck's waveform, from the start of the first phase to the start of the next one.
+     - tests/test_pulse_run.py (a window that ends at the next phase, garbled and missing waveforms). The train's first phase reads -1020.64 uA against -1020.71 uA settled at tt (signoff sim of the pulse bench, commit 7f88c5c, schematic with the array RC).

@@ -86,7 +86,7 @@ Bench array_ratio holds every gate at 0.95 V and every drain at 0.3 V (VREF). A 
 
 With the extracted array in place of the schematic, output_resistance gives 3,121 MΩ at its worst point at tt (3,179 MΩ on the schematic) and bias_startup 4.83 µs (4.74 µs). Every dc point costs about four times as long as on the schematic, so output_resistance takes 9.1 minutes at tt against 2.5.
 
-The tap tree leaves the sink's figures as they were. At tt, with the other blocks as schematics, linearity gives a DNL of -0.00303 to +0.00089 LSB and an endpoint INL of 0 to 0.0256 LSB, within 0.00001 LSB of the same bench on the layout of commit 1c5b6c5, and output_resistance gives 3,125 MΩ at its worst point, as in the CI run of commit 6431e0b (``signoff sim signoff/stim.toml linearity --corner tt`` and ``output_resistance``, commit e6e2f59). A point of the sweep costs about 13 % more with the tree. Run side by side on one ngspice process each, codes 128 to 255 at both OUT levels took 237.8 s with the tree and 210.5 s with the islands (the decks of those two linearity runs, at a machine load of about five), and the linearity logs gave 0.62 to 0.94 s a point against 0.54 to 0.72 s.
+The tap tree leaves the sink's dc figures as they were. At tt, with the other blocks as schematics, linearity gives a DNL of -0.00303 to +0.00089 LSB and an endpoint INL of 0 to 0.0256 LSB, within 0.00001 LSB of the same bench on the layout of commit 1c5b6c5, and output_resistance gives 3,125 MΩ at its worst point, as in the CI run of commit 6431e0b (``signoff sim signoff/stim.toml linearity --corner tt`` and ``output_resistance``, commit e6e2f59). A point of the sweep costs about 13 % more with the tree. Run side by side on one ngspice process each, codes 128 to 255 at both OUT levels took 237.8 s with the tree and 210.5 s with the islands (the decks of those two linearity runs, at a machine load of about five), and the linearity logs gave 0.62 to 0.94 s a point against 0.54 to 0.72 s. It does move three figures of transient and small-signal benches, by the difference between the CI run of commit 5427682 and runs of the same benches on the channel level without the tree (schematic with the array RC): the wake-up at tt from 7.59 to 7.35 µs and at ff_hot from 7.74 to 7.43 µs, the power-down current at ff_hot from 0.060 to 0.0625 µA, and the least replica loop margin at ss_cold, loop 2 with all 128 unit gates on its line, from 73.8° to 69.0°, with its gain margin unchanged at 8.55 dB.
 
 ``layout/avss_resistance.py`` reads the extracted netlist and gives the avss resistance between sources (``python3 layout/avss_resistance.py build/extracted/stim_array.spice`` after ``signoff extract signoff/stim_array.toml stim_array``). About 103 Ω of it lies between each source terminal and its via stack, where Magic puts the terminal at one point of the 20 µm source strip, and it is the same in every unit. The metal beyond differs by less than 0.6 Ω from source to source. The figures come from the extraction of commit e6e2f59, and all but the last are the same with the taps as islands, where the substrate terminals lay 1,191 to 2,627 Ω from the port.
 

@@ -95,11 +95,27 @@ def test_a_run_at_tt_alone_gives_no_minimum_or_maximum(tmp_path):
 
 
 def test_rows_at_one_corner_name_it(tmp_path):
-    values_csv(tmp_path, [("quiescent", "tt", 282.576, "uA"), ("powerdown", "ff_hot", 0.0584585, "uA")])
+    values_csv(tmp_path, [("quiescent", "tt", 282.576, "uA"), ("quiescent", "tt", 250.5, "uA"),
+                          ("powerdown", "ff_hot", 0.0584585, "uA")])
     tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
     assert table_line(tables, "Quiescent supply current")[1:5] == [
-        "awake, less delivered and reference current, tt only", "282.6", "282.6", "282.6"]
+        "awake at code 0 with no phase on and in a phase at code 511, less delivered and reference current, "
+        "tt only", "282.6", "282.6", "282.6"]
     assert table_line(tables, "Power-down supply current")[2:5] == ["0.0585", "\u2014", "0.0585"]
+
+
+def test_a_row_at_its_own_setting_reads_its_corner(tmp_path):
+    values_csv(tmp_path, [("wakeup_iref_low", "ss_cold iref_current=1.6u", 10.2281, "us")])
+    tables = datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
+    assert table_line(tables, "Wake-up time, IREF 20 % low")[1:5] == [
+        "as the wake-up time, IREF 1.6 \u00b5A, ss_cold only", "10.2", "\u2014", "10.2"]
+
+
+@pytest.mark.parametrize("where", ["ss_cold", "ss_cold iref_current=2u", "ss_cold iref_current=1.6u vdd=5"])
+def test_a_row_run_without_its_setting_fails(tmp_path, where):
+    values_csv(tmp_path, [("wakeup_iref_low", where, 8.0, "us")])
+    with pytest.raises(datasheet.DatasheetError, match="not with the row's"):
+        datasheet.characteristics(str(tmp_path), LIMITS, partial=True)
 
 
 def test_mismatch_rows_give_sample_extremes_and_deviation(tmp_path):
@@ -133,6 +149,8 @@ def test_missing_values_fail(tmp_path):
     (HEADER + "dnl,tt,nan,LSB,schematic\n", "not finite"),
     (HEADER + "dnl,tt,-0.003,LSB\n", "expected 5 fields"),
     (HEADER + "dnl,tt and more,-0.003,LSB,schematic\n", "no row or corner"),
+    (HEADER + "dnl,tt iref_current=,-0.003,LSB,schematic\n", "no row or corner"),
+    (HEADER + "dnl,tt iref_current=1.6u=2u,-0.003,LSB,schematic\n", "no row or corner"),
     (HEADER + "dnl,tt,-0.003,LSB,schematic\ndnl,ss_cold,-3,mLSB,schematic\n", "in 'mLSB'"),
     ("row,where,value\ndnl,tt,-0.003\n", "not the header"),
 ])
@@ -156,14 +174,15 @@ def test_phase_end_out_is_the_lowest_of_each_corner(tmp_path):
     values_csv(tmp_path, DNL)
     for corner, first, second in (("tt", "1.94", "1.52"), ("ss_cold", "1.21", "1.35"), ("ff_hot", "2.4", "2.2")):
         write(os.path.join(tmp_path, "pulse", corner, "run.log"),
-              f"pulse 1: out at the end of each phase {first} V, {second} V, peak electrode current 0.00105 A\n"
-              f"pulse 2: out at the end of each phase {second} V, {first} V, peak electrode current 0.00105 A\n")
+              f"pulse 1 at code 511: out at the end of each phase {first} V, {second} V, peak electrode current 0.00105 A\n"
+              f"pulse 2 at code 511: out at the end of each phase {second} V, {first} V, peak electrode current 0.00105 A\n"
+              f"pulse 2 at code 16: out at the end of each phase 0.9 V, 0.8 V, peak electrode current 0.00004 A\n")
     cells = table_line(datasheet.characteristics(str(tmp_path), LIMITS, partial=True), "OUT at the end of a phase")
     assert cells[2:6] == ["1.21", "1.52", "2.20", "V"]
 
 
 def test_garbled_phase_end_out_fails(tmp_path):
-    write(os.path.join(tmp_path, "run.log"), "pulse 1: out at the end of each phase 1.9x V, 1.5 V, peak 1 A\n")
+    write(os.path.join(tmp_path, "run.log"), "pulse 1 at code 511: out at the end of each phase 1.9x V, 1.5 V, peak 1 A\n")
     with pytest.raises(datasheet.DatasheetError, match="run.log:1: not a number"):
         datasheet.read_phase_end_out(os.path.join(tmp_path, "run.log"))
 
@@ -344,8 +363,8 @@ def small_run(folder):
     write(os.path.join(bench.format("wakeup"), "wakeup_wave.txt"), " time i(vsense) v(enable)\n" + "".join(
         f" {row[0]:.9e} {row[1]:.9e} {row[2]:.9e}\n" for row in zip(time, current, enable)))
     write(os.path.join(bench.format("pulse"), "run.log"),
-          "pulse 1: out at the end of each phase 1.9 V, 1.5 V, peak electrode current 0.00105 A\n")
-    write(os.path.join(bench.format("pulse"), "pulse_wave.txt"), " time i(vsense) v(xdut.out)\n" + "".join(
+          "pulse 1 at code 511: out at the end of each phase 1.9 V, 1.5 V, peak electrode current 0.00105 A\n")
+    write(os.path.join(bench.format("pulse"), "pulse_wave.txt"), " time i(vsense) v(xdut.xchannel.out)\n" + "".join(
         f" {step:.9e} {1.022e-3 * np.sign(np.sin(step * 2e4)):.9e} {1.5:.9e}\n" for step in time))
 
 

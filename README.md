@@ -24,58 +24,66 @@ The sink is a switchable multi-bias active-cascode DAC, after the current source
 
 stim_sink is one stim_channel on the bias generator, with the channel's chan_enable tied to DVDD. The channel holds everything that a channel of the eight-channel macro will own: its level shifters, stim_switches, stim_array with the replicas MR1 to MR4, A1 with MA, and stim_bridge. stim_enable and the bias generator (stim_bias with Ab1 to Ab4) lie outside it and will be shared. The replica drains drain1 to drain4 are channel ports, because the replicas of the single channel sit in its own array and close the replica loops. stim_and wakes the channel's switches, A1, MA's gate clamp and bridge only while enable_hv and the shifted chan_enable are both high, so a channel ignores its phase and code inputs whenever either is low. The switches, the array, A1 and stim_output form stim_core, which stim_channel shares with stim_dac, the sink core of the dc benches with inputs on AVDD.
 
-stim_enable holds enable_hv low until DVDD is high enough for every level shifter to flip, and drops it within a microsecond once DVDD falls below about 1 V while the macro is enabled, because the shifters would otherwise hold their last code and phase. While enable is high and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled, with or without a gap before it.
+stim_enable holds enable_hv low until DVDD is high enough for every level shifter to flip, and drops it within a microsecond once DVDD falls below about 1 V while the macro is enabled, because the shifters would otherwise hold their last code and phase. While enable is high and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled, with or without a gap before it. That current is drawn from AVDD without reaching the electrode, so the code is held at 0 whenever the macro is awake outside a pulse and set 5 µs before the pulse's first phase (the datasheet's Operation).
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 6431e0b with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml` (SIGNOFF OPEN, every failing item on the pending list), with all four planted faults caught, one in signoff/stim_array.toml and three in signoff/stim.toml. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
+The figures below come from `.ci/run` in a clean clone of commit 5427682 with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml`, with all four planted faults caught, one in signoff/stim_array.toml and three in signoff/stim.toml. That run of signoff/stim.toml ended SIGNOFF FAIL for one reason beyond the pending list: the pending list held the stretch row charge_balance under its locked key, which signoff rejects because a stretch row gates nothing, so the row moved to the project's own key charge_balance_code_change; nothing else failed that is not on the list. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
 
 | parameter (row) | bench | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
 | **Transfer** | | | | | | |
 | DNL (dnl) | linearity | within ±0.8 LSB | −0.00303 to 0.000885 | −0.00330 to 0.000916 | −0.00260 to 0.00133 | LSB |
-| Endpoint INL (inl) | linearity | within ±2 LSB | 0 to 0.0256 | −0.0000113 to 0.0239 | −0.00899 to 0.00401 | LSB |
+| Endpoint INL (inl) | linearity | within ±2 LSB | 0 to 0.0256 | −0.0000114 to 0.0239 | −0.00898 to 0.00398 | LSB |
 | Output resistance, least (output_resistance) | output_resistance | at least 50 MΩ | 3125 | 6240 | 707 | MΩ |
-| Phase current error (function, function_typical) | pulse | at most 5 % | 0.136 | 0.475 | 0.0979 | % |
-| OUT at the end of a phase, least | pulse |  | 1.79 | 1.30 | 2.29 | V |
-| Anodic against cathodic charge (charge_balance, stretch) | pulse | at most 0.1 % | 0.00767 | 0.00383 | 0.00564 | % |
-| Pulse INL against DC INL (pulse_transfer, own) | pulse | within ±0.25 LSB | 0.00520 | 0.00298 | 0.0134 | LSB |
+| Phase current error (function, function_typical) | pulse | at most 5 % | 0.135 | 0.475 | 0.0952 | % |
+| OUT at the end of a phase at code 511, least | pulse |  | 1.79 | 1.30 | 2.29 | V |
+| Anodic against cathodic charge, pulses at codes 511 and 448 (charge_balance, stretch) | pulse | at most 0.1 % | 0.00679 | 0.00320 | 0.00443 | % |
+| Anodic against cathodic charge, code 16 after code 448 (charge_balance, stretch) | pulse | at most 0.1 % | 0.111 | 0.127 | 0.0958 | % |
+| Pulse INL against DC INL (pulse_transfer, own) | pulse | within ±0.25 LSB | 0.00544 | 0.00290 | 0.0128 | LSB |
 | **Matching, 20 samples at tt** | | | | | | |
 | DNL at the carries (dnl_carry_mismatch) | carry_mismatch | at least −0.9 LSB | −0.213 to 0.387 |  |  | LSB |
 | DNL at the segment steps (dnl_segment_mismatch, stretch) | segment_mismatch | at least −0.9 LSB | −0.0419 to 0.0382 |  |  | LSB |
 | Endpoint INL at the segment steps (inl_level_mismatch, own) | level_mismatch | within ±2 LSB | −5.16 to 5.78 |  |  | LSB |
 | Full-scale error (full_scale_mismatch, own) | level_mismatch | within ±5 % | −1.43 to 1.55 |  |  | % |
 | **Wake-up and supply** | | | | | | |
-| Wake-up time (wakeup) | wakeup | at most 10 µs | 7.58 | 8.03 | 7.77 | µs |
-| Wake-up peak load current | wakeup |  | 1222 | 1214 | 1222 | µA |
-| Wake-up charge above the final current | wakeup |  | 0.475 | 0.514 | 0.389 | nC |
-| Bias start-up (bias_startup) | bias_startup | at most 10 µs | 6.67 | 7.88 | 5.90 | µs |
-| Quiescent supply current (quiescent) | quiescent | at most 300 µA | 283 |  |  | µA |
-| Power-down supply current (powerdown) | powerdown | at most 1 µA |  |  | 0.0583 | µA |
-| Electrode current at power-up (power_sequence_electrode, own) | power_sequence | at most 1 µA | 0.0000301 | 0.0000694 | 0.000236 | µA |
-| Supply current at power-up (power_sequence_supply, own) | power_sequence | at most 1 µA | 0.00173 | 0.00107 | 0.0361 | µA |
-| Electrode current after DVDD loss (dvdd_loss_electrode, own) | dvdd_loss | at most 1 µA | 0.000489 | 0.000192 | 0.00286 | µA |
+| Wake-up time (wakeup) | wakeup | at most 10 µs | 7.35 | 8.00 | 7.43 | µs |
+| Wake-up time with IREF at 1.6 µA (wakeup_iref_low, own) | wakeup | at most 14 µs |  | 10.2 |  | µs |
+| Wake-up peak load current | wakeup |  | 1219 | 1211 | 1218 | µA |
+| Wake-up charge above the final current | wakeup |  | 0.476 | 0.517 | 0.389 | nC |
+| Bias start-up (bias_startup) | bias_startup | at most 10 µs | 6.67 | 7.88 | 5.91 | µs |
+| Quiescent supply current, awake at code 0 with no phase on and in a phase at code 511 (quiescent) | quiescent | at most 300 µA | 282.5 and 282.6 |  |  | µA |
+| Power-down supply current (powerdown) | powerdown | at most 1 µA |  |  | 0.0625 | µA |
+| Electrode current at power-up (power_sequence_electrode, own) | power_sequence | at most 1 µA | 0.0000682 | 0.0000681 | 0.000142 | µA |
+| Supply current at power-up (power_sequence_supply, own) | power_sequence | at most 1 µA | 0.00181 | 0.00111 | 0.0382 | µA |
+| Electrode current after DVDD loss (dvdd_loss_electrode, own) | dvdd_loss | at most 1 µA | 0.000288 | 0.000162 | 0.000130 | µA |
 | **Stability** | | | | | | |
-| Active-cascode loop phase margin (cascode_stability) | cascode_loop | at least 45° | 56.5 | 58.5 | 54.5 | ° |
-| Replica loop phase margin (replica_stability) | replica_loop | at least 45° | 86.6 | 73.8 | 81.7 | ° |
+| Active-cascode loop phase margin (cascode_stability) | cascode_loop | at least 45° | 56.4 | 58.4 | 54.5 | ° |
+| Replica loop phase margin (replica_stability) | replica_loop | at least 45° | 85.8 | 69.0 | 81.5 | ° |
 | **Model** | | | | | | |
 | Model DNL (model_dnl, own) | model | within ±0.8 LSB | −0.0150 to 0.000427 | −0.0142 to 0.00306 | −0.0182 to 0.000720 | LSB |
 | Model against transistor INL (model_agreement) | model | at most 0.25 LSB | 0.0341 |  |  | LSB |
 | **Sequencer** | | | | | | |
 | Bench failures (sequencer_bench) | sequencer | at most 0 | 0 |  |  |  |
 | Unknown outputs after reset (sequencer_reset) | sequencer | at most 0 | 0 |  |  |  |
-| Worst slack, slow and fast corners (sequencer_slack) | sequencer_flow | at least 0 ns | 0.0808 |  |  | ns |
+| Worst slack, slow and fast corners (sequencer_slack) | sequencer_flow | at least 0 ns | 0.0831 |  |  | ns |
 | Routing and DRC violations (sequencer_routing) | sequencer_flow | at most 0 | 0 |  |  |  |
 
 Each figure is the worst at its corner, or the range where a row has both bounds. Over the 20 samples the full-scale error has a standard deviation of 0.76 %, and the endpoint INL at codes 127, 128, 255, 256, 383 and 384 one of 1.98 LSB, with 29 of 120 values outside 2 LSB. Both are set by the IREF input mirror and the five-unit replicas (doc/failures.rst).
 
-That run took 29.3 minutes on 8 cores (212 CPU-minutes), 25.6 of them in the rows of signoff/stim.toml and 2.8 in its planted faults. Its longest runs are the pulse bench, 15 to 16 minutes a corner with its four cases on four processes, and linearity, 11 to 17 minutes a corner on two.
+Against the previous run of the whole configuration (the CI run of commit 6431e0b), the figures moved as follows, and only where a repair moved them:
+
+- The channel level (commits 1087b86 and 6240ea3) moved no row beyond 0.01 LSB, 0.05 % or 0.1 µs at any corner. On its own branch, without the tap tree, it gave a wake-up of 7.585, 7.995 and 7.735 µs at tt, ss_cold and ff_hot, and a replica loop margin of 73.84° at ss_cold (signoff sim of those benches, schematic with the array RC). Its extra level shifter and stim_and raise the power-down current from 0.058 to 0.060 µA, and the leakage rows move at the level of 1e-4 µA.
+- The tap tree of the array (R26) moves the wake-up at tt from 7.58 to 7.35 µs and at ff_hot from 7.77 to 7.43 µs, the power-down current to 0.0625 µA, and the least replica loop margin at ss_cold (loop 2 with all 128 unit gates on its line) from 73.8° to 69.0°, where its crossing moves from 1.41 to 1.58 MHz and its gain margin stays at 8.55 dB; every other row stays within the tolerances above. These differences are between the run above and the channel branch's runs, which differ only by the tap tree and by the sequencer's code rule, which no bench of these rows runs.
+- The code rule between pulses (R23) and the wake-up wait (R24) change what the pulse bench runs: its cases now wait 14 cycles and load each code 5 cycles before the first phase. The pulse rows keep their figures within 0.01 LSB and 0.05 %, the quiescent row is judged in two states (282.52 µA awake at code 0 with no phase on, 282.58 µA in a phase at code 511), the row wakeup_iref_low is new, and the code-change case (R25) is new and misses the stretch row charge_balance.
+
+That run took 33.4 minutes on 8 cores, with no more than 8 ngspice processes at once (counted every second during the run): signoff runs up to 5 bench commands at once (`make test` sets `-j 5`), and a bench command runs its first ngspice process on its own and every further one in one of 3 shared slots (benches/dac_state.py, STIM_NGSPICE_SLOTS), so the commands that start several processes (linearity, the model and the pulse bench) wait for a slot instead of loading the machine twice over. Its longest run is the pulse bench, 477 µs of simulated time a corner over five cases.
 
 Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (scratch sweep of codes 192 to 255 at both OUT levels on the netlists of a whole run of signoff/stim.toml, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
 
 With MA's body on AVSS instead of VX (`make rout-body-avss`, schematic, the comparison for the isolated p-well) the output resistance falls to 7.7 kΩ at tt, 18.5 kΩ at ss_cold and 3.9 kΩ at ff_hot.
 
-Open in signoff/pending: the endpoint INL of the level mismatch row and the full-scale spread target, both set by the five-unit replicas, the cost of a linearity point, MA's p-well junction, which is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and the headroom of the input cascode at ss_cold.
+Open in signoff/pending: the charge balance of a pulse after a code change (R25, the stretch row charge_balance, listed under charge_balance_code_change), the endpoint INL of the level mismatch row and the full-scale spread target, both set by the five-unit replicas, the cost of a linearity point, which the array's tap tree made about 13 % dearer, MA's p-well junction, which is drawn as a capacitor instead of the PDK's junction model, whose series resistance of about 1e-12 ohm breaks KCL at VX, and the headroom of the input cascode at ss_cold.
 
 ## Model of code errors
 
