@@ -1,6 +1,7 @@
 * supplies, reference and code drive of a stim_dac bench
 * the including deck sets code, enable_on and out_level
 
+.include $ROOT/spice/stim_bias_generator.spice
 .include $ROOT/spice/stim_core.spice
 .include $ROOT/spice/stim_dac.spice
 

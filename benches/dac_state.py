@@ -22,9 +22,10 @@ STATE_DECK = os.path.join(ROOT, "benches", "dac_state.sp")
 STATE_FILE = "state.txt"
 NODESET_FILE = "nodesets.spice"
 
-BIAS_BLOCKS = ("xbias", "xab1", "xab2", "xab3", "xab4", "xcore.xa1")
-BIAS_NETS = ("vref", "drain1", "drain2", "drain3", "drain4", "amp1", "amp2", "amp3", "amp4",
-             "vb1", "vb2", "vb3", "vb4", "bias0", "bias1", "bias2", "bias3", "bias4", "xcore.vx", "xcore.gate_ma")
+BIAS_BLOCKS = ("xgen", "xcore.xa1")
+BIAS_NETS = ("vref", "drain1", "drain2", "drain3", "drain4", "vb1", "vb2", "vb3", "vb4", "bias0",
+             "xgen.amp1", "xgen.amp2", "xgen.amp3", "xgen.amp4", "xgen.bias1", "xgen.bias2", "xgen.bias3",
+             "xgen.bias4", "xcore.vx", "xcore.gate_ma")
 # A bench command runs its first ngspice process in the core that signoff gave it, and every further process
 # at once in one of the slots of a folder shared by every bench and planted fault of the run, so the
 # processes of a whole sign-off are at most signoff's -j plus the slots

@@ -3,6 +3,7 @@
 * 0 and 1 V, and sets rload, avdd_start, avdd_on and avdd_rise for the analog supply and dvdd_start, dvdd_on,
 * dvdd_rise, dvdd_off and dvdd_fall for the logic supply
 
+.include $ROOT/spice/stim_bias_generator.spice
 .include $ROOT/spice/stim_core.spice
 .include $ROOT/spice/stim_channel.spice
 .include $ROOT/spice/stim_sink.spice

@@ -243,16 +243,16 @@ Pulse train
 #. At least one clock cycle after the second phase is released, set the code back to 0.
 #. Repeat from step 2 for every pulse of the train, then drop enable to return to power-down.
 
-The code must be 0 whenever the macro is awake outside a pulse. While no phase is on, the dummy path of stim_bridge carries the whole code current from AVDD into OUT, which keeps the sink settled for the next phase but is drawn from the supply without reaching the electrode. During the settle interval and the gap the macro therefore draws code × ILSB from AVDD on top of its quiescent current, for example 1022 µA more at code 511. At code 0 with no phase on it draws its quiescent current alone, 282.5 µA at tt (quiescent bench, schematic with the array RC). In the pulse bench at tt the second pulse of the two-pulse train at code 511 draws 58.7 nC from AVDD over its 47 µs window and delivers 40.8 nC to the electrode.
+The code must be 0 whenever the macro is awake outside a pulse. While no phase is on, the dummy path of stim_bridge carries the whole code current from AVDD into OUT, which keeps the sink settled for the next phase but is drawn from the supply without reaching the electrode. During the settle interval and the gap the macro therefore draws code × ILSB from AVDD on top of its quiescent current, for example 1022 µA more at code 511. At code 0 with no phase on it draws its quiescent current alone, 282.5 µA at tt (quiescent bench, schematic with the array RC, CI run of commit 5427682). In the pulse bench at tt in the same run the second pulse of the two-pulse train at code 511 draws 58.7 nC from AVDD over its 47 µs window and delivers 40.8 nC to the electrode.
 
-The sequencer follows these rules. It keeps the code at 0 through the wake-up wait and every rest, loads each pulse's code SETTLE = 5 cycles before its first phase, holds it through the gap and clears it DEAD = 1 cycle after the second phase. Its first phase comes WAKE_MIN = 14 cycles after enable at the least, which is 14 µs at a 1 MHz clock. The settle interval was sized at ss_cold, where MA's gate and the bias lines come within 0.5 mV of their final values 3 µs after a change from code 0 to 511 and within 0.1 mV 2 µs after a change from 448 to 16 (transient with no phase on, schematic with the array RC). The wake-up wait was sized at the low end of IREF (next section).
+The sequencer follows these rules. It keeps the code at 0 through the wake-up wait and every rest, loads each pulse's code SETTLE = 5 cycles before its first phase, holds it through the gap and clears it DEAD = 1 cycle after the second phase. Its first phase comes WAKE_MIN = 14 cycles after enable at the least, which is 14 µs at a 1 MHz clock. The settle interval was sized at ss_cold, where MA's gate and the bias lines come within 0.5 mV of their final values 3 µs after a change from code 0 to 511 and within 0.1 mV 2 µs after a change from 448 to 16 (scratch transients with no phase on, outside CI, schematic with the array RC; the first on the files of commit 1c5b6c5, as the failure log records). The wake-up wait was sized at the low end of IREF (next section).
 
 anodic and cathodic must never be high together. A change of code during a phase has not been simulated.
 
 IREF range
 ~~~~~~~~~~
 
-ILSB follows IREF, and so does every bias current of the sink, so the wake-up is slowest at the low end of IREF. The project row wakeup_iref_low holds the wake-up at code 511 into 3 kΩ and 1 µF with IREF at 1.6 µA at ss_cold to the sequencer's least wait of 14 µs.
+ILSB follows IREF, and so does every bias current of the sink, so the wake-up is slowest at the low end of IREF. The project row wakeup_iref_low holds the wake-up at code 511 into 3 kΩ and 1 µF with IREF at 1.6 µA at ss_cold to the sequencer's least wait of 14 µs; it takes 10.2 µs (CI run of commit 5427682, schematic with the array RC). IREF above 2 µA speeds every bias current up and has not been simulated beyond the corners' nominal 2 µA.
 
 Loss of DVDD
 ~~~~~~~~~~~~

@@ -136,7 +136,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - With enable high and no phase on, at code 511, the macro draws 1303 uA at tt and 1309 uA at ff_hot beyond the delivered and reference current (OUT at 4.4 to 4.9 V; a review case on the transistors with the sequencer's old code rule), against the specification's 300 uA quiescent limit, because the dummy path of stim_bridge carries the whole code current from AVDD through MA and the array whenever neither low-side switch is on. The quiescent bench averaged only inside an anodic phase, where the dummy path is off, and the sequencer held the pulse code through the wake-up wait, every gap and every rest, so a train of ten pulses at code 511 with 50 us phases and 100-cycle rests drew about 1.3 uC to deliver 1.02 uC (estimate from that current and the train's timing).
      - serious
      - The sequencer keeps the code at 0 whenever enable is high outside a pulse, loads each pulse's code SETTLE = 5 cycles before its first phase and clears it DEAD cycles after the second, and the least rest is DEAD + SETTLE. The datasheet's Operation gives the same rule, so every phase still starts settled (R12, R17). The settle interval comes from a transient at ss_cold with no phase on, in which MA's gate and the bias lines came within 0.5 mV of their final values 3 us after a change from code 0 to 511.
-     - Row quiescent at tt, now judged awake at code 0 with no phase on (282.52 uA) and in the phase at code 511 (282.58 uA), signoff sim of the quiescent bench at commit 7f88c5c, schematic with the array RC. The pulse bench prints each pulse's AVDD charge beside its delivered charge (58.7 nC drawn for 40.8 nC delivered by the second pulse of the train at tt). The sequencer bench checks the code against its reference model in every cycle, and row pulse_transfer (0.0055 LSB at tt, 0.0029 LSB at ss_cold) that the phases still start settled.
+     - Row quiescent at tt, now judged awake at code 0 with no phase on (282.52 uA) and in the phase at code 511 (282.58 uA), signoff sim of the quiescent bench at commit 7f88c5c, schematic with the array RC. The pulse bench prints each pulse's AVDD charge beside its delivered charge (58.7 nC drawn for 40.8 nC delivered by the second pulse of the train at tt). The sequencer bench checks the code against its reference model in every cycle, and row pulse_transfer (0.0055 LSB at tt, 0.0029 LSB at ss_cold) that the phases still start settled. The CI run of commit 5427682 gives the same quiescent figures. The settle interval and the gap remain states in which the dummy path carries the code current without delivering it, for 5 us before each pulse and for the gap between its phases (1022 uA at code 511); the datasheet's Operation states it, and the pulse bench's AVDD charge of each pulse counts the part of it that falls inside the pulse's window.
    * - R24
      - With IREF at 1.6 uA (20 % low) at ss_cold the wakeup bench settled in 10.27 us, against 8.03 us at 2 uA, because every bias current scales with IREF, while the sequencer asserted the first phase exactly WAKE_MIN = 10 cycles after enable.
      - minor
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Two anodic-first pulses of 20 us phases with gap and rest of the least length, the code changed on the edge that releases the first pulse: 448 to 16 at ss_cold left the second pulse's phases 0.112 % apart, and no bench changed the code.
      - minor
      - Not fixed. The pulse bench has a code-change case (448, then 16 five cycles before the second pulse). With R23's settle interval the second pulse's phases still differ by 0.111 % at tt and 0.127 % at ss_cold, while MA's gate is within 0.1 mV of its final value 2 us after the change. The cause is the electrode, which floats between pulses at the common-mode voltage that the last phase left (3.65 V after code 448, 5.26 V after code 16, tt), so about 1 pC enters through it at the start of the first phase; the bridge has to hold the electrode's common mode between pulses (failure log).
-     - The pulse bench's code_change case at every corner, judged by the stretch row charge_balance, which gates nothing; listed in signoff/pending with its figures.
+     - The pulse bench's code_change case at every corner, judged by the stretch row charge_balance, which gates nothing: 0.111 % at tt, 0.127 % at ss_cold and 0.0958 % at ff_hot in the CI run of commit 5427682 (schematic with the array RC). Listed in signoff/pending as charge_balance_code_change.
    * - R26
      - Every substrate tap of the drawn array but the one below the centre column is an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites is tied to avss through one contact. DRC's tap distance rule is geometric and LVS sees one substrate node, so both pass. In the RC extraction the units' substrate terminals lie 1,191 to 2,627 ohm from the avss port.
      - serious for the drawn block

@@ -15,17 +15,17 @@ spec.loader.exec_module(dac_state)
 def operating_point():
     state = {f"xdut.{net}": 0.5 + index / 100 for index, net in enumerate(dac_state.BIAS_NETS)}
     state.update({
-        "xdut.xbias.ncasb0": 1.25,
+        "xdut.xgen.xbias.ncasb0": 1.25,
         "xdut.xcore.xa1.fold2": 0.26,
-        "xdut.xab3.top2": 4.69,
-        "m.xdut.xbias.xms1.msky130_fd_pr__pfet_g5v0d10v5#body": 1.97,
+        "xdut.xgen.xab3.top2": 4.69,
+        "m.xdut.xgen.xbias.xms1.msky130_fd_pr__pfet_g5v0d10v5#body": 1.97,
         "xdut.xcore.xswitches.vbh": 0.85,
         "xdut.xcore.xswitches.nd1_x1": 4.1,
         "xdut.xcore.gate3": 0.85,
         "xdut.xcore.gate_low": 0.0,
         "xdut.xcore.xarray.avss__label17xt3": 1e-4,
         "xdut.xcore.xa1x.fold2": 0.3,
-        "xdut.xab10.top2": 4.5,
+        "xdut.xgen10.top2": 4.5,
         "code3_hv": 5.0,
         "avdd": 5.0,
     })
@@ -35,9 +35,9 @@ def operating_point():
 def test_nodesets_hold_the_bias_generator_and_the_amplifiers_only():
     chosen = dac_state.nodesets(operating_point())
     expected = {f"xdut.{net}" for net in dac_state.BIAS_NETS}
-    expected |= {"xdut.xbias.ncasb0", "xdut.xcore.xa1.fold2", "xdut.xab3.top2"}
+    expected |= {"xdut.xgen.xbias.ncasb0", "xdut.xcore.xa1.fold2", "xdut.xgen.xab3.top2"}
     assert set(chosen) == expected
-    assert chosen["xdut.xbias.ncasb0"] == 1.25
+    assert chosen["xdut.xgen.xbias.ncasb0"] == 1.25
     assert chosen["xdut.xcore.xa1.fold2"] == 0.26
     assert chosen["xdut.xcore.vx"] == pytest.approx(0.5 + dac_state.BIAS_NETS.index("xcore.vx") / 100)
     assert chosen["xdut.vb3"] == pytest.approx(0.5 + dac_state.BIAS_NETS.index("vb3") / 100)

@@ -22,7 +22,7 @@ The sink is a switchable multi-bias active-cascode DAC, after the current source
               └──────────► A1
 ```
 
-stim_sink is one stim_channel on the bias generator, with the channel's chan_enable tied to DVDD. The channel holds everything that a channel of the eight-channel macro will own: its level shifters, stim_switches, stim_array with the replicas MR1 to MR4, A1 with MA, and stim_bridge. stim_enable and the bias generator (stim_bias with Ab1 to Ab4) lie outside it and will be shared. The replica drains drain1 to drain4 are channel ports, because the replicas of the single channel sit in its own array and close the replica loops. stim_and wakes the channel's switches, A1, MA's gate clamp and bridge only while enable_hv and the shifted chan_enable are both high, so a channel ignores its phase and code inputs whenever either is low. The switches, the array, A1 and stim_output form stim_core, which stim_channel shares with stim_dac, the sink core of the dc benches with inputs on AVDD.
+stim_sink is one stim_channel on the bias generator, with the channel's chan_enable tied to DVDD. The channel holds everything that a channel of the eight-channel macro will own: its level shifters, stim_switches, stim_array with the replicas MR1 to MR4, A1 with MA, and stim_bridge. stim_enable and the bias generator stim_bias_generator (stim_bias with the replica amplifiers Ab1 to Ab4) lie outside it and will be shared. The replica drains drain1 to drain4 are channel ports, because the replicas of the single channel sit in its own array and close the replica loops. stim_and wakes the channel's switches, A1, MA's gate clamp and bridge only while enable_hv and the shifted chan_enable are both high, so a channel ignores its phase and code inputs whenever either is low. The switches, the array, A1 and stim_output form stim_core, which stim_channel shares with stim_dac, the sink core of the dc benches with inputs on AVDD.
 
 stim_enable holds enable_hv low until DVDD is high enough for every level shifter to flip, and drops it within a microsecond once DVDD falls below about 1 V while the macro is enabled, because the shifters would otherwise hold their last code and phase. While enable is high and no phase is on, a dummy path in stim_bridge carries the sink current from AVDD into OUT, so every phase starts with the sink settled, with or without a gap before it. That current is drawn from AVDD without reaching the electrode, so the code is held at 0 whenever the macro is awake outside a pulse and set 5 µs before the pulse's first phase (the datasheet's Operation).
 
@@ -206,6 +206,7 @@ These figures come from `signoff sim` of the sequencer and sequencer_flow benche
 |---|---|---|
 | stim_sink | SPICE, spice/stim_sink.spice | avdd dvdd avss iref enable anodic cathodic code0..code8 ela elb |
 | stim_channel | SPICE, spice/stim_channel.spice | avdd dvdd avss enable_hv chan_enable anodic cathodic code0..code8 vb1..vb4 drain1..drain4 vref bias0 ela elb |
+| stim_bias_generator | SPICE, spice/stim_bias_generator.spice | avdd avss enable_hv iref vref vb1..vb4 bias0 drain1..drain4 |
 | stim_core | SPICE, spice/stim_core.spice | avdd avss enable_hv code0_hv..code8_hv vb1..vb4 drain1..drain4 vref bias0 out |
 | stim_dac | SPICE, spice/stim_dac.spice | avdd avss iref enable_hv code0_hv..code8_hv out |
 | stim_array | xschem, Magic layout (layout/stim_array.tcl) | vx gate0..gate6 gate_low vb1..vb4 drain1..drain4 avss |
@@ -219,7 +220,7 @@ These figures come from `signoff sim` of the sequencer and sequencer_flow benche
 | stim_and | xschem | avdd avss a b out |
 | stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
-stim_sink contains stim_enable, stim_bias, Ab1 to Ab4 and one stim_channel, and stim_dac contains stim_bias, Ab1 to Ab4 and stim_core. ngspice draws each device's mismatch in netlist order, so stim_core keeps the order of the switches, the array, A1 and stim_output that stim_dac had before the channel was split off, and a mismatch sample of stim_dac draws the same values as before (all 134 DNL values of carry_mismatch over 20 samples at tt equal at commits 1c5b6c5 and 1087b86, schematic with the array RC). The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
+stim_sink contains stim_enable, stim_bias_generator and one stim_channel, and stim_dac contains stim_bias_generator and stim_core, so both simulate the same bias generator from one file. ngspice draws each device's mismatch in netlist order, so stim_bias_generator and stim_core keep the order of the bias generator, the switches, the array, A1 and stim_output that stim_dac had before the channel was split off, and a mismatch sample of stim_dac draws the same values as before (all 134 DNL values of carry_mismatch over 20 samples at tt equal at commits 1c5b6c5 and 1087b86, schematic with the array RC; the figures of carry_mismatch with stim_bias_generator are those of the CI run that the closing of this part records below). The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
 
 ## Use
 
