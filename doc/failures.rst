@@ -312,3 +312,13 @@ Charge balance after a code change
 ----------------------------------
 
 The settle interval did not restore the balance of a pulse that follows a code change. Two anodic-first pulses of 20 µs phases with no gap beyond the dead time and the least rest, the first at code 448 and the second at code 16, give 0.111 % between the second pulse's phases at tt, 0.127 % at ss_cold and 0.096 % at ff_hot, against the stretch limit of 0.1 % (pulse bench, signoff sim at tt and ss_cold on the files of commit 7f88c5c, and the same case alone at ff_hot, schematic with the array RC). A one-cycle rest without a settle interval had given 0.112 % at ss_cold, so the five cycles of settling changed nothing. In scratch cases at tt, a first pulse at code 16 after the wake-up differs by 0.135 % and a second pulse at the same code by 0.003 %. The excess is about 1 pC in the first 0.3 µs of the first phase. Its cause is the floating electrode. While no phase is on, ELA and ELB float at the common-mode voltage that the last phase left, 3.38 V after power-up, 3.65 V after a pulse at code 448 and 5.26 V after a pulse at code 16 (tt), and the first phase moves both terminals from there, so the parasitic capacitance of the bridge's electrode nodes is charged through the electrode by an amount that depends on the previous code. MA's gate was within 0.1 mV of its final value 2 µs after a change from 448 to 16 at ss_cold, so the sink had settled. Not fixed: the bridge has to hold the electrode's common mode between pulses. The case stays in the pulse bench, and row charge_balance is listed in signoff/pending.
+
+Stretch row on the pending list
+-------------------------------
+
+The miss of the code-change case was first listed in signoff/pending under the locked key of charge_balance. That row is a stretch row, which signoff prints and never fails, so in the CI run of commit 5427682 signoff found nothing failing under the pending row, rejected it, and ended SIGNOFF FAIL with every other failing item on the list. Fix: the miss stands under the project's own key charge_balance_code_change, and the run of commit 2ca74ec ended SIGNOFF OPEN.
+
+Datasheet from the first run with the repairs
+---------------------------------------------
+
+doc/datasheet.py stopped three times on the CI run of commit 5427682: on the row wakeup_iref_low, whose values are written at "ss_cold iref_current=1.6u"; on the pulse log, whose phase-end lines now name the pulse's code; and on the quiescent row, which now has two values at tt. Fix: the script reads a row's bench setting and holds it to the row's own, reads OUT at the end of a phase from the pulses at code 511 alone, takes the greater quiescent value, and has a table line for wakeup_iref_low, each with tests in tests/test_datasheet.py.

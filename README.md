@@ -73,7 +73,7 @@ Each figure is the worst at its corner, or the range where a row has both bounds
 
 Against the previous run of the whole configuration (the CI run of commit 6431e0b), the figures moved as follows, and only where a repair moved them:
 
-- The channel level (commits 1087b86 and 6240ea3) moved no row beyond 0.01 LSB, 0.05 % or 0.1 µs at any corner. On its own branch, without the tap tree, it gave a wake-up of 7.585, 7.995 and 7.735 µs at tt, ss_cold and ff_hot, and a replica loop margin of 73.84° at ss_cold (signoff sim of those benches, schematic with the array RC). Its extra level shifter and stim_and raise the power-down current from 0.058 to 0.060 µA, and the leakage rows move at the level of 1e-4 µA.
+- The channel level (commits 1087b86 and 6240ea3): on its own branch (signoff sim of single benches on the files of commit 6240ea3, schematic with the array RC) the benches run there kept their figures within 0.01 LSB, 0.05 % and 0.1 µs, among them a wake-up of 7.585, 7.995 and 7.735 µs at tt, ss_cold and ff_hot and a replica loop margin of 73.84° at ss_cold; the whole configuration ran with the channel level only together with the other repairs, in the CI run of commit 5427682. Its extra level shifter and stim_and raise the power-down current from 0.058 to 0.060 µA, and the leakage rows move at the level of 1e-4 µA.
 - The tap tree of the array (R26) moves the wake-up at tt from 7.58 to 7.35 µs and at ff_hot from 7.77 to 7.43 µs, the power-down current to 0.0625 µA, and the least replica loop margin at ss_cold (loop 2 with all 128 unit gates on its line) from 73.8° to 69.0°, where its crossing moves from 1.41 to 1.58 MHz and its gain margin stays at 8.55 dB; every other row stays within the tolerances above. These differences are between the run above and the channel branch's runs, which differ only by the tap tree and by the sequencer's code rule, which no bench of these rows runs.
 - The code rule between pulses (R23) and the wake-up wait (R24) change what the pulse bench runs: its cases now wait 14 cycles and load each code 5 cycles before the first phase. The pulse rows keep their figures within 0.01 LSB and 0.05 %, the quiescent row is judged in two states (282.52 µA awake at code 0 with no phase on, 282.58 µA in a phase at code 511), the row wakeup_iref_low is new, and the code-change case (R25) is new and misses the stretch row charge_balance.
 
@@ -220,7 +220,7 @@ These figures come from `signoff sim` of the sequencer and sequencer_flow benche
 | stim_and | xschem | avdd avss a b out |
 | stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
-stim_sink contains stim_enable, stim_bias_generator and one stim_channel, and stim_dac contains stim_bias_generator and stim_core, so both simulate the same bias generator from one file. ngspice draws each device's mismatch in netlist order, so stim_bias_generator and stim_core keep the order of the bias generator, the switches, the array, A1 and stim_output that stim_dac had before the channel was split off, and a mismatch sample of stim_dac draws the same values as before (all 134 DNL values of carry_mismatch over 20 samples at tt equal at commits 1c5b6c5 and 1087b86, schematic with the array RC; the figures of carry_mismatch with stim_bias_generator are those of the CI run that the closing of this part records below). The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
+stim_sink contains stim_enable, stim_bias_generator and one stim_channel, and stim_dac contains stim_bias_generator and stim_core, so both simulate the same bias generator from one file. ngspice draws each device's mismatch in netlist order, so stim_bias_generator and stim_core keep the order of the bias generator, the switches, the array, A1 and stim_output that stim_dac had before the channel was split off, and a mismatch sample of stim_dac draws the same values as before (all 134 DNL values of carry_mismatch over 20 samples at tt equal at commits 1c5b6c5 and 1087b86, schematic with the array RC), and with stim_bias_generator in its own file carry_mismatch gives again −0.213407 LSB at sample 5 and 0.38729 LSB at its extremes over the same 134 values (signoff sim at tt on the files of commit b6db453). The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
 
 ## Use
 
