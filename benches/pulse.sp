@@ -97,13 +97,22 @@ while pulse le train
   let nominal = code * 2u
   let error_anodic = 100 * abs(mean_anodic / nominal - 1)
   let error_cathodic = 100 * abs(mean_cathodic / nominal - 1)
-  let mismatch = 100 * abs(mean_anodic - mean_cathodic) / mean_anodic
   echo "pulse $&pulse: mean phase current anodic $&mean_anodic A, cathodic $&mean_cathodic A"
   if code eq 511
     echo "error_pct = $&error_anodic"
     echo "error_pct = $&error_cathodic"
   else
     echo "pulse $&pulse: error against code x 2 uA, anodic $&error_anodic %, cathodic $&error_cathodic %"
+  end
+
+  * a pulse whose phases are not both within 5 % of its case's code (a code that was not loaded, a
+  * missing pulse) is not in the state that its case names, and prints 1e6 %, which fails the row
+  let state_right = (error_anodic lt 5) * (error_cathodic lt 5)
+  if state_right eq 0
+    echo "pulse $&pulse: the phases do not carry code $&code"
+    let mismatch = 1e6
+  else
+    let mismatch = 100 * abs(mean_anodic - mean_cathodic) / mean_anodic
   end
   echo "charge_mismatch_pct = $&mismatch"
   let pulse = pulse + 1

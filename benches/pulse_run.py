@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dac_state  # noqa: E402
+import wrdata  # noqa: E402
 
 DECK = os.path.join(dac_state.ROOT, "benches", "pulse.sp")
 SOURCES = [os.path.join(dac_state.ROOT, "benches", "pulse_sequencer.sv"),
@@ -41,21 +42,12 @@ TRANSFER = {0: "code_0", 191: "code_191", 511: "anodic_first"}
 
 def read_phases(path):
     """Time, electrode current and the two phase drives from the deck's phase_wave.txt."""
+    with open(path) as handle:
+        text = handle.read()
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            if not names:
-                raise dac_state.SimulationError(f"{path}: empty")
-            table = np.loadtxt(handle, ndmin=2)
-    except ValueError as error:
-        raise dac_state.SimulationError(f"{path}: {error}") from None
-    if tuple(names) != PHASE_COLUMNS:
-        raise dac_state.SimulationError(f"{path}: columns {names}, expected {list(PHASE_COLUMNS)}")
-    if table.shape[0] < 2 or table.shape[1] != len(PHASE_COLUMNS) or not np.all(np.isfinite(table)):
-        raise dac_state.SimulationError(f"{path}: no finite waveform of {len(PHASE_COLUMNS)} columns")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise dac_state.SimulationError(f"{path}: time does not rise")
-    return table.T
+        return wrdata.parse_wave(text, PHASE_COLUMNS, path).T
+    except wrdata.WaveError as error:
+        raise dac_state.SimulationError(str(error)) from None
 
 
 def charge_between(time, current, begin, end):

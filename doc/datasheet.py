@@ -21,6 +21,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import linearity  # noqa: E402
+import wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TYPICAL = "tt"
@@ -166,23 +167,10 @@ def read_output_resistance(path):
 
 def read_wave(path, names):
     """Columns of an ngspice wrdata file with one scale and vector names, which must be the ones given."""
-    lines = read_text(path).splitlines()
-    if not lines or lines[0].split() != list(names):
-        raise DatasheetError(f"{path}:1: expected the columns {' '.join(names)}")
-    rows = []
-    for number_, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise DatasheetError(f"{path}:{number_}: expected {len(names)} fields, got {len(fields)}")
-        rows.append([number(field, f"{path}:{number_}") for field in fields])
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: fewer than two points")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise DatasheetError(f"{path}: time does not rise")
-    return table
+    try:
+        return wrdata.parse_wave(read_text(path), names, path)
+    except wrdata.WaveError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_model_transfer(path):
