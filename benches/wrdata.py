@@ -10,6 +10,17 @@ class WaveError(ValueError):
     pass
 
 
+def finite_number(text, where):
+    """The finite number that text spells; where names its place in messages."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise WaveError(f"{where}: not finite: {text!r}")
+    return value
+
+
 def parse_wave(text, names, where):
     """Rows of the waveform in text, whose columns must be the vectors names in that order, with at least
     two rows of finite numbers and a first column (time) that rises; where names the file in messages."""
@@ -23,16 +34,7 @@ def parse_wave(text, names, where):
             continue
         if len(fields) != len(names):
             raise WaveError(f"{where}:{line_number}: expected {len(names)} fields, got {len(fields)}")
-        row = []
-        for field in fields:
-            try:
-                value = float(field)
-            except ValueError:
-                raise WaveError(f"{where}:{line_number}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise WaveError(f"{where}:{line_number}: not finite: {field!r}")
-            row.append(value)
-        rows.append(row)
+        rows.append([finite_number(field, f"{where}:{line_number}") for field in fields])
     if len(rows) < 2:
         raise WaveError(f"{where}: fewer than two points")
     table = np.array(rows)

@@ -5,7 +5,6 @@ import argparse
 import csv
 import dataclasses
 import io
-import math
 import os
 import re
 import shlex
@@ -57,12 +56,9 @@ def read_text(path):
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: not finite: {text!r}")
-    return value
+        return wrdata.finite_number(text, where)
+    except wrdata.WaveError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # a corner, then a mismatch sample or the bench parameters that a row sets (name=value), if any
