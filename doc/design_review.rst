@@ -145,7 +145,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
    * - R25
      - Two anodic-first pulses of 20 us phases with gap and rest of the least length, the code changed on the edge that releases the first pulse: 448 to 16 at ss_cold left the second pulse's phases 0.112 % apart, and no bench changed the code.
      - minor
-     - Not fixed. The pulse bench has a code-change case (448, then 16 five cycles before the second pulse). With R23's settle interval the second pulse's phases still differ by 0.111 % at tt and 0.127 % at ss_cold, while MA's gate is within 0.1 mV of its final value 2 us after the change. The cause is the electrode, which floats between pulses at the common-mode voltage that the last phase left (3.65 V after code 448, 5.26 V after code 16, tt), so about 1 pC enters through it at the start of the first phase; the bridge has to hold the electrode's common mode between pulses (failure log).
+     - Not fixed. The pulse bench has a code-change case (448, then 16 five cycles before the second pulse). With R23's settle interval the second pulse's phases still differ by 0.111 % at tt and 0.127 % at ss_cold, while 2 us after the change MA's gate is within 0.03 mV (tt) and 0.04 mV (ss_cold) of its value at the phase's start. The cause is the electrode, which floats between pulses at the common-mode voltage that the last phase left (3.65 V after code 448 and 5.26 V after code 16 at tt, from which a third pulse at code 16 balances within 0.0054 %; scratch ``signoff sim`` of the code_change case alone at tt and ss_cold, and of the same case with a third pulse at code 16 at tt, on a copy of commit d954e4b whose deck also prints MA's gate and the electrode, schematic with the array RC), so about 1 pC enters through it at the start of the first phase; the bridge has to hold the electrode's common mode between pulses (failure log).
      - The pulse bench's code_change case at every corner, judged by the stretch row charge_balance, which gates nothing: 0.111 % at tt, 0.127 % at ss_cold and 0.0958 % at ff_hot in the CI run of commit 5427682 (schematic with the array RC). Listed in signoff/pending as charge_balance_code_change. A pulse whose phases are not both within 5 % of its case's code prints 1e6 %, so the case fails if code 16 is never loaded. This was run once, by ``signoff sim`` at tt on a scratch copy of commit 5a58f60 whose sequencer bench holds code 448 (pulse 2 printed 1e6 %); no planted bug in CI repeats it.
    * - R26
      - Every substrate tap of the drawn array but the one below the centre column is an island of tap diffusion and li with no contact to metal, so the p-substrate under all 216 sites is tied to avss through one contact. DRC's tap distance rule is geometric and LVS sees one substrate node, so both pass. In the RC extraction the units' substrate terminals lie 1,191 to 2,627 ohm from the avss port.

@@ -311,7 +311,7 @@ The pulse deck took the first phase's mean from its start to 4 µs after its nom
 Charge balance after a code change
 ----------------------------------
 
-The settle interval did not restore the balance of a pulse that follows a code change. Two anodic-first pulses of 20 µs phases with no gap beyond the dead time and the least rest, the first at code 448 and the second at code 16, give 0.111 % between the second pulse's phases at tt, 0.127 % at ss_cold and 0.096 % at ff_hot, against the stretch limit of 0.1 % (pulse bench, signoff sim at tt and ss_cold on the files of commit 7f88c5c, and the same case alone at ff_hot, schematic with the array RC). A one-cycle rest without a settle interval had given 0.112 % at ss_cold, so the five cycles of settling changed nothing. In scratch cases at tt, a first pulse at code 16 after the wake-up differs by 0.135 % and a second pulse at the same code by 0.003 %. The excess is about 1 pC in the first 0.3 µs of the first phase. Its cause is the floating electrode. While no phase is on, ELA and ELB float at the common-mode voltage that the last phase left, 3.38 V after power-up, 3.65 V after a pulse at code 448 and 5.26 V after a pulse at code 16 (tt), and the first phase moves both terminals from there, so the parasitic capacitance of the bridge's electrode nodes is charged through the electrode by an amount that depends on the previous code. MA's gate was within 0.1 mV of its final value 2 µs after a change from 448 to 16 at ss_cold, so the sink had settled. Not fixed: the bridge has to hold the electrode's common mode between pulses. The case stays in the pulse bench, and row charge_balance is listed in signoff/pending.
+The settle interval did not restore the balance of a pulse that follows a code change. Two anodic-first pulses of 20 µs phases with no gap beyond the dead time and the least rest, the first at code 448 and the second at code 16, give 0.111 % between the second pulse's phases at tt, 0.127 % at ss_cold and 0.096 % at ff_hot, against the stretch limit of 0.1 % (pulse bench, signoff sim at tt and ss_cold on the files of commit 7f88c5c, and the same case alone at ff_hot, schematic with the array RC). A one-cycle rest without a settle interval had given 0.112 % at ss_cold, so the five cycles of settling changed nothing. In a scratch case of two pulses at code 16 at tt, the first pulse after the wake-up differs by 0.135 % and the second by 0.003 %. The excess is about 1 pC in the first 0.3 µs of the first phase. Its cause is the floating electrode. While no phase is on, ELA and ELB float at the common-mode voltage that the last phase left, 3.38 V after power-up, 3.65 V after a pulse at code 448 and 5.26 V after a pulse at code 16 at tt (3.00 V and 3.05 V for the first two at ss_cold), and the first phase moves both terminals from there, so the parasitic capacitance of the bridge's electrode nodes is charged through the electrode by an amount that depends on the previous code. 2 µs after the change from 448 to 16, MA's gate was within 0.026 mV at tt and 0.034 mV at ss_cold of its value at the start of the second pulse, so the sink had settled, and a third pulse at code 16, which starts from 5.26 V, balances within 0.0054 % at tt. These scratch figures come from `signoff sim` of the pulse bench with one case each, the code_change case at tt and ss_cold, the same case with a third pulse at code 16, and two pulses at code 16, at tt, on a copy of commit d954e4b whose deck also prints MA's gate and the electrode (schematic with the array RC). Not fixed: the bridge has to hold the electrode's common mode between pulses. The case stays in the pulse bench, and its miss of row charge_balance is listed in signoff/pending (next note).
 
 Stretch row on the pending list
 -------------------------------

@@ -28,7 +28,7 @@ stim_enable holds enable_hv low until DVDD is high enough for every level shifte
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 5427682 with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml`, with all four planted faults caught, one in signoff/stim_array.toml and three in signoff/stim.toml. That run of signoff/stim.toml ended SIGNOFF FAIL for one reason beyond the pending list: the pending list held the stretch row charge_balance under its locked key, which signoff rejects because a stretch row gates nothing, so the row moved to the project's own key charge_balance_code_change; nothing else failed that is not on the list. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
+The figures below come from `.ci/run` in a clean clone of commit 5427682 with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml`, with all four planted faults caught, one in signoff/stim_array.toml and three in signoff/stim.toml. That run of signoff/stim.toml ended SIGNOFF FAIL for one reason beyond the pending list: the pending list held the stretch row charge_balance under its locked key, which signoff rejects because a stretch row gates nothing, so the row moved to the project's own key charge_balance_code_change; nothing else failed that is not on the list. The commits after it put the bias generator into a subcircuit file of its own with the same devices in the same order, add the pulse bench's state guard and one reader of the benches' waveform files, and change the docs; the last `.ci/run` in a clean clone with an empty HOME, of commit d954e4b, passed its 206 tests and ended SIGNOFF PASS for stim_array and SIGNOFF OPEN for stim, with 24 of 25 spec items (the one failing, inl_level_mismatch, on the pending list) and the three planted faults caught; the table was not made again from that run. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
 
 | parameter (row) | bench | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
