@@ -3,11 +3,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable stim_and
+LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge stim_level_shifter stim_enable stim_and \
+	stim_precharge_buffer stim_line_select
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
+.PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl \
+	stim8-kick clean
 
 
 all: pulse
@@ -105,6 +107,18 @@ MISMATCH_INL_OUT := build/signoff/mismatch_inl
 mismatch-inl: netlist layout
 	signoff sim tests/cases/mismatch_inl.toml model --corner tt --samples 20 -j 4 --out $(MISMATCH_INL_OUT)
 	$(PYTHON) -m model.record $(MISMATCH_INL_OUT)/spec/model 20
+
+# the kick bench with the precharge, then on a copy with tests/faults/no_precharge.patch, without it
+KICK_CORNER ?= tt
+KICK_COPY := build/no_precharge
+
+stim8-kick: netlist
+	signoff sim tests/cases/stim8_kick.toml kick --corner $(KICK_CORNER) --out build/signoff/stim8_kick
+	rm -rf $(KICK_COPY)
+	mkdir -p $(KICK_COPY)
+	git ls-files | grep -v '^build/' | tar cf - -T - | tar xf - -C $(KICK_COPY)
+	cd $(KICK_COPY) && patch -p1 < tests/faults/no_precharge.patch && $(MAKE) netlist && \
+		signoff sim tests/cases/stim8_kick.toml kick --corner $(KICK_CORNER) --out build/signoff/stim8_kick
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch

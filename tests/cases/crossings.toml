@@ -8,7 +8,7 @@ no_liberty = "an analog macro judged by transistor-level benches"
 
 [library]
 cells = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output", "stim_bridge",
-         "stim_level_shifter", "stim_enable", "stim_and"]
+         "stim_level_shifter", "stim_enable", "stim_and", "stim_line_select"]
 schematic = "build/{cell}.spice"
 
 [[corner]]
@@ -72,4 +72,4 @@ deck = "benches/powerdown.sp"
 name = "pulse"
 command = "python3 benches/pulse_run.py"
 cell = ["stim_array", "stim_switches", "stim_ota", "stim_bias", "stim_output", "stim_bridge",
-        "stim_level_shifter", "stim_enable", "stim_and"]
+        "stim_level_shifter", "stim_enable", "stim_and", "stim_line_select"]

@@ -3,7 +3,8 @@ include = "signoff/stim.limits.toml"
 name = "stim-replica10"
 
 [library]
-cells = ["stim_switches", "stim_ota", "stim_output", "stim_bridge", "stim_level_shifter", "stim_enable", "stim_and"]
+cells = ["stim_switches", "stim_ota", "stim_output", "stim_bridge", "stim_level_shifter", "stim_enable", "stim_and",
+         "stim_line_select"]
 schematic = "build/{cell}.spice"
 
 [[cell]]
