@@ -7,7 +7,7 @@ LEAVES := stim_array stim_switches stim_ota stim_bias stim_output stim_bridge st
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
-.PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl clean
+.PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl stim8-floorplan clean
 
 
 all: pulse
@@ -105,6 +105,10 @@ MISMATCH_INL_OUT := build/signoff/mismatch_inl
 mismatch-inl: netlist layout
 	signoff sim tests/cases/mismatch_inl.toml model --corner tt --samples 20 -j 4 --out $(MISMATCH_INL_OUT)
 	$(PYTHON) -m model.record $(MISMATCH_INL_OUT)/spec/model 20
+
+# area estimate, wire figures and floor plan of stim8, counted from its netlists
+stim8-floorplan: netlist
+	$(PYTHON) layout/stim8_floorplan.py --rst doc/stim8_area.rst --png doc/stim8_floorplan.png
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch

@@ -1,5 +1,5 @@
 """Operating point of stim_dac, written as nodesets of the bias generator, the amplifiers and the
-cascode loop.
+cascode loop. stim8's benches pass their own state deck and nets.
 
 In ngspice's HSPICE mode every dc point is a cold operating point. From ngspice's initial junction
 voltages the cascoded legs of stim_bias and of the amplifiers keep Newton from converging, and the point
@@ -112,8 +112,8 @@ def read_state(path):
     return dict(zip(lines[0], values))
 
 
-def nodesets(state):
-    missing = [net for net in BIAS_NETS if f"xdut.{net}" not in state]
+def nodesets(state, nets=BIAS_NETS, blocks=BIAS_BLOCKS):
+    missing = [net for net in nets if f"xdut.{net}" not in state]
     if missing:
         raise SimulationError(f"operating point lacks {', '.join(missing)}")
 
@@ -122,7 +122,7 @@ def nodesets(state):
         if "#" in name or not name.startswith("xdut."):
             continue
         path = name[len("xdut."):]
-        if path in BIAS_NETS or any(path.startswith(block + ".") for block in BIAS_BLOCKS):
+        if path in nets or any(path.startswith(block + ".") for block in blocks):
             chosen[name] = value
     return chosen
 
@@ -131,10 +131,10 @@ def nodeset_cards(chosen):
     return "".join(f".nodeset v({name}) = {value:.12g}\n" for name, value in sorted(chosen.items()))
 
 
-def write_nodesets(folder, header, netlist):
+def write_nodesets(folder, header, netlist, deck=STATE_DECK, nets=BIAS_NETS, blocks=BIAS_BLOCKS):
     os.makedirs(folder, exist_ok=True)
-    run_deck(folder, "state.sp", with_cells(STATE_DECK, header, netlist), "operating point for the nodesets")
-    chosen = nodesets(read_state(os.path.join(folder, STATE_FILE)))
+    run_deck(folder, "state.sp", with_cells(deck, header, netlist), "operating point for the nodesets")
+    chosen = nodesets(read_state(os.path.join(folder, STATE_FILE)), nets, blocks)
     with open(os.path.join(folder, NODESET_FILE), "w") as handle:
         handle.write(nodeset_cards(chosen))
     return len(chosen)

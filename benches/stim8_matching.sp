@@ -1,0 +1,32 @@
+stim8 matching: all eight channels at each code of the segment starts and the endpoints
+.include $ROOT/benches/stim8_dc_harness.inc
+
+* every cold point starts from the bias and amplifier nodes of the bench's own operating point, written
+* by stim8_run.py. KLU, because Sparse 1.3 spends most of a point of eight channels reordering its matrix.
+.include nodesets.spice
+.options klu reltol=1e-5 abstol=1e-12 vntol=1e-7 gmin=1e-12 itl1=200 itl2=200
+.save i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
++ v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5)
++ v(code_level_6) v(code_level_7)
+
+.control
+set num_threads=1
+
+* a point that no homotopy solves must fail, not become the end of a transient
+optran 1 1 1 0 0 0
+
+foreach code 0 127 128 255 256 383 384 511
+  alter vcode_0 dc = $code
+  alter vcode_1 dc = $code
+  alter vcode_2 dc = $code
+  alter vcode_3 dc = $code
+  alter vcode_4 dc = $code
+  alter vcode_5 dc = $code
+  alter vcode_6 dc = $code
+  alter vcode_7 dc = $code
+  op
+  echo "point codes $code $code $code $code $code $code $code $code solved $&v(code_level_0) $&v(code_level_1) $&v(code_level_2) $&v(code_level_3) $&v(code_level_4) $&v(code_level_5) $&v(code_level_6) $&v(code_level_7) currents $&i(vsense_0) $&i(vsense_1) $&i(vsense_2) $&i(vsense_3) $&i(vsense_4) $&i(vsense_5) $&i(vsense_6) $&i(vsense_7)"
+  rusage totiter time
+end
+.endc
+.end

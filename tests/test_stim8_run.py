@@ -1,0 +1,139 @@
+import importlib.util
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "stim8")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+spec = importlib.util.spec_from_file_location("stim8_run", os.path.join(ROOT, "benches", "stim8_run.py"))
+stim8_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stim8_run)
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def figures(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} = ")]
+
+
+def test_crosstalk_is_the_victims_change_in_lsb_with_its_sign():
+    rows = stim8_run.crosstalk(stim8_run.read_points(case("crosstalk.log")))
+    assert [(victim, code) for victim, code, _ in rows] == [(0, 127), (0, 255), (0, 511), (3, 127), (3, 255), (3, 511)]
+    assert [change for _, _, change in rows] == pytest.approx([0.15, -0.1, -0.5, 0.01, 0.0, -0.2], abs=1e-6)
+
+
+def test_crosstalk_report_prints_every_victim_and_code():
+    text = stim8_run.report("crosstalk", case("crosstalk.log"))
+    assert figures(text, "crosstalk_lsb") == pytest.approx([0.15, -0.1, -0.5, 0.01, 0.0, -0.2], abs=1e-6)
+    assert "victim channel 3 at code 511" in text
+
+
+def test_matching_gives_full_scale_against_the_mean_and_endpoint_inl():
+    match_pct, inl_lsb = stim8_run.matching(stim8_run.read_points(case("matching.log")))
+    assert match_pct == pytest.approx([1, -1, 0, 0, 2, -2, 0, 0], abs=1e-6)
+
+    expected = np.zeros((8, 6))
+    expected[0, 1] = 1.5
+    expected[5, 4] = -0.75
+    expected[5, 5] = -0.5
+    expected[7, 2] = 0.25
+    assert inl_lsb == pytest.approx(expected, abs=1e-6)
+
+
+def test_matching_report_prints_one_match_and_six_inl_values_a_channel():
+    text = stim8_run.report("matching", case("matching.log"))
+    assert figures(text, "match_pct") == pytest.approx([1, -1, 0, 0, 2, -2, 0, 0], abs=1e-6)
+    inl = figures(text, "inl_lsb")
+    assert len(inl) == 48
+    assert inl[1] == pytest.approx(1.5, abs=1e-6)
+    assert inl[5 * 6 + 4] == pytest.approx(-0.75, abs=1e-6)
+
+
+def test_a_missing_point_fails():
+    text = "\n".join(line for line in case("matching.log").splitlines() if not line.startswith("point codes 256 "))
+    with pytest.raises(stim8_run.FigureError, match="256"):
+        stim8_run.report("matching", text)
+
+
+def test_a_victim_without_its_aggressed_point_fails():
+    text = "\n".join(line for line in case("crosstalk.log").splitlines()
+                     if not line.startswith("point codes 511 511 511 511 511 511 511 511 "))
+    with pytest.raises(stim8_run.FigureError):
+        stim8_run.report("crosstalk", text)
+
+
+def test_a_point_left_at_an_earlier_solution_fails():
+    lines = case("matching.log").splitlines()
+    stale = [line.replace("solved 128.000000", "solved 127.000000", 1) for line in lines]
+    with pytest.raises(stim8_run.FigureError, match="solution"):
+        stim8_run.read_points("\n".join(stale))
+
+
+def test_a_garbled_current_fails():
+    text = case("matching.log").replace("currents 0.000000000e+00", "currents 0.0000q0000e+00", 1)
+    with pytest.raises(stim8_run.FigureError):
+        stim8_run.report("matching", text)
+
+
+def test_a_current_that_is_not_finite_fails():
+    text = case("matching.log").replace("currents 0.000000000e+00", "currents nan", 1)
+    with pytest.raises(stim8_run.FigureError):
+        stim8_run.report("matching", text)
+
+
+def test_a_point_printed_twice_fails():
+    text = case("matching.log")
+    first = next(line for line in text.splitlines() if line.startswith("point codes 0 "))
+    with pytest.raises(stim8_run.FigureError, match="twice"):
+        stim8_run.read_points(text + first + "\n")
+
+
+def test_a_log_without_points_fails():
+    with pytest.raises(stim8_run.FigureError, match="no point"):
+        stim8_run.read_points("Note: Simulation executed from .control section\n")
+
+
+def test_a_channel_whose_current_does_not_rise_fails():
+    points = stim8_run.read_points(case("matching.log"))
+    points[(511,) * 8] = points[(0,) * 8].copy()
+    with pytest.raises(stim8_run.FigureError, match="rise"):
+        stim8_run.matching(points)
+
+
+def test_the_nodesets_hold_every_channel_amplifier_and_the_lines():
+    state = {f"xdut.{net}": 0.3 for net in stim8_run.BIAS_NETS}
+    state.update({
+        "xdut.xgen.xbias.ncasb0": 1.25,
+        "xdut.xchannel5.xcore.xa1.fold2": 0.26,
+        "xdut.xchannel5.xcore.xswitches.vbh": 0.85,
+        "xdut.xchannel5.enable_hv": 5.0,
+        "xdut.code_level_5": 255.0,
+    })
+    chosen = stim8_run.dac_state.nodesets(state, stim8_run.BIAS_NETS, stim8_run.BIAS_BLOCKS)
+    assert "xdut.xgen.xbias.ncasb0" in chosen
+    assert "xdut.xchannel5.xcore.xa1.fold2" in chosen
+    assert "xdut.vb3_7" in chosen and "xdut.xchannel7.xcore.gate_ma" in chosen
+    assert not {"xdut.xchannel5.xcore.xswitches.vbh", "xdut.xchannel5.enable_hv", "xdut.code_level_5"} & set(chosen)
+
+
+def test_an_operating_point_without_a_channel_amplifier_fails():
+    state = {f"xdut.{net}": 0.3 for net in stim8_run.BIAS_NETS}
+    del state["xdut.xchannel6.xcore.gate_ma"]
+    with pytest.raises(stim8_run.dac_state.SimulationError, match="xchannel6"):
+        stim8_run.dac_state.nodesets(state, stim8_run.BIAS_NETS, stim8_run.BIAS_BLOCKS)
+
+
+def test_the_cost_a_point_comes_from_the_running_totals():
+    log = case("crosstalk.log")
+    log += "Total iterations = 52\nTotal analysis time (seconds) = 13.5\n"
+    log += "Total iterations = 550\nTotal analysis time (seconds) = 121\n"
+    assert stim8_run.cost(log, 11) == pytest.approx((11.0, 50.0))
+    assert "11.0 s and 50 iterations a point" in stim8_run.report("crosstalk", log)
+    assert stim8_run.cost(case("crosstalk.log"), 11) is None
