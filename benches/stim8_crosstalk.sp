@@ -27,7 +27,9 @@ foreach level 127 255 511
     alter vcode_6 dc = $others
     alter vcode_7 dc = $others
     op
-    echo "point codes $level $others $others $others $others $others $others $others solved $&v(code_level_0) $&v(code_level_1) $&v(code_level_2) $&v(code_level_3) $&v(code_level_4) $&v(code_level_5) $&v(code_level_6) $&v(code_level_7) currents $&i(vsense_0) $&i(vsense_1) $&i(vsense_2) $&i(vsense_3) $&i(vsense_4) $&i(vsense_5) $&i(vsense_6) $&i(vsense_7)"
+    echo "point codes $level $others $others $others $others $others $others $others"
+    print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7)
+    print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
     rusage totiter time
   end
 end
@@ -45,7 +47,9 @@ foreach level 127 255 511
       alter vcode_6 dc = $others
       alter vcode_7 dc = $others
       op
-      echo "point codes $others $others $others $level $others $others $others $others solved $&v(code_level_0) $&v(code_level_1) $&v(code_level_2) $&v(code_level_3) $&v(code_level_4) $&v(code_level_5) $&v(code_level_6) $&v(code_level_7) currents $&i(vsense_0) $&i(vsense_1) $&i(vsense_2) $&i(vsense_3) $&i(vsense_4) $&i(vsense_5) $&i(vsense_6) $&i(vsense_7)"
+      echo "point codes $others $others $others $level $others $others $others $others"
+      print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7)
+      print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
       rusage totiter time
     end
   end

@@ -25,7 +25,9 @@ foreach code 0 127 128 255 256 383 384 511
   alter vcode_6 dc = $code
   alter vcode_7 dc = $code
   op
-  echo "point codes $code $code $code $code $code $code $code $code solved $&v(code_level_0) $&v(code_level_1) $&v(code_level_2) $&v(code_level_3) $&v(code_level_4) $&v(code_level_5) $&v(code_level_6) $&v(code_level_7) currents $&i(vsense_0) $&i(vsense_1) $&i(vsense_2) $&i(vsense_3) $&i(vsense_4) $&i(vsense_5) $&i(vsense_6) $&i(vsense_7)"
+  echo "point codes $code $code $code $code $code $code $code $code"
+  print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7)
+  print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
   rusage totiter time
 end
 .endc

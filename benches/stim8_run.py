@@ -32,10 +32,8 @@ MATCHING_CODES = (0, 127, 128, 255, 256, 383, 384, 511)
 INL_CODES = (127, 128, 255, 256, 383, 384)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-POINT = re.compile(r"^point codes((?:\s+\S+){%d})\s+solved((?:\s+\S+){%d})\s+currents((?:\s+\S+){%d})\s*$"
-                   % (CHANNELS, CHANNELS, CHANNELS), re.M)
-
-
+POINT = re.compile(r"^point codes((?:\s+\S+){%d})\s*$" % CHANNELS)
+VALUE = re.compile(r"^(v\(code_level_(\d)\)|i\(vsense_(\d)\))\s*=\s*(\S+)\s*$")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 ITERATIONS = re.compile(r"^Total iterations = (\S+)", re.M)
 
@@ -54,13 +52,29 @@ def number(text, what):
 
 
 def read_points(log):
-    """Each point's codes and sink currents, keyed by the tuple of codes; a point must have solved at the
-    codes it set, and no set of codes may appear twice."""
+    """Each point's sink currents, keyed by its codes. A point prints its codes, then the code levels it
+    solved and the currents; it must have solved at the codes it set, and no codes may appear twice."""
+    blocks = []
+    for line in log.splitlines():
+        match = POINT.match(line)
+        if match:
+            codes = tuple(int(number(field, "code")) for field in match.group(1).split())
+            blocks.append((codes, {}))
+            continue
+        match = VALUE.match(line)
+        if match and blocks:
+            values = blocks[-1][1]
+            if match.group(1) in values:
+                raise FigureError(f"point at codes {blocks[-1][0]} prints {match.group(1)} twice")
+            values[match.group(1)] = number(match.group(4), match.group(1))
+
     points = {}
-    for match in POINT.finditer(log):
-        codes = tuple(int(number(field, "code")) for field in match.group(1).split())
-        solved = [number(field, "solved code") for field in match.group(2).split()]
-        currents = np.array([number(field, "current") for field in match.group(3).split()])
+    for codes, values in blocks:
+        try:
+            solved = [values[f"v(code_level_{k})"] for k in range(CHANNELS)]
+            currents = np.array([values[f"i(vsense_{k})"] for k in range(CHANNELS)])
+        except KeyError as error:
+            raise FigureError(f"point at codes {codes} lacks {error.args[0]}") from None
         if any(abs(level - code) > 0.01 for level, code in zip(solved, codes)):
             raise FigureError(f"point at codes {codes} holds the solution of codes {solved}")
         if codes in points:

@@ -56,43 +56,64 @@ def test_matching_report_prints_one_match_and_six_inl_values_a_channel():
     assert inl[5 * 6 + 4] == pytest.approx(-0.75, abs=1e-6)
 
 
+def without_point(text, header):
+    """The log without the point whose first line is header, and without its values."""
+    lines, skip = [], False
+    for line in text.splitlines():
+        if line.startswith("point codes "):
+            skip = line == header
+        if not skip:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def test_a_missing_point_fails():
-    text = "\n".join(line for line in case("matching.log").splitlines() if not line.startswith("point codes 256 "))
+    text = without_point(case("matching.log"), "point codes 256 256 256 256 256 256 256 256")
     with pytest.raises(stim8_run.FigureError, match="256"):
         stim8_run.report("matching", text)
 
 
 def test_a_victim_without_its_aggressed_point_fails():
-    text = "\n".join(line for line in case("crosstalk.log").splitlines()
-                     if not line.startswith("point codes 511 511 511 511 511 511 511 511 "))
-    with pytest.raises(stim8_run.FigureError):
+    text = without_point(case("crosstalk.log"), "point codes 511 511 511 511 511 511 511 511")
+    with pytest.raises(stim8_run.FigureError, match="511, 511, 511, 511, 511, 511, 511, 511"):
         stim8_run.report("crosstalk", text)
 
 
 def test_a_point_left_at_an_earlier_solution_fails():
-    lines = case("matching.log").splitlines()
-    stale = [line.replace("solved 128.000000", "solved 127.000000", 1) for line in lines]
+    text = case("matching.log").replace("v(code_level_3) = 1.2800000000e+02", "v(code_level_3) = 1.2700000000e+02")
     with pytest.raises(stim8_run.FigureError, match="solution"):
-        stim8_run.read_points("\n".join(stale))
+        stim8_run.read_points(text)
+
+
+def test_a_point_without_a_current_fails():
+    text = case("matching.log").replace("i(vsense_6) = 6.0000000000e-09\n", "")
+    with pytest.raises(stim8_run.FigureError, match="vsense_6"):
+        stim8_run.read_points(text)
 
 
 def test_a_garbled_current_fails():
-    text = case("matching.log").replace("currents 0.000000000e+00", "currents 0.0000q0000e+00", 1)
+    text = case("matching.log").replace("i(vsense_0) = 0.0000000000e+00", "i(vsense_0) = 0.0000q00000e+00", 1)
     with pytest.raises(stim8_run.FigureError):
         stim8_run.report("matching", text)
 
 
 def test_a_current_that_is_not_finite_fails():
-    text = case("matching.log").replace("currents 0.000000000e+00", "currents nan", 1)
+    text = case("matching.log").replace("i(vsense_0) = 0.0000000000e+00", "i(vsense_0) = nan", 1)
     with pytest.raises(stim8_run.FigureError):
         stim8_run.report("matching", text)
 
 
 def test_a_point_printed_twice_fails():
     text = case("matching.log")
-    first = next(line for line in text.splitlines() if line.startswith("point codes 0 "))
+    first = text[text.index("point codes 0 "):text.index("point codes 127 ")]
+    with pytest.raises(stim8_run.FigureError, match="appears twice"):
+        stim8_run.read_points(text + first)
+
+
+def test_a_value_printed_twice_in_one_point_fails():
+    text = case("matching.log").replace("i(vsense_1) = 1.0000000000e-09\n", "i(vsense_1) = 1.0000000000e-09\ni(vsense_1) = 2e-09\n", 1)
     with pytest.raises(stim8_run.FigureError, match="twice"):
-        stim8_run.read_points(text + first + "\n")
+        stim8_run.read_points(text)
 
 
 def test_a_log_without_points_fails():
