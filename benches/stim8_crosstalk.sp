@@ -15,6 +15,8 @@ set num_threads=1
 * a point that no homotopy solves must fail, not become the end of a transient
 optran 1 1 1 0 0 0
 
+* the points go to points.txt, because ngspice's notes on stderr can break into a line of the log
+
 * victim channel 0 at the end of the row
 foreach level 127 255 511
   foreach others 0 511
@@ -27,10 +29,10 @@ foreach level 127 255 511
     alter vcode_6 dc = $others
     alter vcode_7 dc = $others
     op
-    echo "point codes $level $others $others $others $others $others $others $others"
-    print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7)
-    print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
-    rusage totiter time
+    echo "point codes $level $others $others $others $others $others $others $others" >> points.txt
+    print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7) >> points.txt
+    print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7) >> points.txt
+    rusage totiter time >> points.txt
   end
 end
 
@@ -47,10 +49,10 @@ foreach level 127 255 511
       alter vcode_6 dc = $others
       alter vcode_7 dc = $others
       op
-      echo "point codes $others $others $others $level $others $others $others $others"
-      print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7)
-      print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
-      rusage totiter time
+      echo "point codes $others $others $others $level $others $others $others $others" >> points.txt
+      print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7) >> points.txt
+      print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7) >> points.txt
+      rusage totiter time >> points.txt
     end
   end
 end

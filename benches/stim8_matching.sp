@@ -15,6 +15,7 @@ set num_threads=1
 * a point that no homotopy solves must fail, not become the end of a transient
 optran 1 1 1 0 0 0
 
+* the points go to points.txt, because ngspice's notes on stderr can break into a line of the log
 foreach code 0 127 128 255 256 383 384 511
   alter vcode_0 dc = $code
   alter vcode_1 dc = $code
@@ -25,10 +26,10 @@ foreach code 0 127 128 255 256 383 384 511
   alter vcode_6 dc = $code
   alter vcode_7 dc = $code
   op
-  echo "point codes $code $code $code $code $code $code $code $code"
-  print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7)
-  print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7)
-  rusage totiter time
+  echo "point codes $code $code $code $code $code $code $code $code" >> points.txt
+  print v(code_level_0) v(code_level_1) v(code_level_2) v(code_level_3) v(code_level_4) v(code_level_5) v(code_level_6) v(code_level_7) >> points.txt
+  print i(vsense_0) i(vsense_1) i(vsense_2) i(vsense_3) i(vsense_4) i(vsense_5) i(vsense_6) i(vsense_7) >> points.txt
+  rusage totiter time >> points.txt
 end
 .endc
 .end

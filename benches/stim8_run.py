@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Runs a dc deck of stim8 from nodesets of its own operating point, and prints its figures from the sink
-currents of every channel at each point."""
+currents of every channel at each point, which the deck writes to points.txt."""
 
 import os
 import re
@@ -14,15 +14,26 @@ import dac_state  # noqa: E402
 ROOT = dac_state.ROOT
 STATE_DECK = os.path.join(ROOT, "benches", "stim8_state.sp")
 DECKS = {"crosstalk": "stim8_crosstalk.sp", "matching": "stim8_matching.sp"}
+POINTS_FILE = "points.txt"
 
 CHANNELS = 8
 LSB = 2e-6
-LINES = ("vb1", "vb2", "vb3", "vb4", "pre1", "pre2", "pre3", "pre4", "vref")
-BIAS_NETS = (LINES + ("drain1", "drain2", "drain3", "drain4")
+LINES = ("vb1", "vb2", "vb3", "vb4", "pre1", "pre2", "pre3", "pre4", "vref", "enable_hv")
+
+# Every channel stays enabled in its anodic phase at every point, so the shifters of enable, chan_enable
+# and the phases, the channel's enable gate and the bridge with its latches keep their state and go into
+# the nodesets with the bias lines and the amplifiers. Without them Newton misses every point at ss_cold
+# and ff_hot and each ends in gmin stepping. The code shifters and switches, MA's gate and VX move with
+# the code and are left to Newton.
+CHANNEL_NETS = ("xcore.vx", "xcore.gate_ma", "anodic_hv", "anodic_hv_b", "cathodic_hv", "cathodic_hv_b",
+                "chan_enable_hv", "chan_enable_shifted", "chan_enable_shifted_b")
+CHANNEL_BLOCKS = ("xcore.xa1", "xbridge", "xshift_anodic", "xshift_cathodic", "xshift_chan_enable", "xand")
+BIAS_NETS = (LINES + ("drain1", "drain2", "drain3", "drain4", "enable_shifted", "enable_shifted_b")
              + tuple(f"{line}_{k}" for line in LINES for k in range(CHANNELS))
              + tuple(f"bias0_{k}" for k in range(CHANNELS))
-             + tuple(f"xchannel{k}.xcore.{net}" for k in range(CHANNELS) for net in ("vx", "gate_ma")))
-BIAS_BLOCKS = ("xgen",) + tuple(f"xchannel{k}.xcore.xa1" for k in range(CHANNELS))
+             + tuple(f"xchannel{k}.{net}" for k in range(CHANNELS) for net in CHANNEL_NETS))
+BIAS_BLOCKS = (("xgen", "xenable", "xshift_enable")
+               + tuple(f"xchannel{k}.{block}" for k in range(CHANNELS) for block in CHANNEL_BLOCKS))
 
 # victims of the crosstalk bench: the end of the row and the channel next to the star point
 VICTIMS = (0, 3)
@@ -153,8 +164,12 @@ def main(kind):
     dac_state.write_nodesets(folder, header, netlist, STATE_DECK, BIAS_NETS, BIAS_BLOCKS)
     name = DECKS[kind]
     deck = os.path.join(ROOT, "benches", name)
-    log = dac_state.run_deck(folder, name, dac_state.with_cells(deck, header, netlist), name)
-    sys.stdout.write(report(kind, log))
+    points = os.path.join(folder, POINTS_FILE)
+    if os.path.exists(points):
+        os.remove(points)
+    dac_state.run_deck(folder, name, dac_state.with_cells(deck, header, netlist), name)
+    with open(points) as handle:
+        sys.stdout.write(report(kind, handle.read()))
 
 
 if __name__ == "__main__":

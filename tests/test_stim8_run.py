@@ -128,20 +128,30 @@ def test_a_channel_whose_current_does_not_rise_fails():
         stim8_run.matching(points)
 
 
-def test_the_nodesets_hold_every_channel_amplifier_and_the_lines():
+def test_the_nodesets_hold_the_lines_amplifiers_and_the_state_that_no_code_moves():
     state = {f"xdut.{net}": 0.3 for net in stim8_run.BIAS_NETS}
-    state.update({
+    kept = {
         "xdut.xgen.xbias.ncasb0": 1.25,
         "xdut.xchannel5.xcore.xa1.fold2": 0.26,
+        "xdut.xchannel5.xbridge.hold_a": 5.0,
+        "xdut.xchannel2.xshift_anodic.in_b": 0.0,
+        "xdut.xchannel7.xand.mid": 4.9,
+        "xdut.xenable.valid": 5.0,
+    }
+    dropped = {
         "xdut.xchannel5.xcore.xswitches.vbh": 0.85,
-        "xdut.xchannel5.enable_hv": 5.0,
+        "xdut.xchannel5.xshift_code3.in_b": 1.8,
+        "xdut.xchannel5.code3_hv": 5.0,
+        "xdut.xchannel5.xcore.gate3": 0.9,
+        "xdut.xchannel5.out": 2.1,
         "xdut.code_level_5": 255.0,
-    })
+    }
+    state.update(kept)
+    state.update(dropped)
     chosen = stim8_run.dac_state.nodesets(state, stim8_run.BIAS_NETS, stim8_run.BIAS_BLOCKS)
-    assert "xdut.xgen.xbias.ncasb0" in chosen
-    assert "xdut.xchannel5.xcore.xa1.fold2" in chosen
-    assert "xdut.vb3_7" in chosen and "xdut.xchannel7.xcore.gate_ma" in chosen
-    assert not {"xdut.xchannel5.xcore.xswitches.vbh", "xdut.xchannel5.enable_hv", "xdut.code_level_5"} & set(chosen)
+    assert set(kept) <= set(chosen)
+    assert not set(dropped) & set(chosen)
+    assert {"xdut.vb3_7", "xdut.xchannel7.xcore.gate_ma", "xdut.enable_hv_4", "xdut.xchannel0.anodic_hv"} <= set(chosen)
 
 
 def test_an_operating_point_without_a_channel_amplifier_fails():
