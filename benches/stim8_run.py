@@ -21,13 +21,18 @@ LSB = 2e-6
 LINES = ("vb1", "vb2", "vb3", "vb4", "pre1", "pre2", "pre3", "pre4", "vref", "enable_hv")
 
 # Every channel stays enabled in its anodic phase at every point, so the shifters of enable, chan_enable
-# and the phases, the channel's enable gate and the bridge with its latches keep their state and go into
-# the nodesets with the bias lines and the amplifiers. Without them Newton misses every point at ss_cold
-# and ff_hot and each ends in gmin stepping. The code shifters and switches, MA's gate and VX move with
-# the code and are left to Newton.
-CHANNEL_NETS = ("xcore.vx", "xcore.gate_ma", "anodic_hv", "anodic_hv_b", "cathodic_hv", "cathodic_hv_b",
-                "chan_enable_hv", "chan_enable_shifted", "chan_enable_shifted_b")
-CHANNEL_BLOCKS = ("xcore.xa1", "xbridge", "xshift_anodic", "xshift_cathodic", "xshift_chan_enable", "xand")
+# and the phases, the channel's enable gate and the bridge's drivers and latches keep their state, and they
+# go into the nodesets with the bias lines and the amplifiers. Without them Newton missed every point at
+# ss_cold and ff_hot. The code shifters and switches, OUT and the bridge's dummy path follow the code
+# and are left to Newton.
+BRIDGE_NETS = ("anodic_b", "cathodic_b", "request_a_b", "request_c_b", "ra_stack0", "ra_stack1", "rc_stack0",
+               "rc_stack1", "na_stack0", "nc_stack0", "phase_a", "phase_a_b", "phase_a_buf", "phase_c",
+               "phase_c_b", "phase_c_buf", "hold_a", "hold_a_b", "hold_c", "hold_c_b", "drive_ap", "drive_an",
+               "drive_cp", "drive_cn")
+CHANNEL_NETS = (("xcore.vx", "xcore.gate_ma", "anodic_hv", "anodic_hv_b", "cathodic_hv", "cathodic_hv_b",
+                 "chan_enable_hv", "chan_enable_shifted", "chan_enable_shifted_b")
+                + tuple(f"xbridge.{net}" for net in BRIDGE_NETS))
+CHANNEL_BLOCKS = ("xcore.xa1", "xshift_anodic", "xshift_cathodic", "xshift_chan_enable", "xand")
 BIAS_NETS = (LINES + ("drain1", "drain2", "drain3", "drain4", "enable_shifted", "enable_shifted_b")
              + tuple(f"{line}_{k}" for line in LINES for k in range(CHANNELS))
              + tuple(f"bias0_{k}" for k in range(CHANNELS))
@@ -133,9 +138,10 @@ def matching(points):
 def cost(log, count):
     """Mean analysis seconds and Newton iterations a point, from ngspice's running totals, or None."""
     seconds, iterations = ANALYSIS_TIME.findall(log), ITERATIONS.findall(log)
-    if not seconds or not iterations:
+    try:
+        return number(seconds[-1], "analysis time") / count, number(iterations[-1], "iterations") / count
+    except (IndexError, FigureError):
         return None
-    return number(seconds[-1], "analysis time") / count, number(iterations[-1], "iterations") / count
 
 
 def report(kind, log):
@@ -162,6 +168,10 @@ def main(kind):
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     dac_state.write_nodesets(folder, header, netlist, STATE_DECK, BIAS_NETS, BIAS_BLOCKS)
+    with open(os.path.join(folder, "state.log")) as handle:
+        spent = cost(handle.read(), 1)
+    if spent:
+        print(f"operating point for the nodesets: {spent[0]:.1f} s and {spent[1]:.0f} iterations")
     name = DECKS[kind]
     deck = os.path.join(ROOT, "benches", name)
     points = os.path.join(folder, POINTS_FILE)

@@ -144,6 +144,7 @@ def test_the_nodesets_hold_the_lines_amplifiers_and_the_state_that_no_code_moves
         "xdut.xchannel5.code3_hv": 5.0,
         "xdut.xchannel5.xcore.gate3": 0.9,
         "xdut.xchannel5.out": 2.1,
+        "xdut.xchannel5.xbridge.dummy_mid": 2.1,
         "xdut.code_level_5": 255.0,
     }
     state.update(kept)
@@ -168,3 +169,4 @@ def test_the_cost_a_point_comes_from_the_running_totals():
     assert stim8_run.cost(log, 11) == pytest.approx((11.0, 50.0))
     assert "11.0 s and 50 iterations a point" in stim8_run.report("crosstalk", log)
     assert stim8_run.cost(case("crosstalk.log"), 11) is None
+    assert stim8_run.cost(log.replace("= 121", "= 1Note: Starting dynamic gmin stepping"), 11) is None
