@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
 .PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl \
-	stim8-kick clean
+	stim8-kick stim8-floorplan clean
 
 
 all: pulse
@@ -119,6 +119,10 @@ stim8-kick: netlist
 	git ls-files | grep -v '^build/' | tar cf - -T - | tar xf - -C $(KICK_COPY)
 	cd $(KICK_COPY) && patch -p1 < tests/faults/no_precharge.patch && $(MAKE) netlist && \
 		signoff sim tests/cases/stim8_kick.toml kick --corner $(KICK_CORNER) --out build/signoff/stim8_kick
+
+# area estimate, wire figures and floor plan of stim8, counted from its netlists
+stim8-floorplan: netlist
+	$(PYTHON) layout/stim8_floorplan.py --rst doc/stim8_area.rst --png doc/stim8_floorplan.png
 
 # xschem wants its user folder before it netlists
 build/%.spice: design/%.sch
