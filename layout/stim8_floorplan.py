@@ -319,7 +319,8 @@ def spread(values):
 
 
 def wire(cells, words, corner="tt"):
-    """Resistance from the first port of a wire instance to each other port, and its total capacitance."""
+    """Resistance from the first port of a wire instance to each other port, its total capacitance and its
+    total length."""
     nodes = [word for word in words[1:] if "=" not in word]
     cell = cells.get(nodes[-1])
     if cell is None:
@@ -333,7 +334,7 @@ def wire(cells, words, corner="tt"):
     for name, value in cell.params:
         names[name.lower()] = evaluate(value, names)
 
-    links, farads = {}, 0.0
+    links, farads, length = {}, 0.0, 0.0
     for element in cell.elements:
         kind = element[0][0].lower()
         if kind == "r":
@@ -341,7 +342,9 @@ def wire(cells, words, corner="tt"):
             if not match:
                 raise FloorplanError(f"{where}: {element[0]} is not a metal of the kit")
             values = parameters(element[4:])
-            ohms = sheet(match.group(1), corner) * size(values, "l", names, where) / size(values, "w", names, where)
+            run = size(values, "l", names, where)
+            length += run
+            ohms = sheet(match.group(1), corner) * run / size(values, "w", names, where)
             for a, b in ((element[1], element[2]), (element[2], element[1])):
                 links.setdefault(a, []).append((b, ohms))
         elif kind == "c":
@@ -361,7 +364,7 @@ def wire(cells, words, corner="tt"):
     missing = [port for port in outer if port not in distance]
     if missing or not outer:
         raise FloorplanError(f"{where}: ports not joined by metal")
-    return {port: distance[port] for port in outer}, farads
+    return {port: distance[port] for port in outer}, farads, length
 
 
 def wires(cells, top=TOP):
@@ -374,11 +377,11 @@ def wires(cells, top=TOP):
         cell = cells.get(nodes[-1])
         if cell is None:
             raise FloorplanError(f"no subcircuit {nodes[-1]}")
-        ohms, farads = wire(cells, words)
+        ohms, farads, length = wire(cells, words)
         metal = METAL.match(next(element[3] for element in cell.elements if element[0][0].lower() == "r")).group(1)
         names = {name: evaluate(value, {}) for name, value in cell.defaults.items()}
         names.update({name: evaluate(value, {}) for name, value in parameters([w for w in words[1:] if "=" in w]).items()})
-        rows.append((nodes[0], metal, names.get("width"), max(ohms.values()), farads))
+        rows.append((nodes[0], metal, names.get("width"), length, max(ohms.values()), farads))
     return rows
 
 
@@ -495,8 +498,8 @@ def report(cells, command):
     spreads = [spread(branch_resistance(pieces, corner) for pieces in branches.values()) for corner, _, _ in CORNERS]
     wire_rows.append(["spread", "", ""] + [f"{value:.1f} %" for value in spreads])
 
-    line_rows = [[net, f"{metal}, {width:g} µm", f"{ohms:.1f}", f"{farads * 1e15:.0f}"]
-                 for net, metal, width, ohms, farads in wires(cells)]
+    line_rows = [[net, f"{metal}, {width:g} µm", f"{length:g}", f"{ohms:.1f}", f"{farads * 1e15:.0f}"]
+                 for net, metal, width, length, ohms, farads in wires(cells)]
 
     placed = band(branches)
     metal_area = sum(pieces[0][1] * pieces[0][2] for pieces in branches.values())
@@ -514,7 +517,7 @@ def report(cells, command):
                   ["Branch", "Length (µm)", "Width (µm)", "tt (mΩ)", "ss_cold (mΩ)", "ff_hot (mΩ)"], wire_rows),
             "",
             table("Lines and wires at tt",
-                  ["Net", "Metal", "Centre to farthest tap (Ω)", "Capacitance (fF)"], line_rows),
+                  ["Net", "Metal", "Length (µm)", "To the farthest tap (Ω)", "Capacitance (fF)"], line_rows),
             "",
             f"The AVSS band holds {metal_area / 1e6:.3f} mm² of metal4 and as much metal5 and reaches "
             f"{bottom:.0f} µm below the row. The row with its bus channel and the band fit in a rectangle of "

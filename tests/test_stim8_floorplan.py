@@ -127,11 +127,11 @@ def test_a_line_of_stim8_is_its_sections_in_series():
     cells = floorplan.read_cells([STIM8, CELLS])
     rows = {row[0]: row for row in floorplan.wires(cells)}
     # 310 um to the nearest channel and three pitches of 220 um, 2 um of metal4
-    net, metal, width, ohms, farads = rows["vb1"]
-    assert (metal, width) == ("m4", 2)
+    net, metal, width, length, ohms, farads = rows["vb1"]
+    assert (metal, width, length) == ("m4", 2, 2 * (310 + 3 * 220))
     assert ohms == pytest.approx(floorplan.sheet("m4", "tt") * (310 + 3 * 220) / 2)
     assert farads == pytest.approx((8.42 * 2 + 2 * 36.68) * 1e-18 * 2 * (310 + 3 * 220))
-    assert rows["bias0_0"][3] == pytest.approx(floorplan.sheet("m3", "tt") * 970 / 2)
+    assert rows["bias0_0"][4] == pytest.approx(floorplan.sheet("m3", "tt") * 970 / 2)
 
 
 def test_a_line_with_an_ideal_source_in_it_fails(tmp_path):
