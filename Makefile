@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
 
 .PHONY: all requirements netlist layout pulse test sequencer datasheet rout-body-avss crossings replica10 mirror-stack mismatch-inl \
-	stim8-kick stim8-floorplan clean
+	stim8-kick stim8-floorplan stim8 clean
 
 
 all: pulse
@@ -27,6 +27,10 @@ test: requirements netlist layout
 	$(PYTHON) -m pytest -q tests
 	signoff run -j $(SIGNOFF_JOBS) signoff/stim_array.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/stim.toml
+
+# the eight-channel macro's configuration while its bias generator is built, outside CI
+stim8: netlist layout
+	signoff run -j 3 tests/cases/stim8.toml
 
 requirements:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

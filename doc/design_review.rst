@@ -157,3 +157,28 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - minor
      - pulse_run.py takes each first-phase mean from the phase drives in the deck's waveform, from the start of the first phase to the start of the next one.
      - tests/test_pulse_run.py (a window that ends at the next phase, garbled and missing waveforms). The train's first phase reads -1020.64 uA against -1020.71 uA settled at tt (signoff sim of the pulse bench, commit 7f88c5c, schematic with the array RC).
+   * - R28
+     - An aggressor's code change 63 to 64 moves M6's 64 gates (about 14 pF) from AVSS to VB1 and draws 12.7 pC from the line, and chan_enable draws about 26 pC. With 12 µA followers a victim at code 127 loses about 128 pC against the 12.7 pC of 0.1 % of its phase. The dip area is the charge over the driver's output conductance, so more line capacitance does not help.
+     - serious
+     - Each channel holds its level nodes on precharge lines PRE1 to PRE4 while its gates move (stim_line_select, stim_precharge_buffer): a precharge interval starts at every change of the shifted code and at chan_enable, the gate switches get the code and the enable only after the nodes have left the VB lines, and chan_enable falling opens the nodes from the lines before the gates are pulled down. Line drivers of at least 1 mS belong to the generator for eight channels, which is not in the project yet.
+     - Row stim8_crosstalk (benches/stim8_transient.py crosstalk) and the planted fault no_precharge in tests/cases/stim8.toml, not run yet because the generator for eight channels is missing. The kick bench of two channels on the single generator (``make stim8-kick``) compares the precharge with the fault; its figures are not recorded yet.
+   * - R29
+     - AVSS as a bus along the row lets a far channel's current raise the sources of every channel nearer the pad: about 1.3 LSB of crosstalk at code 255 with a 100 µm metal5 bus, on top of the array's own source tree.
+     - serious
+     - AVSS is a star in spice/stim8.spice: the generator at the star point, the replica block and each channel on a branch of its own of metal4 and metal5, widths chosen for equal resistance (doc/stim8.rst). The distance from the replica block to the farthest array is given as an unmodelled gradient.
+     - Row stim8_crosstalk_dc (benches/stim8_run.py crosstalk) in tests/cases/stim8.toml, not run yet.
+   * - R30
+     - Eight channels multiply the replica loop's gmR and the line capacitance by eight, so gF·CdK must grow 64 times, and today's generator alone makes stim8 about 160 µA a channel before any driver grows.
+     - serious
+     - Line drivers of at least 1 mS, gF·CdK at least 64 times the single loop's, a quiescent budget of 2000 µA; part of the generator for eight channels, which is not in the project yet.
+     - Rows stim8_replica_stability, stim8_line_conductance and stim8_quiescent in tests/cases/stim8.toml, not run yet.
+   * - R31
+     - The four replica amplifiers' offsets (3.5 to 5 mV) and the pMOS outputs of the replica currents do not average over channels, so the INL spread stays near 1.0 LSB however many replica units there are.
+     - serious
+     - Replica amplifiers of at most 1 mV offset (σ) and the eightfold pMOS outputs as separate instances; part of the generator for eight channels, which is not in the project yet.
+     - Rows stim8_replica_offset and stim8_inl_mismatch with its standard deviation (stretch row stim8_inl_mismatch_sigma) in tests/cases/stim8.toml, not run yet.
+   * - R32
+     - One channel costs about 2.5 s a simulated microsecond idle and 8 s under CI load, so a 62 µs wake-up or a 70 µs crosstalk run of eight channels would take 40 to 70 minutes a corner.
+     - serious
+     - A 5 µs transient of eight channels was timed first (README, Run cost): about 10 s a microsecond with the array extracted with its capacitance. The dc benches start every point from nodesets of their own operating point, the transient benches start from an operating point and judge their wake-up windows only where the wake-up is the figure, and one crosstalk run carries four victims through fifteen event placements.
+     - The run cost table of the README, which waits for the complete macro.

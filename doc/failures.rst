@@ -322,3 +322,13 @@ Datasheet from the first run with the repairs
 ---------------------------------------------
 
 doc/datasheet.py stopped three times on the CI run of commit 5427682: on the row wakeup_iref_low, whose values are written at "ss_cold iref_current=1.6u"; on the pulse log, whose phase-end lines now name the pulse's code; and on the quiescent row, which now has two values at tt. Fix: the script reads a row's bench setting and holds it to the row's own, reads OUT at the end of a phase from the pulses at code 511 alone, takes the greater quiescent value, and has a table line for wakeup_iref_low, each with tests in tests/test_datasheet.py.
+
+Pulse bench with the channel's precharge
+----------------------------------------
+
+With stim_line_select in the channel, the pulse bench of signoff/stim.toml did not finish within signoff's 30 minutes at tt (1831 s, on a machine that other runs loaded), where the same bench without it took 1671 s. The five cases run at once, and the longest sets the time. Fix: the bench is allowed 45 minutes (``minutes = 45`` in signoff/stim.toml); its figures are judged as before.
+
+Operating point of eight channels
+---------------------------------
+
+A transient bench of stim8 solved its operating point through gmin stepping and source stepping, both of which failed, and then through ngspice's transient operating point, which can leave a level shifter or the precharge timer of a channel in an arbitrary state (scratch run of the crosstalk bench at tt on eight channels with the precharge, on today's generator as a stand-in for the generator of eight channels). Nodes held only by off transistors leave Newton nothing to settle them. Fix: the transient decks of benches/stim8_transient.py shunt every node with 1 TΩ (``rshunt``) and use the KLU solver, after which the same operating point converged in dynamic gmin stepping; the dc benches of benches/stim8_run.py shunt their nodes the same way and start every point from nodesets of their own operating point.

@@ -200,12 +200,50 @@ flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_f
 
 These figures come from `signoff sim` of the sequencer and sequencer_flow benches on the RTL of commit a2546f5, the benches on the RTL and the flow on the routed layout with extracted parasitics. The worst setup slack is 795.7 ns at the slow corner, where the constraints give 200 ns of every input and output path to the logic outside. The layout is 110 by 110 µm with 62 flip-flops and 1260 instances, fill and taps included. The sequencer bench takes 6 s and the flow bench 2.5 minutes on two cores.
 
+## Eight channels (stim8)
+
+stim8 is the multi-channel version of the sink: eight channels (stim_channel) side by side that share one bias generator, one replica block and one DVDD-valid enable, so that they can stimulate one at a time or at once. doc/stim8.rst gives its pins, floor plan, wire network and area. The single channel stim_sink stays the signed-off macro of the specification.
+
+```
+ enable ──► level shifter ──► stim_enable ──► enable_hv ──► stim_bias_generator8 ──► VB1..VB4, PRE1..PRE4, VREF, bias0_0..7
+                                                                  ▲ drain1..4
+                                                   stim_replica (40 units a level)
+ channel k (k = 0..7), on its own AVSS branch of the star:
+ chan_enable_k, code_k, anodic_k, cathodic_k ──► stim_channel ◄── VBk, PREk, VREF, bias0_k along the row
+                                                      └──► ela_k, elb_k
+```
+
+A group of gates that joins a level line takes its charge from the line driver, and every other channel on the line loses current until the driver has repaid it. Each channel therefore holds its four level nodes on the precharge lines PRE1 to PRE4 while its gates move: stim_line_select starts a precharge interval at every change of the shifted code and at chan_enable, passes the code and the enable to the gate switches only after the level nodes have left the VB lines, and joins the nodes to the lines once the gates are precharged. stim_precharge_buffer drives each precharge line from its VB line. In stim_sink the precharge lines are tied to VB1 to VB4, so the single channel works as before.
+
+The following parts are in the project: the channel with its precharge (stim_line_select, stim_precharge_buffer), the top level spice/stim8.spice with the AVSS star and the lines along the row as estimated wire loads, the floor plan and area script (`make stim8-floorplan`), the dc benches of crosstalk and matching (benches/stim8_run.py), the transient benches of crosstalk, wake-up with the function of all eight, quiescent and power-down current (benches/stim8_transient.py), the kick bench of two channels on the single generator (`make stim8-kick`), and the configuration tests/cases/stim8.toml with the rows below. The bias generator for eight channels (stim_bias_generator8 with its line drivers, low-offset replica amplifiers and replica loops) and the replica block stim_replica are not in the project yet, so stim8 cannot be simulated here, no row below has a figure, and the configuration stays out of signoff/ and out of CI until they are. signoff/pending lists it.
+
+| row | bench | limit |
+|---|---|---|
+| stim8_function | stim8_wakeup | each channel within ±5 % of 1022 µA, all eight at code 511 in a phase, every corner |
+| stim8_crosstalk_dc | stim8_crosstalk_dc | within ±0.5 LSB, every corner |
+| stim8_crosstalk | stim8_crosstalk | within ±0.1 % of a 50 µs phase at the victim's code, every corner |
+| stim8_channel_match | stim8_matching | within ±1 %, 20 samples at tt |
+| stim8_inl_mismatch | stim8_matching | within ±2 LSB, 20 samples at tt, with its standard deviation printed against 1.0 LSB |
+| stim8_wakeup | stim8_wakeup | at most 10 µs, every corner |
+| stim8_replica_stability | stim8_replica_loop | at least 45°, every corner |
+| stim8_line_conductance | stim8_replica_loop | at least 1 mS, every corner |
+| stim8_replica_offset | stim8_replica_offset | standard deviation at most 1 mV, 20 samples at tt |
+| stim8_quiescent | stim8_quiescent | at most 2400 µA at tt |
+| stim8_powerdown | stim8_powerdown | at most 8 µA at ff_hot |
+
+The crosstalk bench keeps the four victims (codes 127, 255, 383 and 511) in one long anodic phase and lets the four aggressors make one event every 7 µs: code changes 63 to 64, 0 to 127 and 127 to 511, and chan_enable rising and falling at code 255. The bench integrates each victim's current less its mean just before the event over the span of a 50 µs phase that ends 0 to 2 µs after the event, starts 0 to 2 µs after it, or holds it in its middle, and takes the worst of each. A change still present 6 µs after the event is taken to last to the end of the phase. One run thus covers the four victim codes, the three placements and the five events, instead of a run a phase. The planted fault tests/faults/no_precharge.patch, which keeps the precharge interval from starting, is entered in tests/cases/stim8.toml against stim8_crosstalk and touches no bench of signoff/stim.toml.
+
+### Run cost
+
+A 5 µs transient of eight of today's channels on the single generator, every channel in an anodic phase at code 511, took 56 s for its operating point (gmin stepping) and 50 s for the transient with a 100 ns step limit, about 10 s a simulated microsecond, on one ngspice process at tt with up to four other runs on the machine; a quiet 20 µs run took 5.4 s a microsecond. The array drawn and extracted with its capacitance cost about the same as its schematic, and with its wire resistance the run spent about 8 minutes, extraction included, before its transient began, so the stim8 benches simulate the array extracted with its capacitance (the single channel's rows judge its wire resistance). These are scratch runs of a stand-in of stim8 built from today's blocks, outside the project. The CPU minutes of each stim8 bench are not measured yet, because the macro is not complete.
+
 ## Cells
 
 | cell | view | ports |
 |---|---|---|
 | stim_sink | SPICE, spice/stim_sink.spice | avdd dvdd avss iref enable anodic cathodic code0..code8 ela elb |
-| stim_channel | SPICE, spice/stim_channel.spice | avdd dvdd avss enable_hv chan_enable anodic cathodic code0..code8 vb1..vb4 drain1..drain4 vref bias0 ela elb |
+| stim8 | SPICE, spice/stim8.spice | avdd dvdd avss iref enable, and for k = 0..7 chan_enable_k anodic_k cathodic_k code_k_0..code_k_8 ela_k elb_k |
+| stim_channel | SPICE, spice/stim_channel.spice | avdd dvdd avss enable_hv chan_enable anodic cathodic code0..code8 vb1..vb4 pre1..pre4 drain1..drain4 vref bias0 ela elb |
 | stim_bias_generator | SPICE, spice/stim_bias_generator.spice | avdd avss enable_hv iref vref vb1..vb4 bias0 drain1..drain4 |
 | stim_core | SPICE, spice/stim_core.spice | avdd avss enable_hv code0_hv..code8_hv vb1..vb4 drain1..drain4 vref bias0 out |
 | stim_dac | SPICE, spice/stim_dac.spice | avdd avss iref enable_hv code0_hv..code8_hv out |
@@ -218,6 +256,8 @@ These figures come from `signoff sim` of the sequencer and sequencer_flow benche
 | stim_level_shifter | xschem | dvdd avdd avss in out out_b |
 | stim_enable | xschem | avdd avss dvdd enable_shifted enable_hv |
 | stim_and | xschem | avdd avss a b out |
+| stim_line_select | xschem | avdd avss enable_hv code0_hv..code8_hv code0_hv_b..code8_hv_b vb1..vb4 pre1..pre4 enable_core code0_core..code8_core level1..level4 |
+| stim_precharge_buffer | xschem | avdd avss enable_hv ibias in out |
 | stim_sequencer | SystemVerilog, rtl/stim_sequencer.sv | clk rst_n start cathodic_first train wake_cycles phase_cycles gap_cycles rest_cycles code_in enable anodic cathodic code busy |
 
 stim_sink contains stim_enable, stim_bias_generator and one stim_channel, and stim_dac contains stim_bias_generator and stim_core, so both simulate the same bias generator from one file. ngspice draws each device's mismatch in netlist order, so stim_bias_generator and stim_core keep the order of the bias generator, the switches, the array, A1 and stim_output that stim_dac had before the channel was split off, and a mismatch sample of stim_dac draws the same values as before (all 134 DNL values of carry_mismatch over 20 samples at tt equal at commits 1c5b6c5 and 1087b86, schematic with the array RC), and with stim_bias_generator in its own file carry_mismatch gives again −0.213407 LSB at sample 5 and 0.38729 LSB at its extremes over the same 134 values (signoff sim at tt on the files of commit b6db453). The leaf schematics are under design/ and are netlisted into build/ by the Makefile. The array is drawn by a Magic Tcl script into build/stim_array.gds (doc/stim_array_layout.rst). Benches are plain ngspice decks under benches/. The dc decks of the sink run through benches/dc_run.py, which first writes their nodesets, and the linearity deck through benches/linearity_run.py, which also runs it in four code ranges on two processes. The pulse bench runs its deck through benches/pulse_run.py, once for each case of the sequencer.
@@ -238,6 +278,9 @@ Two commands set up and check the project on a new machine:
 | `make replica10`, `make mirror-stack` | the level mismatch bench with ten-unit replicas and with a stacked input mirror |
 | `make sequencer` | the sequencer's Icarus benches and its flow, as in CI but on their own |
 | `make mismatch-inl` | the model's endpoint INL over 20 mismatch samples at tt |
+| `make stim8` | tests/cases/stim8.toml, once the generator for eight channels is in the project |
+| `make stim8-kick` | the kick bench of two channels on the single generator, with the precharge and on a copy with tests/faults/no_precharge.patch |
+| `make stim8-floorplan` | the area estimate, wire tables and floor plan figure of doc/stim8.rst |
 | `make datasheet RUN=folder LABEL="words"` | the table of characteristics and the plots of the datasheet from a whole run of signoff/stim.toml |
 
 The project needs the sign-off command `signoff` and Magic, which are installed on the design machines. It runs every bench at the corners of the locked limits and compares each figure with its limit. Only a last line of SIGNOFF PASS means signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
@@ -248,4 +291,5 @@ The project needs the sign-off command `signoff` and Magic, which are installed 
 - doc/design_review.rst: the review findings and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/stim_array_layout.rst: floor plan, wiring and extracted figures of the unit array.
+- doc/stim8.rst: pins, floor plan, wire network and area of the eight-channel macro.
 - doc/sequencer_tables.rst: the sequencer's port and timing tables, in the datasheet's format.
