@@ -58,10 +58,7 @@ The pins are in the order avdd, dvdd, avss, iref, enable, then for k = 0 to 7 ch
 Floor plan
 ----------
 
-The channels stand side by side at a pitch of 220 µm, the unit array's width of 176.6 µm with the bridge and the spacing beside it. Channels 0 to 3 lie left of a centre slot of 400 µm and channels 4 to 7 right of it. The centre slot holds the bias generator, the replica block and the enable, and the AVSS star point, which is the avss pin, lies at its foot. Each array sits at the foot of its channel's column, with the switches, A1, MA, the bridge and the level shifters above it. The lines run along the row in a channel of 40 µm above the columns, and the AVSS branches in a band below them.
-
-.. image:: stim8_floorplan.png
-   :width: 100%
+The floor plan below is an estimate for the wire network and the area, and nothing of stim8 beyond the unit array is drawn. The channels stand side by side at a pitch of 220 µm, the unit array's width of 176.6 µm with the bridge and the spacing beside it. Channels 0 to 3 lie left of a centre slot of 400 µm and channels 4 to 7 right of it. The centre slot holds the bias generator, the replica block and the enable, and the AVSS star point, which is the avss pin, lies at its foot. Each array sits at the foot of its channel's column, with the switches, A1, MA, the bridge and the level shifters above it. The lines run along the row in a channel of 40 µm above the columns, and the AVSS branches in a band below them.
 
 The replica block lies at the centre of the row, 970 µm from the centres of the farthest arrays (channels 0 and 7) and about 790 µm from their near edges. A process gradient over that distance shifts the farthest channels' units against the replicas. The kit's mismatch models hold no gradient, so this term is unmodelled, and no figure below includes it.
 
@@ -76,14 +73,14 @@ The resistors are the kit's metal resistor models (sky130_fd_pr__res_generic_m3,
 
 The network leaves out the resistance of AVDD and DVDD, the coupling between neighbouring lines and the vias. The dc benches below extract the array with its capacitance only, so they also leave out the array's own source metal.
 
-The resistance of each AVSS branch at the three corners and the resistance and capacitance of each line are in the tables at the end of the next section. At 85 °C with high resistors, a crossing outside the three corners, every branch is about 40 % above its figure at tt, about 196 mΩ, and so beyond 150 mΩ. The branches still move together there, so the channels keep their match, but each channel's own bow grows with its branch.
+The resistance of each AVSS branch at the three corners and the resistance and capacitance of each line are counted with the area (next section). At 85 °C with high resistors, a crossing outside the three corners, every branch is about 40 % above its figure at tt, about 196 mΩ, and so beyond 150 mΩ. The branches still move together there, so the channels keep their match, but each channel's own bow grows with its branch.
 
 Area
 ----
 
-The area estimate is the device area of the netlists times 1.5. The device area of a transistor is its gate area plus its drain and source areas (ad and as), and that of a MIM capacitor or a poly resistor its W times L, each times its multiplier. ``make stim8-floorplan`` counts it from build/*.spice and spice/*.spice with layout/stim8_floorplan.py, which also writes the wire tables and the floor plan figure. The drainK MIM capacitors of the replica loops are part of the bias generator.
+The area estimate is the device area of the netlists times 1.5. The device area of a transistor is its gate area plus its drain and source areas (ad and as), and that of a MIM capacitor or a poly resistor its W times L, each times its multiplier. ``make stim8-floorplan`` counts it from build/*.spice and spice/*.spice with layout/stim8_floorplan.py, which writes the area table, the AVSS branch table and the line table into doc/stim8_area.rst and the floor plan figure into doc/stim8_floorplan.png. The drainK MIM capacitors of the replica loops are part of the bias generator. The script needs the netlists of stim_bias_generator8 and stim_replica, so neither file has been written yet, and no area figure is given here.
 
-.. include:: stim8_area.rst
+The AVSS star costs metal as well as devices. Its band holds about 0.72 mm² of metal4 and as much metal5 and reaches about 380 µm below the row, so the row, its bus channel and the band fill a rectangle of about 2160 by 750 µm (1.63 mm²). Only blocks wired in metal3 and below can sit under the band, and MIM capacitors cannot, because their top plates need metal4.
 
 DC benches
 ----------
@@ -109,3 +106,5 @@ Two dc benches run the whole of stim8 with its wire network. The unit array is t
 In ngspice's HSPICE mode every operating point is solved from cold, and a cold operating point of stim8 ends in gmin stepping. The script therefore first solves one operating point with every channel at code 255 (benches/stim8_state.sp) and writes nodesets of the bias generator, the lines, the enable and its shifter, and in every channel A1, MA's gate, VX, the shifters of chan_enable and the phases, the enable gate and the bridge's drivers and latches. Every point of the bench starts from them. The code shifters, the gate switches, OUT and the bridge's dummy path are left to Newton, because they follow the code.
 
 The decks also put 1 TΩ from every node to ground (rshunt), the size of gmin, so that Newton settles the nodes that only leakage holds, such as the stacked gates of the bridge. The shunts move no channel's current by as much as 1 nA (0.0005 LSB). Newton needs both. With the bias and amplifier nodes alone and no shunts, every point at ff_hot and the points with the other channels at 511 at ss_cold ended in gmin stepping, and with the channels' logic and bridge added but no shunts, the points at tt did. Both decks use the KLU solver, because Sparse 1.3 spent most of each point reordering the matrix.
+
+No figure of these benches on the finished bias generator and replica block has been recorded yet.
