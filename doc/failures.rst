@@ -332,3 +332,13 @@ Operating point of eight channels
 ---------------------------------
 
 A transient bench of stim8 solved its operating point through gmin stepping and source stepping, both of which failed, and then through ngspice's transient operating point, which can leave a level shifter or the precharge timer of a channel in an arbitrary state (scratch run of the crosstalk bench at tt on eight channels with the precharge, on today's generator as a stand-in for the generator of eight channels). Nodes held only by off transistors leave Newton nothing to settle them. Fix: the transient decks of benches/stim8_transient.py shunt every node with 1 TΩ (``rshunt``) and use the KLU solver, after which the same operating point converged in dynamic gmin stepping; the dc benches of benches/stim8_run.py shunt their nodes the same way and start every point from nodesets of their own operating point.
+
+Dc points of eight channels
+---------------------------
+
+A dc point of stim8 started from nodesets of the bias and amplifier nodes took 60 to 87 s with ngspice's Sparse 1.3 solver, most of it in reordering the matrix, and a point at code 0 had not finished after more than five minutes (tt, eight of today's channels on today's generator as stand-ins). Fix: the KLU solver, 18 to 24 s and 43 to 77 iterations a point on a lightly loaded machine. With the bias and amplifier nodesets alone, every point at ff_hot and the points with the other seven channels at code 511 at ss_cold still ended in gmin stepping. Nodesets of the channels' logic and bridge fixed those corners but made tt miss, because some nodes are held only by leakage. Fix: 1 TΩ shunts on every node (``rshunt``), which move no current by more than 1 nA; every point of the crosstalk bench then converged at the three corners. ngspice's notes on standard error also broke into the printed point records at ss_cold and ff_hot, so each point is written to a file of its own with ``print >>``.
+
+Starting point of the channel with its precharge
+------------------------------------------------
+
+With stim_line_select in every channel, the dc benches' first cold operating point fails gmin and source stepping at tt and ff_hot after 300 to 370 s, even with nodesets of the logic's resting levels, and a transient start (optran over 10 and 40 µs) leaves the A1 loops unsettled (VX at 0.6 mV after 10 µs and 0.32 V after 40 µs, against 0.30 V). From nodesets of today's channel's analog nodes and the selector's resting levels, each point then converges in 42 to 46 iterations. Not fixed: the dc benches need a starting point that solves with the new channel (scratch runs of the stand-in stage at tt and ff_hot).
