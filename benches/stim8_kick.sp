@@ -14,8 +14,8 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vlogic}
 vavss avss 0 0
 
-* reference current, and the bias currents that the eight-channel generator will sink: the buffers' and
-* the aggressor's a1 bias
+* reference current; the buffers' bias and the aggressor's a1 bias come from the eight-channel generator,
+* which this bench replaces by current sinks of the same values
 iref 0 iref 2u
 riref iref 0 1g
 ciref iref 0 1p
