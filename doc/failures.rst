@@ -342,3 +342,44 @@ Starting point of the channel with its precharge
 ------------------------------------------------
 
 With stim_line_select in every channel, the dc benches' first cold operating point fails gmin and source stepping at tt and ff_hot after 300 to 370 s, even with nodesets of the logic's resting levels, and a transient start (optran over 10 and 40 µs) leaves the A1 loops unsettled (VX at 0.6 mV after 10 µs and 0.32 V after 40 µs, against 0.30 V). From nodesets of today's channel's analog nodes and the selector's resting levels, each point then converges in 42 to 46 iterations. Not fixed: the dc benches need a starting point that solves with the new channel (scratch runs of the stand-in stage at tt and ff_hot).
+
+Level kick without and with the precharge
+-----------------------------------------
+
+Two channels on today's single-channel generator, with the four precharge buffers driving PRE1 to PRE4 and current sinks standing in for the eight-channel generator's bias outputs (benches/stim8_kick.sp, ``make stim8-kick``; "without" is the same bench on a copy with tests/faults/no_precharge.patch). The victim is at code 127 in a phase; the dip area is on VB1 and the charge error is taken over 2 µs after the event, against 12.7 nC for 0.1 % of a 50 µs phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event, corner
+     - dip without (mV·µs)
+     - error without
+     - dip with (mV·µs)
+     - error with
+   * - code 63 to 64, tt
+     - 38.5
+     - −20.1 pC (0.159 %)
+     - 0.29
+     - −0.58 pC (0.005 %)
+   * - chan_enable rising, tt
+     - 32.2
+     - −25.9 pC (0.204 %)
+     - 0.68
+     - −1.43 pC (0.011 %)
+   * - code 63 to 64, ss_cold
+     - 28.1
+     - −29.0 pC (0.230 %)
+     - 0.02
+     - 0.001 pC
+   * - chan_enable rising, ss_cold
+     - 35.1
+     - −41.8 pC (0.331 %)
+     - 0.40
+     - −0.63 pC (0.005 %)
+
+chan_enable falling gives the same figures with and without (0.27 mV·µs at tt), because the lines are opened before the gates are pulled down in both. The figures at ff_hot are not valid: with two channels' gates on VB1, today's generator rings at about 0.5 MHz for about 10 µs at tt and ss_cold and falls into a limit cycle at ff_hot (VB1 from 678 to 808 mV), with or without the precharge logic. Switching a channel's A1 on or off also kicks the shared VREF (+83 to +89 mV at chan_enable rising), which moves VB1 by about 10 mV and leaves 42 to 60 µA peaks on the victim with or without the precharge. These figures come from scratch runs of the kick bench on branch commits 0332d59 and 0856538; they are not from stim8, whose generator is not in the project.
+
+Precharge logic, first versions
+-------------------------------
+
+A timer pMOS of L = 40 µm is longer than the g5v0d10v5 model allows, and ngspice found no model for it; the timer uses two devices of L = 20 µm in series. At chan_enable rising the line request first closed the line switches before the precharge started, so the bare level nodes joined VB1 (a 7 mV dip, the victim from 254 to 208 µA at tt); the request now also waits for the delayed enable. A line switch of W = 10 µm took the single replica loop's margin from 76.1 to 66.9 degrees at ss_cold (a scratch copy of the replica_loop bench with the switch in the loop); at W = 40 µm it is 72.7 degrees, within 0.8 degrees of the original at tt and ff_hot. The first precharge interval of 0.6 to 0.8 µs was shorter than the 0.94 to 1.37 µs that eight channels' gates need on one precharge line; it is now 1.42 to 1.94 µs. The first detector with XOR gates (233 MOS a channel) made the benches about 1.5 times slower; the present one has 129 MOS, but each input change is still three events (the shifter, the delayed core input and the switch-over), and the powerdown bench takes 8168 solver iterations against 5624 before (tt).
