@@ -1,157 +1,135 @@
-* a1 cascode loop phase margin, codes 1 and 511, out at 0.6 v and at the supply
+* a1 cascode loop phase margin, codes 1, 64 and 511, out at 0.6 v and at the supply, held or through the electrode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/stim_ota.spice
 .include ../build/stim_output.spice
 .include ../build/stim_array.spice
+.include ../build/stim_switches.spice
+.include ../build/stim_bias.spice
+.include $ROOT/spice/stim_bias_generator.spice
+
+* stim_dac rebuilt from the leaves with a1's input brought out, so that the bench can open the loop at vx;
+* the bias generator drives the level lines, whose impedance at the loop's crossover sets part of its phase
+.subckt cascode_loop avdd avss enable_hv code0_hv code1_hv code2_hv code3_hv code4_hv code5_hv code6_hv
++ code7_hv code8_hv out inn vx
+iref avss iref 2u
+riref iref avss 1g
+ciref iref avss 1p
+xgen avdd avss enable_hv iref vref vb1 vb2 vb3 vb4 bias0 drain1 drain2 drain3 drain4 stim_bias_generator
+xswitches avdd avss enable_hv code0_hv code1_hv code2_hv code3_hv code4_hv code5_hv code6_hv
++ code7_hv code8_hv vb1 vb2 vb3 vb4 gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate_low stim_switches
+xarray vx gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate_low vb1 vb2 vb3 vb4
++ drain1 drain2 drain3 drain4 avss stim_array
+xa1 avdd avss enable_hv bias0 vref inn gate_ma stim_ota
+xoutput avdd avss enable_hv gate_ma out vx stim_output
+.ends
 
 vdd avdd 0 {vdd}
-ven enable 0 {vdd}
-vref vref 0 0.3
+ven enable_hv 0 {vdd}
 
-* case c1lo
-vout_c1lo out_c1lo 0 0.6
-iib_c1lo ib_c1lo 0 8u
-xa1_c1lo avdd 0 enable ib_c1lo vref inn_c1lo gate_c1lo stim_ota
-xout_c1lo avdd 0 enable gate_c1lo out_c1lo vx_c1lo stim_output
-vinj_c1lo inn_c1lo vx_c1lo dc 0 ac 1
-iinj_c1lo 0 vx_c1lo dc 0 ac 0
-ivb1_c1lo avdd vb1_c1lo 2u
-xvb1_c1lo vb1_c1lo vb1_c1lo 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xarr_c1lo vx_c1lo vb1_c1lo 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 stim_array
+* codes 1, 64 and 511
+xc1 avdd 0 enable_hv avdd 0 0 0 0 0 0 0 0 out_c1 inn_c1 vx_c1 cascode_loop
+xc64 avdd 0 enable_hv 0 0 0 0 0 0 avdd 0 0 out_c64 inn_c64 vx_c64 cascode_loop
+xc511 avdd 0 enable_hv avdd avdd avdd avdd avdd avdd avdd avdd avdd out_c511 inn_c511 vx_c511 cascode_loop
 
-* case c1hi
-vout_c1hi out_c1hi 0 {vdd}
-iib_c1hi ib_c1hi 0 8u
-xa1_c1hi avdd 0 enable ib_c1hi vref inn_c1hi gate_c1hi stim_ota
-xout_c1hi avdd 0 enable gate_c1hi out_c1hi vx_c1hi stim_output
-vinj_c1hi inn_c1hi vx_c1hi dc 0 ac 1
-iinj_c1hi 0 vx_c1hi dc 0 ac 0
-ivb1_c1hi avdd vb1_c1hi 2u
-xvb1_c1hi vb1_c1hi vb1_c1hi 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xarr_c1hi vx_c1hi vb1_c1hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 stim_array
+* out reaches its level through the electrode's resistance rel, and lel holds out's dc level whatever
+* rel is; above 1 khz lel is at least 6 kohm, and at the loop's crossover (1 to 5 mhz) above 6 mohm,
+* so only rel is seen there
+vel_c1 el_c1 0 0.6
+rel_c1 out_c1 el_c1 1e-3
+lel_c1 out_c1 el_c1 1
+vel_c64 el_c64 0 0.6
+rel_c64 out_c64 el_c64 1e-3
+lel_c64 out_c64 el_c64 1
+vel_c511 el_c511 0 0.6
+rel_c511 out_c511 el_c511 1e-3
+lel_c511 out_c511 el_c511 1
 
-* case c511lo
-vout_c511lo out_c511lo 0 0.6
-iib_c511lo ib_c511lo 0 8u
-xa1_c511lo avdd 0 enable ib_c511lo vref inn_c511lo gate_c511lo stim_ota
-xout_c511lo avdd 0 enable gate_c511lo out_c511lo vx_c511lo stim_output
-vinj_c511lo inn_c511lo vx_c511lo dc 0 ac 1
-iinj_c511lo 0 vx_c511lo dc 0 ac 0
-ivb3_c511lo avdd vb3_c511lo 6u
-xvb3_c511lo vb3_c511lo vb3_c511lo 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-ivb4_c511lo avdd vb4_c511lo 8u
-xvb4_c511lo vb4_c511lo vb4_c511lo 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xarr_c511lo vx_c511lo vb4_c511lo vb4_c511lo vb4_c511lo vb4_c511lo vb4_c511lo vb4_c511lo vb4_c511lo vb3_c511lo 0 0 0 0 0 0 0 0 0 stim_array
+* probes at vx, voltage and current injection
+vinj_c1 inn_c1 vx_c1 dc 0 ac 1
+iinj_c1 0 vx_c1 dc 0 ac 0
+vinj_c64 inn_c64 vx_c64 dc 0 ac 1
+iinj_c64 0 vx_c64 dc 0 ac 0
+vinj_c511 inn_c511 vx_c511 dc 0 ac 1
+iinj_c511 0 vx_c511 dc 0 ac 0
 
-* case c511hi
-vout_c511hi out_c511hi 0 {vdd}
-iib_c511hi ib_c511hi 0 8u
-xa1_c511hi avdd 0 enable ib_c511hi vref inn_c511hi gate_c511hi stim_ota
-xout_c511hi avdd 0 enable gate_c511hi out_c511hi vx_c511hi stim_output
-vinj_c511hi inn_c511hi vx_c511hi dc 0 ac 1
-iinj_c511hi 0 vx_c511hi dc 0 ac 0
-ivb3_c511hi avdd vb3_c511hi 6u
-xvb3_c511hi vb3_c511hi vb3_c511hi 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-ivb4_c511hi avdd vb4_c511hi 8u
-xvb4_c511hi vb4_c511hi vb4_c511hi 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-xarr_c511hi vx_c511hi vb4_c511hi vb4_c511hi vb4_c511hi vb4_c511hi vb4_c511hi vb4_c511hi vb4_c511hi vb3_c511hi 0 0 0 0 0 0 0 0 0 stim_array
+.options klu
 
 .control
 set num_threads=1
-save v(vx_c1lo) v(inn_c1lo) i(vinj_c1lo) v(vx_c1hi) v(inn_c1hi) i(vinj_c1hi) v(vx_c511lo) v(inn_c511lo) i(vinj_c511lo) v(vx_c511hi) v(inn_c511hi) i(vinj_c511hi)
-ac dec 20 1 1g
-set voltage_run = $curplot
-let tv_c1lo = -v(vx_c1lo) / v(inn_c1lo)
-let tv_c1hi = -v(vx_c1hi) / v(inn_c1hi)
-let tv_c511lo = -v(vx_c511lo) / v(inn_c511lo)
-let tv_c511hi = -v(vx_c511hi) / v(inn_c511hi)
-alter vinj_c1lo acmag=0
-alter iinj_c1lo acmag=1
-alter vinj_c1hi acmag=0
-alter iinj_c1hi acmag=1
-alter vinj_c511lo acmag=0
-alter iinj_c511lo acmag=1
-alter vinj_c511hi acmag=0
-alter iinj_c511hi acmag=1
-ac dec 20 1 1g
+set cases = ( c1 c64 c511 )
+save v(vx_c1) v(inn_c1) i(vinj_c1) v(vx_c64) v(inn_c64) i(vinj_c64) v(vx_c511) v(inn_c511) i(vinj_c511)
+let avdd_dc = @vdd[dc]
+set avdd_level = "$&avdd_dc"
 
-* each case prints a margin, 0 where no crossing or phase was found, which fails the row
+* out at 0.6 v and at avdd, held by its source, then through the electrode's 1 and 3 kohm
+foreach level 0.6 $avdd_level
+  foreach electrode 1e-3 1e3 3e3
+    foreach case $cases
+      alter vel_{$case} dc = $level
+      alter rel_{$case} = $electrode
+      alter vinj_{$case} acmag=1
+      alter iinj_{$case} acmag=0
+    end
+    ac dec 20 1k 1g
+    set voltage_run = $curplot
+    foreach case $cases
+      alter vinj_{$case} acmag=0
+      alter iinj_{$case} acmag=1
+    end
+    ac dec 20 1k 1g
+    set current_run = $curplot
 
-* c1lo
-let ti = (1 + i(vinj_c1lo)) / i(vinj_c1lo)
-let tv = {$voltage_run}.tv_c1lo
-let tl = (tv * ti - 1) / (tv + ti + 2)
-let tmag = mag(tl)
-let tph = 180 / pi * cph(tl)
-let ugf_c1lo = -1
-let pm_c1lo = 0
-meas ac ugf_c1lo when tmag=1 fall=1
-if ugf_c1lo > 0
-  let ph_c1lo = 1e9
-  meas ac ph_c1lo find tph at=ugf_c1lo
-  if ph_c1lo < 1e8
-    let pm_c1lo = 180 + ph_c1lo
-    echo "ugf_hz = $&ugf_c1lo"
+    * worst margin over every 0 db crossing, since the level lines can make the gain peak
+    foreach case $cases
+      setplot $voltage_run
+      let tv = -v(vx_{$case}) / v(inn_{$case})
+      setplot $current_run
+      let ti = (1 + i(vinj_{$case})) / i(vinj_{$case})
+      let tl = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
+      let tmag = mag(tl)
+      let tph = 180 / pi * cph(tl)
+      let pm = 1e9
+      let ugf = 0
+      let npoints = length(tmag)
+      let j = 1
+      while j lt npoints
+        if (tmag[j - 1] ge 1) and (tmag[j] lt 1)
+          let fraction = (db(tmag[j - 1])) / (db(tmag[j - 1]) - db(tmag[j]))
+          let margin = 180 + tph[j - 1] + fraction * (tph[j] - tph[j - 1])
+          if margin lt pm
+            let pm = margin
+            let ugf = frequency[j]
+          end
+        end
+        let j = j + 1
+      end
+
+      * gain margin at the first -180 degree crossing
+      let gain_margin = 1e9
+      let j = 1
+      while j lt npoints
+        if (tph[j - 1] gt -180) and (tph[j] le -180) and (gain_margin gt 1e8)
+          let gain_margin = -db(tmag[j])
+        end
+        let j = j + 1
+      end
+
+      echo "case $case, out at $level V through $electrode ohm"
+      if pm lt 1e8
+        echo "pm_deg = $&pm"
+        echo "ugf_hz = $&ugf"
+        if gain_margin lt 1e8
+          echo "gain_margin_db = $&gain_margin"
+        end
+      else
+        * no crossing means a broken loop or probe, so the case prints a margin that fails
+        echo "case $case never crosses 0 dB between 1 kHz and 1 GHz"
+        echo "pm_deg = 0"
+      end
+    end
+    destroy $voltage_run $current_run
   end
 end
-echo "pm_deg = $&pm_c1lo"
-
-* c1hi
-let ti = (1 + i(vinj_c1hi)) / i(vinj_c1hi)
-let tv = {$voltage_run}.tv_c1hi
-let tl = (tv * ti - 1) / (tv + ti + 2)
-let tmag = mag(tl)
-let tph = 180 / pi * cph(tl)
-let ugf_c1hi = -1
-let pm_c1hi = 0
-meas ac ugf_c1hi when tmag=1 fall=1
-if ugf_c1hi > 0
-  let ph_c1hi = 1e9
-  meas ac ph_c1hi find tph at=ugf_c1hi
-  if ph_c1hi < 1e8
-    let pm_c1hi = 180 + ph_c1hi
-    echo "ugf_hz = $&ugf_c1hi"
-  end
-end
-echo "pm_deg = $&pm_c1hi"
-
-* c511lo
-let ti = (1 + i(vinj_c511lo)) / i(vinj_c511lo)
-let tv = {$voltage_run}.tv_c511lo
-let tl = (tv * ti - 1) / (tv + ti + 2)
-let tmag = mag(tl)
-let tph = 180 / pi * cph(tl)
-let ugf_c511lo = -1
-let pm_c511lo = 0
-meas ac ugf_c511lo when tmag=1 fall=1
-if ugf_c511lo > 0
-  let ph_c511lo = 1e9
-  meas ac ph_c511lo find tph at=ugf_c511lo
-  if ph_c511lo < 1e8
-    let pm_c511lo = 180 + ph_c511lo
-    echo "ugf_hz = $&ugf_c511lo"
-  end
-end
-echo "pm_deg = $&pm_c511lo"
-
-* c511hi
-let ti = (1 + i(vinj_c511hi)) / i(vinj_c511hi)
-let tv = {$voltage_run}.tv_c511hi
-let tl = (tv * ti - 1) / (tv + ti + 2)
-let tmag = mag(tl)
-let tph = 180 / pi * cph(tl)
-let ugf_c511hi = -1
-let pm_c511hi = 0
-meas ac ugf_c511hi when tmag=1 fall=1
-if ugf_c511hi > 0
-  let ph_c511hi = 1e9
-  meas ac ph_c511hi find tph at=ugf_c511hi
-  if ph_c511hi < 1e8
-    let pm_c511hi = 180 + ph_c511hi
-    echo "ugf_hz = $&ugf_c511hi"
-  end
-end
-echo "pm_deg = $&pm_c511hi"
 
 .endc
 .end
