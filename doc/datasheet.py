@@ -325,8 +325,8 @@ GROUPS = [
              "dvdd_loss_electrode", "greatest", SINK_RC),
     ]),
     Group("Stability", [
-        Line("Active-cascode loop phase margin", "codes 1 and 511, OUT at 0.6 V and at AVDD", "cascode_stability",
-             "least", SINK_RC),
+        Line("Active-cascode loop phase margin", "codes 1, 64 and 511, OUT at 0.6 V and at AVDD, held or through "
+             "1 and 3 kΩ", "cascode_stability", "least", SINK_RC),
         Line("Replica loop phase margin", "each level, no unit gate and all 128 on its line", "replica_stability",
              "least", SINK_RC),
     ]),

@@ -383,3 +383,14 @@ Precharge logic, first versions
 -------------------------------
 
 A timer pMOS of L = 40 µm is longer than the g5v0d10v5 model allows, and ngspice found no model for it; the timer uses two devices of L = 20 µm in series. At chan_enable rising the line request first closed the line switches before the precharge started, so the bare level nodes joined VB1 (a 7 mV dip, the victim from 254 to 208 µA at tt); the request now also waits for the delayed enable. A line switch of W = 10 µm took the single replica loop's margin from 76.1 to 66.9 degrees at ss_cold (a scratch copy of the replica_loop bench with the switch in the loop); at W = 40 µm it is 72.7 degrees, within 0.8 degrees of the original at tt and ff_hot. The first precharge interval of 0.6 to 0.8 µs was shorter than the 0.94 to 1.37 µs that eight channels' gates need on one precharge line; it is now 1.42 to 1.94 µs. The first detector with XOR gates (233 MOS a channel) made the benches about 1.5 times slower; the present one has 129 MOS, but each input change is still three events (the shifter, the delayed core input and the switch-over), and the powerdown bench takes 8168 solver iterations against 5624 before (tt).
+
+Active-cascode loop with the electrode on OUT
+---------------------------------------------
+
+The cascode_loop bench held OUT with an ideal source and drove the unit gates from diode-connected stand-ins, so it never saw the electrode or the level lines. Rebuilt with the bias generator and stim_switches, and with OUT reaching its level through 1 or 3 kΩ, it gave 31.8 degrees at tt, 42.1 at ss_cold and 24.4 at ff_hot for code 511 with OUT at 0.6 V through 3 kΩ (signoff sim of cascode_loop at each corner on the previous stim_output, array RC). With OUT held the same case had 72.7, 79.5 and 67.2 degrees, code 1 stayed at 54 to 60 degrees and code 64 above 74.
+
+At OUT = 0.6 V, MA has 0.3 V across it and an output conductance of about 0.9 mS, so 3 kΩ on its drain lowers its effective transconductance at VX about 3.8 times. VX then follows the level lines more closely through the array's gate-drain capacitance and transconductance, and the lines' resonance with their drivers, near 1.8 MHz, falls on A1's crossover at 1.3 to 1.5 MHz. In a scratch copy of stim_dac with A1's input brought out (tt, schematic, code 511, 3 kΩ), the loop's phase at 1.78 MHz dropped from -110 to -145 degrees. Holding VB1 to VB4 with ideal sources at their operating points brought the margin from 34.1 to 82.7 degrees, while an ideal VREF (39.4) or an ideal A1 bias (34.1) did not.
+
+Three changes were tried in that scratch copy. MA at L = 1 µm (W = 600 µm) reached only 41.2 degrees at tt. CC of 25.5 pF gave at least 74.9 degrees in every case but halved the crossover to 0.7 to 0.8 MHz, which slows the loop that the wake-up budget counts on. A resistor in series with CC adds a zero near the crossover without slowing it. With the array RC at ff_hot, 6 kΩ gave 51.4 degrees, 8 kΩ 60.4 and 10 kΩ 68.4, but with 10 kΩ the loop gain flattens near 0 dB above the zero and crosses over at 10 to 35 MHz at ss_cold.
+
+Fix: RZ of 8 kΩ (res_high_po, W = 0.69 µm, L = 15.9 µm) in series with CC in stim_output. cascode_loop now gives at least 72.2 degrees at tt, 93.3 at ss_cold and 56.3 at ff_hot over its 18 cases, with gain margins of at least 11.6, 8.9 and 14.1 dB (signoff sim at each corner, array RC). At ff with AVDD at 4.5 V, 85 °C, ff_hot's passives and IREF at 2.4 µA, the same case went from 21.0 to 59.9 degrees (scratch, array RC). A code step from 510 to 511 at tt with OUT at 0.6 V through 3 kΩ now stays within 10 % of the step from 0.45 µs after it, against 0.86 µs before, with two half-cycles above 10 % instead of three, but the first 50 ns reach 26 % of the step instead of 14 % (scratch transient, schematic).
