@@ -32,7 +32,7 @@ xc64 avdd 0 enable_hv 0 0 0 0 0 0 avdd 0 0 out_c64 inn_c64 vx_c64 cascode_loop
 xc511 avdd 0 enable_hv avdd avdd avdd avdd avdd avdd avdd avdd avdd out_c511 inn_c511 vx_c511 cascode_loop
 
 * out reaches its level through the electrode's resistance rel, and lel holds out's dc level whatever
-* rel is; above 1 khz lel is at least 6 kohm, and at the loop's crossover (1 to 5 mhz) above 6 mohm,
+* rel is; above 10 khz lel is at least 60 kohm, and at the loop's crossover (1 to 25 mhz) above 6 mohm,
 * so only rel is seen there
 vel_c1 el_c1 0 0.6
 rel_c1 out_c1 el_c1 1e-3
@@ -70,60 +70,54 @@ foreach level 0.6 $avdd_level
       alter vinj_{$case} acmag=1
       alter iinj_{$case} acmag=0
     end
-    ac dec 20 1k 1g
+    ac dec 20 10k 1g
     set voltage_run = $curplot
     foreach case $cases
       alter vinj_{$case} acmag=0
       alter iinj_{$case} acmag=1
     end
-    ac dec 20 1k 1g
+    ac dec 20 10k 1g
     set current_run = $curplot
 
-    * worst margin over every 0 db crossing, since the level lines can make the gain peak
+    * worst margin over every 0 db crossing, since the level lines can make the gain peak; each
+    * crossing is interpolated between the points on either side of it
     foreach case $cases
       setplot $voltage_run
       let tv = -v(vx_{$case}) / v(inn_{$case})
       setplot $current_run
       let ti = (1 + i(vinj_{$case})) / i(vinj_{$case})
       let tl = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
-      let tmag = mag(tl)
+      let tdb = db(tl)
       let tph = 180 / pi * cph(tl)
-      let pm = 1e9
-      let ugf = 0
-      let npoints = length(tmag)
-      let j = 1
-      while j lt npoints
-        if (tmag[j - 1] ge 1) and (tmag[j] lt 1)
-          let fraction = (db(tmag[j - 1])) / (db(tmag[j - 1]) - db(tmag[j]))
-          let margin = 180 + tph[j - 1] + fraction * (tph[j] - tph[j - 1])
-          if margin lt pm
-            let pm = margin
-            let ugf = frequency[j]
-          end
-        end
-        let j = j + 1
-      end
+      let before = length(tdb) - 2
+      let after = length(tdb) - 1
+      let db0 = tdb[0,before]
+      let db1 = tdb[1,after]
+      let ph0 = tph[0,before]
+      let ph1 = tph[1,after]
+      let f1 = real(frequency[1,after])
+
+      let crossing = (db0 ge 0) * (db1 lt 0)
+      let step = crossing * (db0 - db1) + 1 - crossing
+      let margin = 180 + ph0 + db0 / step * (ph1 - ph0)
+      let pm = vecmin(crossing * margin + (1 - crossing) * 1e9)
+      let ugf = vecmax(crossing * (margin le pm) * f1)
 
       * gain margin at the first -180 degree crossing
-      let gain_margin = 1e9
-      let j = 1
-      while j lt npoints
-        if (tph[j - 1] gt -180) and (tph[j] le -180) and (gain_margin gt 1e8)
-          let gain_margin = -db(tmag[j])
-        end
-        let j = j + 1
-      end
+      let turn = (ph0 gt -180) * (ph1 le -180)
+      let first = vecmin(turn * f1 + (1 - turn) * 1e30)
+      let gain_margin = vecmax(turn * (f1 eq first) * (-db1) + (1 - turn * (f1 eq first)) * -1e9)
 
       echo "case $case, out at $level V through $electrode ohm"
       if pm lt 1e8
         echo "pm_deg = $&pm"
         echo "ugf_hz = $&ugf"
-        if gain_margin lt 1e8
+        if first lt 1e29
           echo "gain_margin_db = $&gain_margin"
         end
       else
         * no crossing means a broken loop or probe, so the case prints a margin that fails
-        echo "case $case never crosses 0 dB between 1 kHz and 1 GHz"
+        echo "case $case never crosses 0 dB between 10 kHz and 1 GHz"
         echo "pm_deg = 0"
       end
     end

@@ -28,37 +28,37 @@ stim_enable holds enable_hv low until DVDD is high enough for every level shifte
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 5427682 with an empty HOME, that is `signoff run signoff/stim_array.toml` (SIGNOFF PASS) and `signoff run signoff/stim.toml`, with all four planted faults caught, one in signoff/stim_array.toml and three in signoff/stim.toml. That run of signoff/stim.toml ended SIGNOFF FAIL for one reason beyond the pending list: the pending list held the stretch row charge_balance under its locked key, which signoff rejects because a stretch row gates nothing, so the row moved to the project's own key charge_balance_code_change; nothing else failed that is not on the list. The commits after it put the bias generator into a subcircuit file of its own with the same devices in the same order, add the pulse bench's state guard and one reader of the benches' waveform files, and change the docs; the last `.ci/run` in a clean clone with an empty HOME, of commit d954e4b, passed its 206 tests and ended SIGNOFF PASS for stim_array and SIGNOFF OPEN for stim, with 24 of 25 spec items (the one failing, inl_level_mismatch, on the pending list) and the three planted faults caught; the table was not made again from that run. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
+The figures below come from `signoff run signoff/stim.toml` at commit c35205c on 8 cores, with the planted faults of signoff/stim.toml caught, and `signoff run signoff/stim_array.toml` ends SIGNOFF PASS with its planted fault caught. In that run the model bench stopped for a missing Python package of requirements.txt, so its rows come from `signoff sim signoff/stim.toml model` at every corner at the same commit. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
 
 | parameter (row) | bench | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
 | **Transfer** | | | | | | |
 | DNL (dnl) | linearity | within ±0.8 LSB | −0.00303 to 0.000885 | −0.00330 to 0.000916 | −0.00260 to 0.00133 | LSB |
-| Endpoint INL (inl) | linearity | within ±2 LSB | 0 to 0.0256 | −0.0000114 to 0.0239 | −0.00898 to 0.00398 | LSB |
+| Endpoint INL (inl) | linearity | within ±2 LSB | 0 to 0.0256 | −0.0000113 to 0.0239 | −0.00898 to 0.00398 | LSB |
 | Output resistance, least (output_resistance) | output_resistance | at least 50 MΩ | 3125 | 6240 | 707 | MΩ |
-| Phase current error (function, function_typical) | pulse | at most 5 % | 0.135 | 0.475 | 0.0952 | % |
+| Phase current error (function, function_typical) | pulse | at most 5 % | 0.134 | 0.474 | 0.0934 | % |
 | OUT at the end of a phase at code 511, least | pulse |  | 1.79 | 1.30 | 2.29 | V |
-| Anodic against cathodic charge, pulses at codes 511 and 448 (charge_balance, stretch) | pulse | at most 0.1 % | 0.00679 | 0.00320 | 0.00443 | % |
-| Anodic against cathodic charge, code 16 after code 448 (charge_balance, stretch) | pulse | at most 0.1 % | 0.111 | 0.127 | 0.0958 | % |
-| Pulse INL against DC INL (pulse_transfer, own) | pulse | within ±0.25 LSB | 0.00544 | 0.00290 | 0.0128 | LSB |
+| Anodic against cathodic charge, pulses at codes 511 and 448 (charge_balance, stretch) | pulse | at most 0.1 % | 0.00397 | 0.00244 | 0.00437 | % |
+| Anodic against cathodic charge, code 16 after code 448 (charge_balance, stretch) | pulse | at most 0.1 % | 0.115 | 0.128 | 0.101 | % |
+| Pulse INL against DC INL (pulse_transfer, own) | pulse | within ±0.25 LSB | 0.00542 | 0.00304 | 0.0122 | LSB |
 | **Matching, 20 samples at tt** | | | | | | |
 | DNL at the carries (dnl_carry_mismatch) | carry_mismatch | at least −0.9 LSB | −0.213 to 0.387 |  |  | LSB |
 | DNL at the segment steps (dnl_segment_mismatch, stretch) | segment_mismatch | at least −0.9 LSB | −0.0419 to 0.0382 |  |  | LSB |
 | Endpoint INL at the segment steps (inl_level_mismatch, own) | level_mismatch | within ±2 LSB | −5.16 to 5.78 |  |  | LSB |
 | Full-scale error (full_scale_mismatch, own) | level_mismatch | within ±5 % | −1.43 to 1.55 |  |  | % |
 | **Wake-up and supply** | | | | | | |
-| Wake-up time (wakeup) | wakeup | at most 10 µs | 7.35 | 8.00 | 7.43 | µs |
-| Wake-up time with IREF at 1.6 µA (wakeup_iref_low, own) | wakeup | at most 14 µs |  | 10.2 |  | µs |
-| Wake-up peak load current | wakeup |  | 1219 | 1211 | 1218 | µA |
-| Wake-up charge above the final current | wakeup |  | 0.476 | 0.517 | 0.389 | nC |
-| Bias start-up (bias_startup) | bias_startup | at most 10 µs | 6.67 | 7.88 | 5.91 | µs |
+| Wake-up time (wakeup) | wakeup | at most 10 µs | 7.32 | 7.52 | 6.71 | µs |
+| Wake-up time with IREF at 1.6 µA (wakeup_iref_low, own) | wakeup | at most 14 µs |  | 9.59 |  | µs |
+| Wake-up peak load current | wakeup |  | 1209 | 1204 | 1205 | µA |
+| Wake-up charge above the final current | wakeup |  | 0.477 | 0.514 | 0.387 | nC |
+| Bias start-up (bias_startup) | bias_startup | at most 10 µs | 6.68 | 7.88 | 5.90 | µs |
 | Quiescent supply current, awake at code 0 with no phase on and in a phase at code 511 (quiescent) | quiescent | at most 300 µA | 282.5 and 282.6 |  |  | µA |
-| Power-down supply current (powerdown) | powerdown | at most 1 µA |  |  | 0.0625 | µA |
-| Electrode current at power-up (power_sequence_electrode, own) | power_sequence | at most 1 µA | 0.0000682 | 0.0000681 | 0.000142 | µA |
-| Supply current at power-up (power_sequence_supply, own) | power_sequence | at most 1 µA | 0.00181 | 0.00111 | 0.0382 | µA |
-| Electrode current after DVDD loss (dvdd_loss_electrode, own) | dvdd_loss | at most 1 µA | 0.000288 | 0.000162 | 0.000130 | µA |
+| Power-down supply current (powerdown) | powerdown | at most 1 µA |  |  | 0.0525 | µA |
+| Electrode current at power-up (power_sequence_electrode, own) | power_sequence | at most 1 µA | 0.0000318 | 0.0000682 | 0.0000120 | µA |
+| Supply current at power-up (power_sequence_supply, own) | power_sequence | at most 1 µA | 0.00232 | 0.00142 | 0.0494 | µA |
+| Electrode current after DVDD loss (dvdd_loss_electrode, own) | dvdd_loss | at most 1 µA | 0.00140 | 0.000888 | 0.000529 | µA |
 | **Stability** | | | | | | |
-| Active-cascode loop phase margin (cascode_stability) | cascode_loop | at least 45° | 56.4 | 58.4 | 54.5 | ° |
+| Active-cascode loop phase margin (cascode_stability) | cascode_loop | at least 45° | 72.2 | 93.3 | 56.3 | ° |
 | Replica loop phase margin (replica_stability) | replica_loop | at least 45° | 85.8 | 69.0 | 81.5 | ° |
 | **Model** | | | | | | |
 | Model DNL (model_dnl, own) | model | within ±0.8 LSB | −0.0150 to 0.000427 | −0.0142 to 0.00306 | −0.0182 to 0.000720 | LSB |
@@ -71,13 +71,9 @@ The figures below come from `.ci/run` in a clean clone of commit 5427682 with an
 
 Each figure is the worst at its corner, or the range where a row has both bounds. Over the 20 samples the full-scale error has a standard deviation of 0.76 %, and the endpoint INL at codes 127, 128, 255, 256, 383 and 384 one of 1.98 LSB, with 29 of 120 values outside 2 LSB. Both are set by the IREF input mirror and the five-unit replicas (doc/failures.rst).
 
-Against the previous run of the whole configuration (the CI run of commit 6431e0b), the figures moved as follows, and only where a repair moved them:
+The row cascode_stability is judged on the A1 loop rebuilt from the leaves with the bias generator driving the level lines (benches/cascode_loop.sp), at codes 1, 64 and 511 with OUT at 0.6 V and at AVDD, held by a source and reaching it through the electrode's 1 and 3 kΩ. The least margin at each corner is at code 511 with OUT at 0.6 V through 3 kΩ, and the gain margin is at least 11.6 dB at tt, 8.9 dB at ss_cold and 14.1 dB at ff_hot. The second pulse of the code-change case misses the stretch row charge_balance at every corner, at ff_hot by 0.001 % (signoff/pending).
 
-- The channel level (commits 1087b86 and 6240ea3): on its own branch (signoff sim of single benches on the files of commit 6240ea3, schematic with the array RC) the benches run there kept their figures within 0.01 LSB, 0.05 % and 0.1 µs, among them a wake-up of 7.585, 7.995 and 7.735 µs at tt, ss_cold and ff_hot and a replica loop margin of 73.84° at ss_cold; the whole configuration ran with the channel level only together with the other repairs, in the CI run of commit 5427682. Its extra level shifter and stim_and raise the power-down current from 0.058 to 0.060 µA, and the leakage rows move at the level of 1e-4 µA.
-- The tap tree of the array (R26) moves the wake-up at tt from 7.58 to 7.35 µs and at ff_hot from 7.77 to 7.43 µs, the power-down current to 0.0625 µA, and the least replica loop margin at ss_cold (loop 2 with all 128 unit gates on its line) from 73.8° to 69.0°, where its crossing moves from 1.41 to 1.58 MHz and its gain margin stays at 8.55 dB; every other row stays within the tolerances above. These differences are between the run above and the channel branch's runs, which differ only by the tap tree and by the sequencer's code rule, which no bench of these rows runs.
-- The code rule between pulses (R23) and the wake-up wait (R24) change what the pulse bench runs: its cases now wait 14 cycles and load each code 5 cycles before the first phase. The pulse rows keep their figures within 0.01 LSB and 0.05 %, the quiescent row is judged in two states (282.52 µA awake at code 0 with no phase on, 282.58 µA in a phase at code 511), the row wakeup_iref_low is new, and the code-change case (R25) is new and misses the stretch row charge_balance.
-
-That run took 33.4 minutes on 8 cores, with no more than 8 ngspice processes at once (counted every second during the run): signoff runs up to 5 bench commands at once (`make test` sets `-j 5`), and a bench command runs its first ngspice process on its own and every further one in one of 3 shared slots (benches/dac_state.py, STIM_NGSPICE_SLOTS), so the commands that start several processes (linearity, the model and the pulse bench) wait for a slot instead of loading the machine twice over. Its longest run is the pulse bench, 477 µs of simulated time a corner over five cases.
+That run took 53.7 minutes on 8 cores, with the model bench stopping at its start, and with no more than 8 ngspice processes of its own at once: signoff runs up to 5 bench commands at once (`make test` sets `-j 5`), and a bench command runs its first ngspice process on its own and every further one in one of 3 shared slots (benches/dac_state.py, STIM_NGSPICE_SLOTS), so the commands that start several processes (linearity, the model and the pulse bench) wait for a slot instead of loading the machine twice over. Its longest run is the pulse bench, 477 µs of simulated time a corner over five cases.
 
 Every dc bench of the sink first solves one operating point and starts every cold dc point from nodesets of the bias generator, the amplifiers, MA's gate and VX (benches/dac_state.py), because ngspice in HSPICE mode solves every dc point from its initial junction voltages, from which the cascoded legs do not converge. No point of the linearity sweep falls back to gmin stepping at any corner. A linearity point then costs 0.67 s at tt on one ngspice process with the array's wire resistance and 0.37 s with its capacitance only (scratch sweep of codes 192 to 255 at both OUT levels on the netlists of a whole run of signoff/stim.toml, lightly loaded machine), against 4.6 and 2.2 s before. The benchmark of 0.3 s a point is not met (signoff/pending), because each of the about 30 Newton iterations of a point costs about 20 ms with the resistor network of the array. The worst avss resistance from a unit's source to a replica's source in the RC extraction is 207 Ω, of which about 103 Ω lies between each source terminal and its via stack in every unit alike (layout/avss_resistance.py).
 
@@ -128,12 +124,12 @@ Over the 20 samples max |INL| has a worst of 5.755 LSB, a median of 2.517 LSB an
 
 ## Crossings
 
-Before the corners were closed, the shortest bench of each block was run once at the crossings of the specification's ranges that the three sign-off corners leave out (`make crossings`, configuration tests/cases/crossings.toml, schematic, at commit b21381f). Every figure is the worst over the bench's cases. Every block works and every figure meets its row's limit there. The IREF input mirror and the bias of the OTAs and followers in stim_bias changed after that run, and it was not repeated. The slow and cold corner with high resistors and capacitors is the sign-off corner ss_cold.
+Before the corners were closed, the shortest bench of each block was run once at the crossings of the specification's ranges that the three sign-off corners leave out (`make crossings`, configuration tests/cases/crossings.toml, schematic, at commit b21381f). Every figure is the worst over the bench's cases. Every block works and every figure meets its row's limit there. The IREF input mirror and the bias of the OTAs and followers in stim_bias changed after that run, and it was not repeated, except for cascode_loop, whose row comes from the bench with the electrode's resistance on OUT (`signoff sim tests/cases/crossings.toml cascode_loop` on the files of commit c35205c). The slow and cold corner with high resistors and capacitors is the sign-off corner ss_cold.
 
 | bench | figure | limit | ss_cold_low | ss_hot_low | ff_hot_low | ff_hot_high |
 |---|---|---|---|---|---|---|
 | replica_loop | phase margin | at least 45° | 58.4° | 67.5° | 57.9° | 67.3° |
-| cascode_loop | phase margin | at least 45° | 58.2° | 61.5° | 59.0° | 63.5° |
+| cascode_loop | phase margin | at least 45° | 59.1° | 88.6° | 60.8° | 88.2° |
 | bias_startup | settling | at most 10 µs | 4.88 µs | 5.12 µs | 5.24 µs | 4.76 µs |
 | power_sequence | electrode current | at most 1 µA | 7.1e-5 µA | 8.0e-6 µA | 4.7e-6 µA | 2.8e-5 µA |
 | power_sequence | supply current | at most 1 µA | 0.0011 µA | 0.0054 µA | 0.024 µA | 0.036 µA |
@@ -187,7 +183,7 @@ The code is 0 while enable is high outside a pulse, because the dummy path of st
 
 The testbench (benches/sequencer/tb_stim_sequencer.sv) compares every output at every cycle with a reference model and checks the phase order, the dead time and the lengths of each interval from the outputs alone. It runs 13 directed trains and 300 fixed-seed random trains, with the inputs changed while a train runs and resets placed inside trains, once with the default parameters and once with WAKE_MIN = 4, DEAD = 3 and SETTLE = 3. The reset test (tb_stim_sequencer_reset.sv) starts with every input unknown and counts every output bit that is X or Z, under reset and after its release. benches/sequencer_run.py runs both in Icarus and prints the sum of their failures and the unknown outputs. The planted fault tests/faults/no_dead_time.patch removes the dead time between the phases.
 
-The pulse bench (benches/pulse_run.py) runs the sequencer together with the transistor-level macro. Icarus simulates it inside ngspice through d_cosim (benches/pulse_sequencer.sv sets its inputs for each case), the bench supplies the 1 MHz clock, the reset and the start request, and dac_bridge outputs with 5 ns edges drive the macro's pins through 1 kΩ, as in every other bench of the macro (benches/sink_core.inc). Its first case is one anodic-first pulse of 50 µs phases with a gap of 4 cycles, 14 cycles after enable, and the second a train of two cathodic-first pulses of 20 µs phases with no gap and the least rest. The third is a train of two anodic-first pulses like the second, the first at code 448 and the next at code 16, so the code moves straight from 448 to 16 five cycles before the second pulse. Two more run the first phase of the first case alone at codes 0 and 191. Each case runs on its own ngspice process. Rows function and function_typical judge every pulse at code 511, charge_balance every pulse of the first three cases, at every corner, and the project row pulse_transfer compares the phase mean with the settled current of the first phase at codes 0, 191 and 511. The mean of the first phase is taken from its start to the start of the next phase, and the settled current over the 10 µs that end 1 µs before the phase does (pulse_run.py, from the waveform that the deck writes). For every pulse the bench also prints the charge delivered to the electrode and the charge drawn from AVDD over the same window. The second pulse of the code-change case misses charge_balance (0.111 % at tt, 0.127 % at ss_cold), which stands in signoff/pending with its cause.
+The pulse bench (benches/pulse_run.py) runs the sequencer together with the transistor-level macro. Icarus simulates it inside ngspice through d_cosim (benches/pulse_sequencer.sv sets its inputs for each case), the bench supplies the 1 MHz clock, the reset and the start request, and dac_bridge outputs with 5 ns edges drive the macro's pins through 1 kΩ, as in every other bench of the macro (benches/sink_core.inc). Its first case is one anodic-first pulse of 50 µs phases with a gap of 4 cycles, 14 cycles after enable, and the second a train of two cathodic-first pulses of 20 µs phases with no gap and the least rest. The third is a train of two anodic-first pulses like the second, the first at code 448 and the next at code 16, so the code moves straight from 448 to 16 five cycles before the second pulse. Two more run the first phase of the first case alone at codes 0 and 191. Each case runs on its own ngspice process. Rows function and function_typical judge every pulse at code 511, charge_balance every pulse of the first three cases, at every corner, and the project row pulse_transfer compares the phase mean with the settled current of the first phase at codes 0, 191 and 511. The mean of the first phase is taken from its start to the start of the next phase, and the settled current over the 10 µs that end 1 µs before the phase does (pulse_run.py, from the waveform that the deck writes). For every pulse the bench also prints the charge delivered to the electrode and the charge drawn from AVDD over the same window. The second pulse of the code-change case misses charge_balance (0.115 % at tt, 0.128 % at ss_cold and 0.101 % at ff_hot), which stands in signoff/pending with its cause.
 
 flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd (configuration flow/sequencer.mk, constraints flow/sequencer.sdc) in the run folder, with the slow (ss, −40 °C, 1.60 V) and fast (ff, 100 °C, 1.95 V) Liberty corners, a 1000 ns clock, a fixed router seed and at most 20 detailed routing iterations. The slow library is the slowest one at the 1.60 V logic supply of the ss_cold corner, because these cells are slower cold than hot at that supply, and the fast one is the fastest at 1.95 V. OpenSTA then times the routed netlist with the parasitics that OpenRCX extracted at the flow's single RC corner, one Liberty corner at a time, with delays derated by 0.95 early and 1.05 late. The script counts the detailed router's DRC violations on the final database, the nets that break the antenna rule and the unrouted signal nets.
 
