@@ -394,3 +394,8 @@ At OUT = 0.6 V, MA has 0.3 V across it and an output conductance of about 0.9 mS
 Three changes were tried in that scratch copy. MA at L = 1 µm (W = 600 µm) reached only 41.2 degrees at tt. CC of 25.5 pF gave at least 74.9 degrees in every case but halved the crossover to 0.7 to 0.8 MHz, which slows the loop that the wake-up budget counts on. A resistor in series with CC adds a zero near the crossover without slowing it. With the array RC at ff_hot, 6 kΩ gave 51.4 degrees, 8 kΩ 60.4 and 10 kΩ 68.4, but with 10 kΩ the loop gain flattens near 0 dB above the zero and crosses over at 10 to 35 MHz at ss_cold.
 
 Fix: RZ of 8 kΩ (res_high_po, W = 0.69 µm, L = 15.9 µm) in series with CC in stim_output. cascode_loop now gives at least 72.2 degrees at tt, 93.3 at ss_cold and 56.3 at ff_hot over its 18 cases, with gain margins of at least 11.6, 8.9 and 14.1 dB (signoff sim at each corner, array RC). At ff with AVDD at 4.5 V, 85 °C, ff_hot's passives and IREF at 2.4 µA, the same case went from 21.0 to 59.9 degrees (scratch, array RC). A code step from 510 to 511 at tt with OUT at 0.6 V through 3 kΩ now stays within 10 % of the step from 0.45 µs after it, against 0.86 µs before, with two half-cycles above 10 % instead of three, but the first 50 ns reach 26 % of the step instead of 14 % (scratch transient, schematic). In the whole run of signoff/stim.toml at commit c35205c the wake-up became 7.32, 7.52 and 6.71 µs at tt, ss_cold and ff_hot (7.62 µs at tt and 8.01 µs at ss_cold in the CI run of commit a657326), and the code-change case of the stretch row charge_balance moved from 0.0958 % (the earlier table of the README) to 0.101 % at ff_hot, so it now misses at every corner (signoff/pending). The wake-up with IREF at 1.6 µA became 9.59 µs at ss_cold (10.2 µs in the earlier table of the README), and the phase current error stayed within 0.002 % of that table.
+
+Model iteration at a code with no current
+-----------------------------------------
+
+With the planted fault branch1_on_vbl, codes 0 and 2 carry only leakage (about 0.66 nA), where VX moves steeply with the current, and the model's fixed-point iteration for the sink current alternated between two values 3e-12 apart (relative) at ff_hot, so it never met its relative tolerance of 1e-12 and the model bench stopped (CI run of commit 757491d, whose netlist differs from the previous one only by A1's compensation resistor, which carries no dc current). Fix: model/code_errors.py iterates with its own loop and also accepts a step of at most 1e-15 A (about 5e-10 LSB). On the files of that run the model gives the same DNL as before at tt and ff_hot without the fault, and -2.005 to +2.014 LSB at ff_hot with it. The model no longer uses scipy.

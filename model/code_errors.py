@@ -1,7 +1,6 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import fixed_point
 
 CODES = 512
 BITS = 7
@@ -86,7 +85,23 @@ def sink_current(branches, codes=None):
         shift = branches.vx_at(total)[:, None] - vx
         return np.sum(current * (1.0 + conductance * shift), axis=1)
 
-    return fixed_point(settle, np.sum(current, axis=1), xtol=1e-12, method="iteration")
+    return settled(settle, np.sum(current, axis=1))
+
+
+def settled(function, start, relative=1e-12, absolute=1e-15, limit=500):
+    """Fixed point of function by plain iteration.
+
+    A code that carries almost no current (a unit branch left on AVSS) sits where VX moves steeply with
+    the current, and the iteration there can alternate at the level of rounding, so every code is settled
+    once its step is within the relative tolerance or within 1e-15 A (about 5e-10 LSB).
+    """
+    value = np.asarray(start, dtype=float)
+    for _ in range(limit):
+        following = function(value)
+        if np.all(np.abs(following - value) <= relative * np.abs(value) + absolute):
+            return following
+        value = following
+    raise ModelError(f"the sink current did not settle in {limit} iterations")
 
 
 def worst_difference(first, second):

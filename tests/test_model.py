@@ -241,3 +241,26 @@ def test_a_core_without_the_switch_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_run, "CORE", str(path))
     with pytest.raises(model_run.dac_state.SimulationError, match="no single line"):
         model_run.rewired_core(2)
+
+
+# settling of the sink current
+
+def test_settled_finds_the_fixed_point():
+    assert code_errors.settled(lambda value: 0.5 * value + 1e-6, np.array([0.0, 4e-6])) == pytest.approx(2e-6, rel=1e-11)
+
+
+def test_settled_accepts_an_alternation_at_the_level_of_rounding():
+    # a map of slope -1 around 6.6e-10 A alternates forever by 2e-21 A, as a code with no unit current can
+    centre = 6.6e-10
+    assert code_errors.settled(lambda value: 2 * centre - value, np.array([centre + 2e-21])) == pytest.approx(centre)
+
+
+def test_settled_fails_on_a_wide_alternation():
+    centre = 6.6e-10
+    with pytest.raises(code_errors.ModelError):
+        code_errors.settled(lambda value: 2 * centre - value, np.array([centre + 1e-13]))
+
+
+def test_settled_fails_on_a_step_above_both_tolerances_in_any_code():
+    with pytest.raises(code_errors.ModelError):
+        code_errors.settled(lambda value: np.array([value[0], 1.0 - value[1]]), np.array([1e-6, 0.4]))
