@@ -51,7 +51,7 @@ C {lab_pin.sym} 1060 30 0 1 {name=l16 lab=avss}
 C {lab_pin.sym} 1020 0 0 0 {name=l17 lab=enable_b}
 C {lab_pin.sym} 1060 0 0 1 {name=l18 lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CC model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-T {12.8 pf, a1 loop crossover near 1.3 mhz, below the vx pole at code 1} 1340 -70 0 0 0.2 0.2 {}
+T {12.8 pf, dominant pole of the a1 loop} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=comp}
 C {lab_pin.sym} 1300 30 0 1 {name=l20 lab=avss}
 C {sky130_fd_pr/res_high_po.sym} 1560 0 0 0 {name=RZ W=0.69 L=15.9 model=res_high_po spiceprefix=X mult=1}

@@ -183,7 +183,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - A 5 µs transient of eight channels was timed first (README, Run cost): about 10 s a microsecond with the array extracted with its capacitance. The dc benches start every point from nodesets of their own operating point, the transient benches start from an operating point and judge their wake-up windows only where the wake-up is the figure, and one crosstalk run carries four victims through fifteen event placements.
      - The run cost table of the README, which waits for the complete macro.
    * - R33
-     - With the electrode's 3 kΩ on OUT, MA's output conductance lets the level lines' resonance reach A1's crossover, 24 to 42° at code 511.
+     - With 3 kΩ on OUT, MA's output conductance lets the level lines' resonance reach A1's crossover, 24 to 42° at code 511 (array RC).
      - serious
      - 8 kΩ in series with CC.
      - Row cascode_stability, OUT through 1 and 3 kΩ.

@@ -28,7 +28,7 @@ stim_enable holds enable_hv low until DVDD is high enough for every level shifte
 
 ## Results
 
-The figures below come from `signoff run signoff/stim.toml` at commit c35205c on 8 cores, with the planted faults of signoff/stim.toml caught, and `signoff run signoff/stim_array.toml` ends SIGNOFF PASS with its planted fault caught. In that run the model bench stopped for a missing Python package of requirements.txt, so its rows come from `signoff sim signoff/stim.toml model` at every corner at the same commit. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
+The figures below come from `signoff run signoff/stim.toml` at commit c35205c on 8 cores. In that run the model bench stopped for a missing Python package of requirements.txt, so its rows come from `signoff sim signoff/stim.toml model` at every corner at the same commit, and of the three planted faults that run caught two; branch1_on_vbl, which the model bench judges, could not be. `.ci/run` in a clean clone of commit 0fffced with an empty HOME gave the same figures for every row of signoff/stim.toml, caught all three faults, and ended SIGNOFF PASS for signoff/stim_array.toml with its fault caught. Every block of the macro is its schematic netlist except stim_array, which is the drawn array extracted by Magic with its capacitance and wire resistance (RC) in every bench. The model rows are figures of the Python model, and the sequencer rows come from its RTL in Icarus and from its routed netlist. The rows follow the datasheet's table of characteristics (doc/characteristics.rst, made from the same run by `make datasheet`), which also gives the minimum, typical and maximum over the corners. The limits are the specification's, locked in signoff/stim.limits.toml, and the project's own rows are marked own.
 
 | parameter (row) | bench | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
